@@ -1,0 +1,70 @@
+Alodac glitch: mid-scale transitions 127 to 128 and back at 2 MS/s through the decoder
+.include circuits/alodac_array.sp
+.include circuits/alodac_ref.sp
+.include circuits/alodac_bias.sp
+.include circuits/alodac_range.sp
+.include circuits/alodac_driver.sp
+.include circuits/alodac_core.sp
+.include build/decoder/alodac_decoder.sp
+.include circuits/alodac.sp
+
+* SUPPLIES AND REFERENCE
+vavdd avdd 0 pwl(0 0 1u {vdd})
+vdvdd dvdd 0 pwl(0 0 1u {dvdd})
+iref 0 iref pwl(0 0 1u 10u)
+rref iref 0 10meg
+cref iref 0 5p
+
+* LOGIC INPUTS
+vrst rsts 0 pwl(0 0 1.6u 0 1.601u {dvdd})
+rrst rsts rst_n 1k
+vclk clks 0 pulse(0 {dvdd} 2000n 1n 1n 249n 500n)
+rclk clks clk 1k
+vrange ranges 0 pwl(0 0 1u {dvdd})
+rrange ranges range 1k
+* codes 127, 127, 128, 127, 128, 127, changing half a period before each clock edge
+vd0 d0s 0 pwl(0 0 1750n 0 1751n {dvdd} 2750n {dvdd} 2751n 0 3250n 0 3251n {dvdd} 3750n {dvdd} 3751n 0 4250n 0 4251n {dvdd})
+rd0 d0s d0 1k
+vd1 d1s 0 pwl(0 0 1750n 0 1751n {dvdd} 2750n {dvdd} 2751n 0 3250n 0 3251n {dvdd} 3750n {dvdd} 3751n 0 4250n 0 4251n {dvdd})
+rd1 d1s d1 1k
+vd2 d2s 0 pwl(0 0 1750n 0 1751n {dvdd} 2750n {dvdd} 2751n 0 3250n 0 3251n {dvdd} 3750n {dvdd} 3751n 0 4250n 0 4251n {dvdd})
+rd2 d2s d2 1k
+vd3 d3s 0 pwl(0 0 1750n 0 1751n {dvdd} 2750n {dvdd} 2751n 0 3250n 0 3251n {dvdd} 3750n {dvdd} 3751n 0 4250n 0 4251n {dvdd})
+rd3 d3s d3 1k
+vd4 d4s 0 pwl(0 0 1750n 0 1751n {dvdd} 2750n {dvdd} 2751n 0 3250n 0 3251n {dvdd} 3750n {dvdd} 3751n 0 4250n 0 4251n {dvdd})
+rd4 d4s d4 1k
+vd5 d5s 0 pwl(0 0 1750n 0 1751n {dvdd} 2750n {dvdd} 2751n 0 3250n 0 3251n {dvdd} 3750n {dvdd} 3751n 0 4250n 0 4251n {dvdd})
+rd5 d5s d5 1k
+vd6 d6s 0 pwl(0 0 1750n 0 1751n {dvdd} 2750n {dvdd} 2751n 0 3250n 0 3251n {dvdd} 3750n {dvdd} 3751n 0 4250n 0 4251n {dvdd})
+rd6 d6s d6 1k
+vd7 d7s 0 pwl(0 0 2750n 0 2751n {dvdd} 3250n {dvdd} 3251n 0 3750n 0 3751n {dvdd} 4250n {dvdd} 4251n 0)
+rd7 d7s d7 1k
+
+* DUT AND LOADS
+xdut avdd dvdd 0 iref range d0 d1 d2 d3 d4 d5 d6 d7 clk rst_n ioutp ioutn alodac
+vmp ioutp loadp 0
+rlp loadp 0 1.8k
+clp loadp 0 10p
+vmn ioutn loadn 0
+rln loadn 0 1.8k
+cln loadn 0 10p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(loadp) v(xdut.xcore.xdrv7.gp) v(xdut.xcore.xdrv15.gp) v(xdut.xcore.xdrv16.gp) v(xdut.xcore.xdrv17.gp) v(xdut.xcore.xdrv18.gp) v(xdut.xcore.xdrv7.gn) v(xdut.xcore.xdrv15.gn) v(xdut.xcore.xdrv16.gn) v(xdut.xcore.xdrv17.gn) v(xdut.xcore.xdrv18.gn)
+tran 0.2n 5u
+let gp7 = v(xdut.xcore.xdrv7.gp)
+let gn7 = v(xdut.xcore.xdrv7.gn)
+let gp15 = v(xdut.xcore.xdrv15.gp)
+let gn15 = v(xdut.xcore.xdrv15.gn)
+let gp16 = v(xdut.xcore.xdrv16.gp)
+let gn16 = v(xdut.xcore.xdrv16.gn)
+let gp17 = v(xdut.xcore.xdrv17.gp)
+let gn17 = v(xdut.xcore.xdrv17.gn)
+let gp18 = v(xdut.xcore.xdrv18.gp)
+let gn18 = v(xdut.xcore.xdrv18.gn)
+wrdata glitch.txt v(clk) v(loadp) gp7 gp15 gp16 gp17 gp18 gn7 gn15 gn16 gn17 gn18
+.endc
+.end

@@ -1,0 +1,65 @@
+Alodac supply current: AVDD and DVDD less the steered array current at code 128
+.include circuits/alodac_array.sp
+.include circuits/alodac_ref.sp
+.include circuits/alodac_bias.sp
+.include circuits/alodac_range.sp
+.include circuits/alodac_driver.sp
+.include circuits/alodac_core.sp
+.include build/decoder/alodac_decoder.sp
+.include circuits/alodac.sp
+
+* SUPPLIES AND REFERENCE
+vavdd avdd 0 pwl(0 0 1u {vdd})
+vdvdd dvdd 0 pwl(0 0 1u {dvdd})
+iref 0 iref pwl(0 0 1u 10u)
+rref iref 0 10meg
+cref iref 0 5p
+
+* LOGIC INPUTS
+vrst rsts 0 pwl(0 0 1.6u 0 1.601u {dvdd})
+rrst rsts rst_n 1k
+vclk clks 0 pulse(0 {dvdd} 2000n 1n 1n 249n 500n)
+rclk clks clk 1k
+vrange ranges 0 pwl(0 0 1u {dvdd})
+rrange ranges range 1k
+* code 128 from 1.75 us
+vd0 d0s 0 0
+rd0 d0s d0 1k
+vd1 d1s 0 0
+rd1 d1s d1 1k
+vd2 d2s 0 0
+rd2 d2s d2 1k
+vd3 d3s 0 0
+rd3 d3s d3 1k
+vd4 d4s 0 0
+rd4 d4s d4 1k
+vd5 d5s 0 0
+rd5 d5s d5 1k
+vd6 d6s 0 0
+rd6 d6s d6 1k
+vd7 d7s 0 pwl(0 0 1.75u 0 1.751u {dvdd})
+rd7 d7s d7 1k
+
+* DUT AND LOADS
+xdut avdd dvdd 0 iref range d0 d1 d2 d3 d4 d5 d6 d7 clk rst_n ioutp ioutn alodac
+vmp ioutp loadp 0
+rlp loadp 0 1.8k
+clp loadp 0 10p
+vmn ioutn loadn 0
+rln loadn 0 1.8k
+cln loadn 0 10p
+
+.control
+set num_threads=1
+save i(vavdd) i(vdvdd) i(vmp) i(vmn)
+tran 2n 6u
+* two clock periods long after the code settled
+meas tran iavdd avg i(vavdd) from=5u to=6u
+meas tran idvdd avg i(vdvdd) from=5u to=6u
+meas tran iout avg par('i(vmp) + i(vmn)') from=5u to=6u
+let isupply = (-iavdd - idvdd - iout) * 1e6
+let isteered = iout * 1e6
+echo "i_supply_ua = $&isupply"
+echo "i_steered_ua = $&isteered"
+.endc
+.end

@@ -1,0 +1,120 @@
+import numpy as np
+import pytest
+
+from alodac_meas import function
+from alodac_meas.sequence import CLOCK_PERIOD_S, FIRST_EDGE_S, function_sequence
+from alodac_meas.wrdata import MeasurementError
+from helpers import write_table
+
+DVDD = 1.2
+LOAD = 1800.0
+STEP = 1e-9
+TAU = 23e-9
+
+
+def run(code_map=None, tau_to_lo=200e-9, tau_to_hi=150e-9, fs_lo=200e-6, periods=None, range_stuck=False):
+    """A record of the function bench: clock, data, RANGE and a first-order output."""
+    periods = periods or function_sequence()
+    code_map = code_map or (lambda level, code: code)
+    stop = FIRST_EDGE_S + len(periods) * CLOCK_PERIOD_S + 20e-9
+    time = np.arange(0, stop, STEP)
+    clock = np.where(((time - FIRST_EDGE_S) % CLOCK_PERIOD_S < CLOCK_PERIOD_S / 2) & (time >= FIRST_EDGE_S), DVDD, 0.0)
+    bits = [np.zeros_like(time) for _ in range(8)]
+    range_pin = np.full_like(time, DVDD if periods[0][0] else 0.0)
+    codes = np.zeros_like(time)
+    lsb = np.full_like(time, 1e-3 / 255 if periods[0][0] else fs_lo / 255)
+    tau = np.full_like(time, TAU)
+    previous_level = periods[0][0]
+    for index, (level, code) in enumerate(periods):
+        change = FIRST_EDGE_S + index * CLOCK_PERIOD_S - CLOCK_PERIOD_S / 2
+        edge = change + CLOCK_PERIOD_S / 2
+        for bit in range(8):
+            bits[bit] = np.where(time >= change, DVDD * ((code >> bit) & 1), bits[bit])
+        if level != previous_level:
+            range_pin = np.where(time >= change, DVDD * level, range_pin)
+            window = (time >= change) & (time < change + 4.7e-6)
+            tau = np.where(window, tau_to_hi if level else tau_to_lo, tau)
+            if not range_stuck:
+                lsb = np.where(time >= change, 1e-3 / 255 if level else fs_lo / 255, lsb)
+            previous_level = level
+        codes = np.where(time >= edge + 5e-9, code_map(level, code), codes)
+    target = codes * lsb * LOAD
+    output = np.zeros_like(time)
+    for n in range(1, time.size):
+        output[n] = output[n - 1] + (target[n - 1] - output[n - 1]) * (1 - np.exp(-STEP / tau[n - 1]))
+    return time, clock, bits, range_pin, output
+
+
+def judge(record, **kwargs):
+    time, clock, bits, range_pin, output = record
+    return function.judge(time, clock, bits, range_pin, output, expected=function_sequence(), **kwargs)
+
+
+def recovery(tau, lsb):
+    return tau * np.log(abs(1.8 - 0.36) / (0.5 * lsb))
+
+
+@pytest.fixture(scope="module")
+def clean():
+    return run()
+
+
+def test_clean_run_meets_every_code(clean):
+    result = judge(clean)
+    assert result["code_errors"] == 0
+    assert result["fs_hi_ua"] == pytest.approx(1000, rel=1e-4)
+    assert result["fs_lo_ua"] == pytest.approx(200, rel=1e-4)
+    assert result["recovery_to_lo_us"] == pytest.approx(recovery(200e-9, 0.36 / 255) * 1e6, rel=0.02)
+    assert result["recovery_to_hi_us"] == pytest.approx(recovery(150e-9, 1.8 / 255) * 1e6, rel=0.02)
+
+
+def test_recoveries_keep_their_direction_when_swapped():
+    result = judge(run(tau_to_lo=150e-9, tau_to_hi=200e-9))
+    assert result["recovery_to_lo_us"] == pytest.approx(recovery(150e-9, 0.36 / 255) * 1e6, rel=0.02)
+    assert result["recovery_to_hi_us"] == pytest.approx(recovery(200e-9, 1.8 / 255) * 1e6, rel=0.02)
+
+
+def test_one_code_a_step_off_is_counted():
+    result = judge(run(code_map=lambda level, code: code + 1 if (level, code) == (0, 64) else code))
+    assert result["code_errors"] == 1
+    assert result["worst_code_lsb"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_stuck_data_bit_is_counted():
+    result = judge(run(code_map=lambda level, code: code & ~8))
+    # codes 8 and 170 in both ranges, and 255 moves the endpoint line in every other code
+    assert result["code_errors"] >= 4
+
+
+def test_range_that_never_changes_is_counted():
+    result = judge(run(range_stuck=True))
+    assert result["code_errors"] >= len([1 for level, _ in function_sequence() if level == 0]) - 9
+    assert result["fs_lo_ua"] == pytest.approx(1000, rel=1e-3)
+
+
+def test_recovery_longer_than_the_wait_is_counted():
+    result = judge(run(tau_to_lo=600e-9))
+    assert result["code_errors"] >= 1
+    assert result["recovery_to_lo_us"] > 3.9
+
+
+def test_record_cut_short_fails(clean):
+    time, clock, bits, range_pin, output = clean
+    keep = time < 15e-6
+    with pytest.raises(MeasurementError):
+        judge((time[keep], clock[keep], [bit[keep] for bit in bits], range_pin[keep], output[keep]))
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="no such file"):
+        function.measure(str(tmp_path))
+
+
+def test_measure_reads_the_bench_file(tmp_path, capsys, clean):
+    time, clock, bits, range_pin, output = clean
+    write_table(tmp_path / "function.txt", ["time", "v(clk)", "v(range)", "v(loadp)"] + function.BITS,
+                [time, clock, range_pin, output] + bits)
+    function.measure(str(tmp_path))
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(out["code_errors"]) == 0
+    assert float(out["fs_lo_ua"]) == pytest.approx(200, rel=1e-4)
