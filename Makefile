@@ -1,42 +1,50 @@
-# Alodac: make runs the whole circuit at tt; make check runs the tests and the sign-off.
-
 SHELL := /bin/bash
 CONFIG := signoff/alodac.toml
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 CORNER ?= tt
 BENCH ?= function
 export PDK_ROOT ?= /opt/pdk
 
 DECODER := build/decoder/alodac_decoder.sp
 
+# The sign-off runs the measurement scripts with the first python3 on PATH.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
 .PHONY: all decoder decks test check sim blocks crossings va plots clean
 
 # MAIN JOB
-all: decoder
+all: $(VENV) decoder
 	signoff sim $(CONFIG) function --corner tt
+
+# PYTHON
+$(VENV): requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $(VENV)
 
 # LOGIC
 decoder: $(DECODER)
 
-$(DECODER): rtl/alodac_decoder.sv scripts/synth_decoder.sh scripts/decoder_spice.py
+$(DECODER): rtl/alodac_decoder.sv scripts/synth_decoder.sh scripts/decoder_spice.py | $(VENV)
 	scripts/synth_decoder.sh build/decoder
 	$(PYTHON) scripts/decoder_spice.py build/decoder/alodac_decoder.json $(DECODER)
 
 # GENERATED SOURCES
 # The array and the function deck are committed; this target rewrites them from their generators.
-decks:
+decks: | $(VENV)
 	$(PYTHON) scripts/gen_array.py circuits/alodac_array.sp
 	$(PYTHON) scripts/gen_function_deck.py benches/function.sp
 
 # TESTS AND SIGN-OFF
-test:
+test: | $(VENV)
 	$(PYTHON) -m pytest -q tests
 
 check: test decoder
 	signoff run $(CONFIG)
 
 # ONE BENCH AT ONE CORNER
-sim: decoder
+sim: $(VENV) decoder
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # BLOCK BENCHES AND SWEEPS

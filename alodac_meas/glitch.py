@@ -13,14 +13,20 @@ LSBS = ["15", "16", "17", "18"]  # B0 to B3 turn off
 
 
 def switch_crossings(time, gates, start, stop):
-    """Crossing time of each switch pair's gates between start and stop, with its direction."""
+    """Time at which each switch pair changes over between start and stop, with its direction.
+
+    The gates cross low, so both can sit near VSS together; each gate's own pass through
+    half of its swing is used instead, and the pair's time is the mean of the two.
+    """
     found = {}
     for name, (positive, negative) in gates.items():
-        difference = positive - negative
-        events = [(when, direction) for when, direction in crossings(time, difference, 0.0) if start <= when <= stop]
-        if len(events) != 1:
-            raise MeasurementError(f"switch {name}: {len(events)} gate crossings after the clock edge at {start * 1e9:.1f} ns")
-        found[name] = events[0]
+        level = 0.5 * max(np.max(positive), np.max(negative))
+        events = []
+        for gate in (positive, negative):
+            events.append([(when, direction) for when, direction in crossings(time, gate, level) if start <= when <= stop])
+        if len(events[0]) != 1 or len(events[1]) != 1 or events[0][0][1] == events[1][0][1]:
+            raise MeasurementError(f"switch {name}: gates did not change over once after the clock edge at {start * 1e9:.1f} ns")
+        found[name] = (0.5 * (events[0][0][0] + events[1][0][0]), events[0][0][1])
     return found
 
 
@@ -40,9 +46,8 @@ def transitions(time, clock, output, gates):
     rising = [when for when, direction in crossings(time, clock, half) if direction > 0]
     results = {"up": [], "down": []}
     for edge, following in zip(rising, rising[1:] + [time[-1]]):
-        window = [(when, direction) for when, direction in crossings(time, gates[MSB][0] - gates[MSB][1], 0.0)
-                  if edge <= when <= following]
-        if not window:
+        level = 0.5 * np.max(gates[MSB][0])
+        if not any(edge <= when <= following for when, _ in crossings(time, gates[MSB][0], level)):
             continue
         found = switch_crossings(time, gates, edge, following)
         way = "up" if found[MSB][1] < 0 else "down"

@@ -5,6 +5,29 @@ import numpy as np
 from .wrdata import MeasurementError, emit, main_wrapper, read
 
 CODES = 256
+UNARY = 15
+BINARY = 4
+CELLS = UNARY + BINARY
+CHECK_CODES = [127, 128, 255]
+SUM_TOLERANCE_LSB = 0.1    # whole-circuit codes against the sum of their cells
+
+
+def code_matrix():
+    """Which of the 19 cells each code steers to IOUTP (unary cells first)."""
+    codes = np.arange(CODES)
+    unary = codes[:, None] >= 16 * (np.arange(UNARY)[None, :] + 1)
+    binary = (codes[:, None] >> np.arange(BINARY)[None, :]) & 1
+    return np.hstack([unary, binary]).astype(float)
+
+
+def code_currents(cells, offset=0.0):
+    """IOUTP current of every code from the cell currents."""
+    cells = np.asarray(cells, dtype=float)
+    if cells.shape != (CELLS,):
+        raise MeasurementError(f"{cells.size} cell currents, {CELLS} needed")
+    if not np.all(cells > 0):
+        raise MeasurementError("a cell current is not positive")
+    return code_matrix() @ cells + offset
 
 
 def endpoint_linearity(current):
@@ -15,8 +38,7 @@ def endpoint_linearity(current):
     lsb = (current[-1] - current[0]) / (CODES - 1)
     if not lsb > 0:
         raise MeasurementError(f"full scale {current[-1] - current[0]:.4g} A is not positive")
-    codes = np.arange(CODES)
-    inl = (current - current[0]) / lsb - codes
+    inl = (current - current[0]) / lsb - np.arange(CODES)
     dnl = np.diff(current) / lsb - 1.0
     return inl, dnl, lsb
 
@@ -26,20 +48,34 @@ def worst(values):
     return float(np.max(np.abs(values)))
 
 
-def measure_range(path):
-    data = read(path, ["v-sweep", "ip"], min_rows=CODES)
-    codes = data["v-sweep"]
-    if data["ip"].size != CODES or not np.allclose(codes, np.arange(CODES)):
-        raise MeasurementError(f"{path}: sweep is not codes 0 to {CODES - 1}")
-    return endpoint_linearity(data["ip"])
+def sum_error(current, checks, lsb):
+    """Largest difference in LSB between whole-circuit codes and the sum of their cells."""
+    return max(abs(current[code] - value) / lsb for code, value in checks.items())
+
+
+def measure_range(folder, tag):
+    names = [f"cell{k}" for k in range(CELLS)]
+    data = read(os.path.join(folder, f"linearity_cells_{tag}.txt"), names + ["ip"], min_rows=1)
+    cells = np.array([data[name][0] for name in names])
+    checks = {0: float(data["ip"][0])}
+    for code in CHECK_CODES:
+        checks[code] = float(read(os.path.join(folder, f"linearity_{tag}_{code}.txt"), ["ip"], min_rows=1)["ip"][0])
+
+    current = code_currents(cells, offset=checks[0])
+    inl, dnl, lsb = endpoint_linearity(current)
+    error = sum_error(current, checks, lsb)
+    if error > SUM_TOLERANCE_LSB:
+        raise MeasurementError(f"{tag}: whole-circuit codes differ from the sum of their cells by {error:.3f} LSB")
+    return inl, dnl, lsb, error
 
 
 def measure(folder):
     for tag in ("hi", "lo"):
-        inl, dnl, lsb = measure_range(os.path.join(folder, f"linearity_{tag}.txt"))
+        inl, dnl, lsb, error = measure_range(folder, tag)
         emit(f"inl_{tag}_lsb", worst(inl))
         emit(f"dnl_{tag}_lsb", worst(dnl))
         emit(f"lsb_{tag}_ua", lsb * 1e6)
+        emit(f"sum_error_{tag}_lsb", error)
 
 
 if __name__ == "__main__":

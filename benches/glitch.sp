@@ -22,22 +22,22 @@ vclk clks 0 pulse(0 {dvdd} 2000n 1n 1n 249n 500n)
 rclk clks clk 1k
 vrange ranges 0 pwl(0 0 1u {dvdd})
 rrange ranges range 1k
-* codes 127, 127, 128, 127, 128, 127, changing half a period before each clock edge
-vd0 d0s 0 pwl(0 0 1750n 0 1751n {dvdd} 2750n {dvdd} 2751n 0 3250n 0 3251n {dvdd} 3750n {dvdd} 3751n 0 4250n 0 4251n {dvdd})
+* codes 127, 127, 128 and 127, changing half a period before each clock edge
+vd0 d0s 0 pwl(0 0 1750n 0 1751n {dvdd} 2750n {dvdd} 2751n 0 3250n 0 3251n {dvdd})
 rd0 d0s d0 1k
-vd1 d1s 0 pwl(0 0 1750n 0 1751n {dvdd} 2750n {dvdd} 2751n 0 3250n 0 3251n {dvdd} 3750n {dvdd} 3751n 0 4250n 0 4251n {dvdd})
+vd1 d1s 0 pwl(0 0 1750n 0 1751n {dvdd} 2750n {dvdd} 2751n 0 3250n 0 3251n {dvdd})
 rd1 d1s d1 1k
-vd2 d2s 0 pwl(0 0 1750n 0 1751n {dvdd} 2750n {dvdd} 2751n 0 3250n 0 3251n {dvdd} 3750n {dvdd} 3751n 0 4250n 0 4251n {dvdd})
+vd2 d2s 0 pwl(0 0 1750n 0 1751n {dvdd} 2750n {dvdd} 2751n 0 3250n 0 3251n {dvdd})
 rd2 d2s d2 1k
-vd3 d3s 0 pwl(0 0 1750n 0 1751n {dvdd} 2750n {dvdd} 2751n 0 3250n 0 3251n {dvdd} 3750n {dvdd} 3751n 0 4250n 0 4251n {dvdd})
+vd3 d3s 0 pwl(0 0 1750n 0 1751n {dvdd} 2750n {dvdd} 2751n 0 3250n 0 3251n {dvdd})
 rd3 d3s d3 1k
-vd4 d4s 0 pwl(0 0 1750n 0 1751n {dvdd} 2750n {dvdd} 2751n 0 3250n 0 3251n {dvdd} 3750n {dvdd} 3751n 0 4250n 0 4251n {dvdd})
+vd4 d4s 0 pwl(0 0 1750n 0 1751n {dvdd} 2750n {dvdd} 2751n 0 3250n 0 3251n {dvdd})
 rd4 d4s d4 1k
-vd5 d5s 0 pwl(0 0 1750n 0 1751n {dvdd} 2750n {dvdd} 2751n 0 3250n 0 3251n {dvdd} 3750n {dvdd} 3751n 0 4250n 0 4251n {dvdd})
+vd5 d5s 0 pwl(0 0 1750n 0 1751n {dvdd} 2750n {dvdd} 2751n 0 3250n 0 3251n {dvdd})
 rd5 d5s d5 1k
-vd6 d6s 0 pwl(0 0 1750n 0 1751n {dvdd} 2750n {dvdd} 2751n 0 3250n 0 3251n {dvdd} 3750n {dvdd} 3751n 0 4250n 0 4251n {dvdd})
+vd6 d6s 0 pwl(0 0 1750n 0 1751n {dvdd} 2750n {dvdd} 2751n 0 3250n 0 3251n {dvdd})
 rd6 d6s d6 1k
-vd7 d7s 0 pwl(0 0 2750n 0 2751n {dvdd} 3250n {dvdd} 3251n 0 3750n 0 3751n {dvdd} 4250n {dvdd} 4251n 0)
+vd7 d7s 0 pwl(0 0 2750n 0 2751n {dvdd} 3250n {dvdd} 3251n 0)
 rd7 d7s d7 1k
 
 * DUT AND LOADS
@@ -54,7 +54,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(loadp) v(xdut.xcore.xdrv7.gp) v(xdut.xcore.xdrv15.gp) v(xdut.xcore.xdrv16.gp) v(xdut.xcore.xdrv17.gp) v(xdut.xcore.xdrv18.gp) v(xdut.xcore.xdrv7.gn) v(xdut.xcore.xdrv15.gn) v(xdut.xcore.xdrv16.gn) v(xdut.xcore.xdrv17.gn) v(xdut.xcore.xdrv18.gn)
-tran 0.2n 5u
+tran 0.5n 3.8u
 let gp7 = v(xdut.xcore.xdrv7.gp)
 let gn7 = v(xdut.xcore.xdrv7.gn)
 let gp15 = v(xdut.xcore.xdrv15.gp)

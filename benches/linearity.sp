@@ -1,4 +1,4 @@
-Alodac linearity: endpoint INL and DNL over the 256 codes in both ranges
+Alodac linearity: the 19 cell currents of both ranges, with whole-circuit codes that check their sum
 .include circuits/alodac_array.sp
 .include circuits/alodac_ref.sp
 .include circuits/alodac_bias.sp
@@ -14,7 +14,7 @@ rref iref 0 10meg
 cref iref 0 5p
 
 * CODE
-* vcode is the sweep variable, not a circuit node; each driver input follows one bit of it through 1 kOhm.
+* vcode carries the code; each driver input follows one bit of it through 1 kOhm.
 vcode code 0 0
 vrange rangesrc 0 {dvdd}
 rrange rangesrc range 1k
@@ -70,19 +70,82 @@ cln loadn 0 10p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vmp) i(vmn) v(iref)
 
-* 1.0 mA range
-dc vcode 0 255 1
+* 1.0 mA RANGE
+alter vcode dc=0
+op
+* every cell flows through its OUTN switch at code 0
+let cell0 = @n.xdut.xdrv0.xswn.nsg13_hv_pmos[ids]
+let cell1 = @n.xdut.xdrv1.xswn.nsg13_hv_pmos[ids]
+let cell2 = @n.xdut.xdrv2.xswn.nsg13_hv_pmos[ids]
+let cell3 = @n.xdut.xdrv3.xswn.nsg13_hv_pmos[ids]
+let cell4 = @n.xdut.xdrv4.xswn.nsg13_hv_pmos[ids]
+let cell5 = @n.xdut.xdrv5.xswn.nsg13_hv_pmos[ids]
+let cell6 = @n.xdut.xdrv6.xswn.nsg13_hv_pmos[ids]
+let cell7 = @n.xdut.xdrv7.xswn.nsg13_hv_pmos[ids]
+let cell8 = @n.xdut.xdrv8.xswn.nsg13_hv_pmos[ids]
+let cell9 = @n.xdut.xdrv9.xswn.nsg13_hv_pmos[ids]
+let cell10 = @n.xdut.xdrv10.xswn.nsg13_hv_pmos[ids]
+let cell11 = @n.xdut.xdrv11.xswn.nsg13_hv_pmos[ids]
+let cell12 = @n.xdut.xdrv12.xswn.nsg13_hv_pmos[ids]
+let cell13 = @n.xdut.xdrv13.xswn.nsg13_hv_pmos[ids]
+let cell14 = @n.xdut.xdrv14.xswn.nsg13_hv_pmos[ids]
+let cell15 = @n.xdut.xdrv15.xswn.nsg13_hv_pmos[ids]
+let cell16 = @n.xdut.xdrv16.xswn.nsg13_hv_pmos[ids]
+let cell17 = @n.xdut.xdrv17.xswn.nsg13_hv_pmos[ids]
+let cell18 = @n.xdut.xdrv18.xswn.nsg13_hv_pmos[ids]
 let ip = i(vmp)
-let in = i(vmn)
-wrdata linearity_hi.txt ip in
+wrdata linearity_cells_hi.txt cell0 cell1 cell2 cell3 cell4 cell5 cell6 cell7 cell8 cell9 cell10 cell11 cell12 cell13 cell14 cell15 cell16 cell17 cell18 ip
+alter vcode dc=127
+op
+let ip = i(vmp)
+wrdata linearity_hi_127.txt ip
+alter vcode dc=128
+op
+let ip = i(vmp)
+wrdata linearity_hi_128.txt ip
+alter vcode dc=255
+op
+let ip = i(vmp)
+wrdata linearity_hi_255.txt ip
 
-* 200 uA range
+* 200 uA RANGE
 alter vrange dc=0
-dc vcode 0 255 1
+alter vcode dc=0
+op
+let cell0 = @n.xdut.xdrv0.xswn.nsg13_hv_pmos[ids]
+let cell1 = @n.xdut.xdrv1.xswn.nsg13_hv_pmos[ids]
+let cell2 = @n.xdut.xdrv2.xswn.nsg13_hv_pmos[ids]
+let cell3 = @n.xdut.xdrv3.xswn.nsg13_hv_pmos[ids]
+let cell4 = @n.xdut.xdrv4.xswn.nsg13_hv_pmos[ids]
+let cell5 = @n.xdut.xdrv5.xswn.nsg13_hv_pmos[ids]
+let cell6 = @n.xdut.xdrv6.xswn.nsg13_hv_pmos[ids]
+let cell7 = @n.xdut.xdrv7.xswn.nsg13_hv_pmos[ids]
+let cell8 = @n.xdut.xdrv8.xswn.nsg13_hv_pmos[ids]
+let cell9 = @n.xdut.xdrv9.xswn.nsg13_hv_pmos[ids]
+let cell10 = @n.xdut.xdrv10.xswn.nsg13_hv_pmos[ids]
+let cell11 = @n.xdut.xdrv11.xswn.nsg13_hv_pmos[ids]
+let cell12 = @n.xdut.xdrv12.xswn.nsg13_hv_pmos[ids]
+let cell13 = @n.xdut.xdrv13.xswn.nsg13_hv_pmos[ids]
+let cell14 = @n.xdut.xdrv14.xswn.nsg13_hv_pmos[ids]
+let cell15 = @n.xdut.xdrv15.xswn.nsg13_hv_pmos[ids]
+let cell16 = @n.xdut.xdrv16.xswn.nsg13_hv_pmos[ids]
+let cell17 = @n.xdut.xdrv17.xswn.nsg13_hv_pmos[ids]
+let cell18 = @n.xdut.xdrv18.xswn.nsg13_hv_pmos[ids]
 let ip = i(vmp)
-let in = i(vmn)
-wrdata linearity_lo.txt ip in
+wrdata linearity_cells_lo.txt cell0 cell1 cell2 cell3 cell4 cell5 cell6 cell7 cell8 cell9 cell10 cell11 cell12 cell13 cell14 cell15 cell16 cell17 cell18 ip
+alter vcode dc=127
+op
+let ip = i(vmp)
+wrdata linearity_lo_127.txt ip
+alter vcode dc=128
+op
+let ip = i(vmp)
+wrdata linearity_lo_128.txt ip
+alter vcode dc=255
+op
+let ip = i(vmp)
+wrdata linearity_lo_255.txt ip
+
 .endc
 .end

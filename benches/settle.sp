@@ -52,7 +52,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(t0) v(range) v(loadp)
-tran 0.5n 9u
+tran 2n 9u
 wrdata settle.txt v(t0) v(range) v(loadp)
 .endc
 .end

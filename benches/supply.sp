@@ -52,13 +52,14 @@ cln loadn 0 10p
 .control
 set num_threads=1
 save i(vavdd) i(vdvdd) i(vmp) i(vmn)
-tran 2n 6u
-* two clock periods long after the code settled
-meas tran iavdd avg i(vavdd) from=5u to=6u
-meas tran idvdd avg i(vdvdd) from=5u to=6u
-meas tran iout avg par('i(vmp) + i(vmn)') from=5u to=6u
-let isupply = (-iavdd - idvdd - iout) * 1e6
-let isteered = iout * 1e6
+tran 2n 4u
+* two clock periods, 1 us after the code was taken
+meas tran iavdd avg i(vavdd) from=3u to=4u
+meas tran idvdd avg i(vdvdd) from=3u to=4u
+meas tran ioutp avg i(vmp) from=3u to=4u
+meas tran ioutn avg i(vmn) from=3u to=4u
+let isupply = (-iavdd - idvdd - ioutp - ioutn) * 1e6
+let isteered = (ioutp + ioutn) * 1e6
 echo "i_supply_ua = $&isupply"
 echo "i_steered_ua = $&isteered"
 .endc

@@ -75,7 +75,7 @@ def test_worst_transition_in_either_order(tmp_path, capsys, first, second):
 def test_stuck_lsb_switch_fails():
     time, clock, output, gates = record()
     gates[LSBS[0]] = (np.full_like(time, 3.3), np.zeros_like(time))
-    with pytest.raises(MeasurementError, match="crossings"):
+    with pytest.raises(MeasurementError, match="did not change over"):
         transitions(time, clock, output, gates)
 
 

@@ -50,38 +50,85 @@ def test_wrong_number_of_codes_fails():
         endpoint_linearity(LSB * np.arange(255))
 
 
-def write_run(folder, hi, lo, codes=CODES):
-    for tag, current in (("hi", hi), ("lo", lo)):
-        write_table(folder / f"linearity_{tag}.txt", ["v-sweep", "ip", "in"],
-                    [codes.astype(float), current, current[::-1]])
+UNITS = np.array([16] * 15 + [1, 2, 4, 8], dtype=float)
+UNIT = LSB
+
+
+def test_ideal_cells_build_a_ramp():
+    current = linearity.code_currents(UNIT * UNITS)
+    assert np.allclose(current, UNIT * CODES)
+
+
+def test_code_matrix_counts_units():
+    assert np.array_equal(linearity.code_matrix() @ UNITS, CODES)
+
+
+def test_unary_cell_error_gives_known_inl():
+    cells = UNIT * UNITS
+    cells[0] *= 1.05           # first unary cell 0.8 LSB heavy
+    inl, dnl, _ = endpoint_linearity(linearity.code_currents(cells))
+    # the endpoint line runs to 255.8 LSB, so the peak is at code 16
+    assert worst(inl) == pytest.approx(16.8 * 255 / 255.8 - 16, rel=1e-9)
+    assert dnl[15] == pytest.approx(1.8 * 255 / 255.8 - 1, rel=1e-9)
+
+
+@pytest.mark.parametrize("heavy, light, expected", [(0, 1, 16.8 * 255 / 255.48 - 16), (1, 0, 32.48 * 255 / 255.48 - 32)])
+def test_two_unequal_cells_in_either_order(heavy, light, expected):
+    # +0.8 LSB and -0.32 LSB; the peak follows whichever cell comes first in the code
+    cells = UNIT * UNITS
+    cells[heavy] *= 1.05
+    cells[light] *= 0.98
+    inl, _, _ = endpoint_linearity(linearity.code_currents(cells))
+    assert worst(inl) == pytest.approx(expected, rel=1e-9)
+
+
+def test_dead_cell_fails():
+    cells = UNIT * UNITS
+    cells[3] = 0.0
+    with pytest.raises(MeasurementError, match="not positive"):
+        linearity.code_currents(cells)
+
+
+def write_run(folder, cells_hi, cells_lo, checks=None):
+    names = [f"cell{k}" for k in range(19)]
+    for tag, cells in (("hi", cells_hi), ("lo", cells_lo)):
+        current = linearity.code_currents(cells)
+        write_table(folder / f"linearity_cells_{tag}.txt", names + ["ip"], [[value] for value in cells] + [[0.0]])
+        for code in (127, 128, 255):
+            value = current[code] if checks is None else checks(tag, code, current[code])
+            write_table(folder / f"linearity_{tag}_{code}.txt", ["ip"], [[value]])
 
 
 def test_measure_prints_both_ranges(tmp_path, capsys):
-    bow = 0.4 * CODES * (255 - CODES) / (127.5 * 127.5)
-    write_run(tmp_path, LSB * (CODES + bow), LSB / 5 * (CODES - bow))
+    heavy = UNIT * UNITS
+    heavy[7] *= 1.02
+    write_run(tmp_path, heavy, heavy / 5)
     linearity.measure(str(tmp_path))
     out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(out["inl_hi_lsb"]) == pytest.approx(0.4 * 127 * 128 / 127.5 ** 2, rel=1e-4)
-    assert float(out["inl_lo_lsb"]) == pytest.approx(0.4 * 127 * 128 / 127.5 ** 2, rel=1e-4)
-    assert float(out["lsb_hi_ua"]) == pytest.approx(3.92, rel=1e-4)
-    assert float(out["lsb_lo_ua"]) == pytest.approx(0.784, rel=1e-4)
+    expected = worst(endpoint_linearity(linearity.code_currents(heavy))[0])
+    assert float(out["inl_hi_lsb"]) == pytest.approx(expected, rel=1e-4)
+    assert float(out["inl_lo_lsb"]) == pytest.approx(expected, rel=1e-4)
+    assert float(out["lsb_lo_ua"]) == pytest.approx(3.92 * (1 + 0.02 * 16 / 255) / 5, rel=1e-4)
+    assert float(out["sum_error_hi_lsb"]) == pytest.approx(0, abs=1e-6)
 
 
-def test_reversed_sweep_fails(tmp_path):
-    write_run(tmp_path, LSB * CODES, LSB * CODES, codes=CODES[::-1])
-    with pytest.raises(MeasurementError, match="sweep"):
+def test_codes_that_disagree_with_their_cells_fail(tmp_path):
+    write_run(tmp_path, UNIT * UNITS, UNIT * UNITS / 5,
+              checks=lambda tag, code, value: value + (0.3 * UNIT / 5 if (tag, code) == ("lo", 128) else 0.0))
+    with pytest.raises(MeasurementError, match="sum of their cells"):
         linearity.measure(str(tmp_path))
 
 
-def test_missing_range_fails(tmp_path):
-    write_run(tmp_path, LSB * CODES, LSB * CODES)
-    (tmp_path / "linearity_lo.txt").unlink()
+def test_missing_check_code_fails(tmp_path):
+    write_run(tmp_path, UNIT * UNITS, UNIT * UNITS / 5)
+    (tmp_path / "linearity_hi_255.txt").unlink()
     with pytest.raises(MeasurementError, match="no such file"):
         linearity.measure(str(tmp_path))
 
 
-def test_short_sweep_fails(tmp_path):
-    write_table(tmp_path / "linearity_hi.txt", ["v-sweep", "ip"], [np.arange(100.0), LSB * np.arange(100)])
-    write_table(tmp_path / "linearity_lo.txt", ["v-sweep", "ip"], [CODES * 1.0, LSB * CODES])
-    with pytest.raises(MeasurementError, match="rows"):
+def test_short_cell_file_fails(tmp_path):
+    write_run(tmp_path, UNIT * UNITS, UNIT * UNITS / 5)
+    write_table(tmp_path / "linearity_cells_lo.txt", [f"cell{k}" for k in range(18)] + ["ip"],
+                [[UNIT]] * 18 + [[0.0]])
+    with pytest.raises(MeasurementError, match="no column cell18"):
         linearity.measure(str(tmp_path))

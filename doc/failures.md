@@ -1,0 +1,29 @@
+# Design failures
+
+Each failure met while building the first cut, with its cause and the fix that went in.
+
+## Circuits
+
+**Plan's cascode-bias stack had no operating point.** The plan made VCASC from a source finger on VBP above a diode-connected cascode, sunk by IB2. Both ends of that stack set a current. At tt with VBP held at the replica's 2.422 V, 1, 12 and 13 fingers drove VCASC below VSS, and 14 fingers put the source finger in triode (V_SD - V_DSsat = -0.045 V). Fix: each generator is now a PMOS held in triode, gate on the generated node, in series with 13 diode-connected array cascodes at the array's density. Its V_SD (0.348 V at tt) is the V_SD of every array source finger.
+
+**Kit wire elements refused in a listed cell.** The sign-off netlister stops on `Rparasitic` inside a listed cell ("has no .subckt Rparasitic"). Fix: wire resistances in the array are plain resistors with the metal temperature coefficient of the kit's `Rparasitic` (tc1 = 0.00353), and the IB2 and IB3 wires of the bias block were folded into their nets. The kit's `cparasitic` is accepted and stays.
+
+**Operating point at -40 C never converged.** The whole circuit, and the array with its bias alone, ran for over 5 minutes in the first operating point at -40 C without an answer, while 27 C took 10 s. Fix: the simulator options carry `rshunt=1e12` (1 pA/V on every node, under 1e-5 of a finger's current) and `klu`. With either, the array converges in 12 to 14 s at -40 C.
+
+**Junctions forward biased at the start of a transient.** Bench sources held CELL at 1.8 V, and the IREF source at 10 uA, while AVDD was still 0 V, so the cell drains conducted into the n-well and IREF rose to 17 V in the first operating point. Fix: these bench sources ramp with the supplies.
+
+**VBP decoupling slowed the range change.** A 16 pF PMOS capacitor from VBP to AVDD made recovery after a RANGE edge slower (1.16 and 1.06 us against 0.99 and 0.89 us at tt), because the kick charge is restored through the replica's 0.3 mS over the larger capacitance. Fix: no capacitor was added. VBP is held by the 1275 source-finger gates, about 50 pF.
+
+**PMOS bias mirror above the overdrive window.** The reference's cascode-bias mirror first ran at V_OV 0.38 V. Fix: widened to W/L 4, V_OV 0.26 V.
+
+**Switch skew of about 180 ps.** The driver's two switch gates see one more DVDD inverter on one side, and on a falling input a latch NMOS still fights the latch until that inverter falls. Weakening the first inverter's PMOS made the skew depend strongly on the corner (52 to 683 ps with 1 um), so it was left at 2 um. The glitch stretch goal stays open; retiming after the level shifter is the likely fix.
+
+## Benches and scripts
+
+**Whole-circuit code sweep too slow.** A `.dc` sweep over the codes needed gmin stepping at every code, because each code flips driver latches, at 14 to 24 s a code: about 2 to 3 hours for one sample of both ranges. Fix: the linearity bench takes the 19 cell currents from the transistors at code 0 and builds the codes from them, which holds because the array always carries its whole current whatever the code. Codes 0, 127, 128 and 255 of each range are also solved as the whole circuit, and the script refuses a run where they differ from the sum of their cells by more than 0.1 LSB.
+
+**Figures from measure statements.** `meas` prints its own name and value, which the sign-off takes as figures. Fix: bench figures are computed with `let` and printed with `echo` where only the final figure is wanted.
+
+**Yosys left the register outputs undriven.** `check -assert` failed with "T/B used but has no driver" because the mapped flip-flops were unknown cells. Fix: the synthesis script reads the Liberty file with `read_liberty -lib` first.
+
+**A `<` inside a control-section `let` was read as a redirection.** Fix: the comparisons use `lt` and `gt`.
