@@ -11,7 +11,7 @@ DECODER := build/decoder/alodac_decoder.sp
 # The sign-off runs the measurement scripts with the first python3 on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all decoder decks test check sim blocks crossings va plots clean
+.PHONY: all decoder decks generated test check sim blocks va clean
 
 # MAIN JOB
 all: $(VENV) decoder
@@ -31,16 +31,22 @@ $(DECODER): rtl/alodac_decoder.sv scripts/synth_decoder.sh scripts/decoder_spice
 	$(PYTHON) scripts/decoder_spice.py build/decoder/alodac_decoder.json $(DECODER)
 
 # GENERATED SOURCES
-# The array and the function deck are committed; this target rewrites them from their generators.
+# The array and the function deck are committed; decks rewrites them from their generators,
+# and generated writes fresh copies under build/ for the sign-off to compare.
 decks: | $(VENV)
 	$(PYTHON) scripts/gen_array.py circuits/alodac_array.sp
 	$(PYTHON) scripts/gen_function_deck.py benches/function.sp
+
+generated: | $(VENV)
+	mkdir -p build/generated
+	$(PYTHON) scripts/gen_array.py build/generated/alodac_array.sp
+	$(PYTHON) scripts/gen_function_deck.py build/generated/function.sp
 
 # TESTS AND SIGN-OFF
 test: | $(VENV)
 	$(PYTHON) -m pytest -q tests
 
-check: test decoder
+check: test decoder generated
 	signoff run $(CONFIG)
 
 # ONE BENCH AT ONE CORNER

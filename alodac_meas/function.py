@@ -38,8 +38,9 @@ def judge(time, clock, bits, range_pin, output, expected=None, wait=RANGE_WAIT_P
         if seen[:len(expected)] != expected:
             raise MeasurementError(f"the bench applied {len(seen)} codes that differ from its sequence of {len(expected)}")
 
+    # RANGE rises with the supply when it starts high, so edges before the first clock are not range changes
     half = 0.5 * np.max(clock)
-    range_edges = [when for when, _ in crossings(time, range_pin, half)]
+    range_edges = [when for when, _ in crossings(time, range_pin, half) if when > samples[0][0]]
 
     # settled value of each period, read before the next edge
     periods = []

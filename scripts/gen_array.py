@@ -164,7 +164,8 @@ def netlist():
 
 
 def main():
-    target = pathlib.Path(__file__).resolve().parent.parent / "circuits" / "alodac_array.sp"
+    default = pathlib.Path(__file__).resolve().parent.parent / "circuits" / "alodac_array.sp"
+    target = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else default
     target.write_text(netlist())
 
 

@@ -76,7 +76,7 @@ def main(out):
         "set wr_singlescale",
         "set wr_vecnames",
         "save v(clk) v(range) v(loadp) " + " ".join(f"v(d{bit})" for bit in range(8)),
-        f"tran 2n {stop * 1e9:.0f}n",
+        f"tran 5n {stop * 1e9:.0f}n",
         "wrdata function.txt v(clk) v(range) v(loadp) " + " ".join(f"v(d{bit})" for bit in range(8)),
         ".endc",
         ".end",

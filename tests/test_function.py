@@ -20,7 +20,8 @@ def run(code_map=None, tau_to_lo=200e-9, tau_to_hi=150e-9, fs_lo=200e-6, periods
     time = np.arange(0, stop, STEP)
     clock = np.where(((time - FIRST_EDGE_S) % CLOCK_PERIOD_S < CLOCK_PERIOD_S / 2) & (time >= FIRST_EDGE_S), DVDD, 0.0)
     bits = [np.zeros_like(time) for _ in range(8)]
-    range_pin = np.full_like(time, DVDD if periods[0][0] else 0.0)
+    # RANGE starts with the supply ramp over the first microsecond, as in the bench
+    range_pin = (DVDD if periods[0][0] else 0.0) * np.clip(time / 1e-6, 0.0, 1.0)
     codes = np.zeros_like(time)
     lsb = np.full_like(time, 1e-3 / 255 if periods[0][0] else fs_lo / 255)
     tau = np.full_like(time, TAU)
