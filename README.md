@@ -52,7 +52,35 @@ Two commands do everything on a fresh machine:
 
 ## Results
 
-RESULTS_TABLE
+We take every figure below from the schematic (no layout is drawn yet), in the sign-off run (`make check`) of 2026-12-25 on commit a076ced. Linearity is the worst of 8 mismatch samples at each corner, and a row with three corners gives the worst of them. Rows for the model, the logic bench and the flow are not built yet and stand in `signoff/pending`.
+
+| Row | Limit | Figure | Corner | Run | View |
+|---|---|---|---|---|---|
+| inl_hi | at most 1.0 LSB | 0.104 LSB | slow_cold, sample 4 | make check, a076ced | schematic |
+| inl_lo | at most 1.0 LSB | 0.231 LSB | slow_cold, sample 5 | make check, a076ced | schematic |
+| dnl_hi | at most 0.5 LSB | 0.105 LSB | slow_cold, sample 4 | make check, a076ced | schematic |
+| dnl_lo | at most 0.5 LSB | 0.239 LSB | slow_cold, sample 8 | make check, a076ced | schematic |
+| inl_hi_stretch, inl_lo_stretch | at most 0.5 LSB | 0.104 and 0.231 LSB | slow_cold | make check, a076ced | schematic |
+| ratio | 4.95 to 5.05 | 4.999 to 5.000 | fast_hot (4.999) | make check, a076ced | schematic, not the extracted array |
+| drift_hi | at most 1.5% | 0.156% | fast_hot | make check, a076ced | schematic |
+| drift_lo | at most 1.5% | 0.177% | fast_hot | make check, a076ced | schematic |
+| compliance_hi | at most 0.5% | 0.0009% | slow_cold | make check, a076ced | schematic |
+| compliance_lo | at most 0.5% | 0.0010% | slow_cold | make check, a076ced | schematic |
+| settle_hi | at most 250 ns | 149.3 ns | slow_cold | make check, a076ced | schematic |
+| settle_lo | at most 250 ns | 117.6 ns | slow_cold | make check, a076ced | schematic |
+| supply | at most 200 uA | 70.7 uA | tt | make check, a076ced | schematic |
+| glitch_stretch | at most 5 pVs | 21.3 pVs, not met | tt | make check, a076ced | schematic |
+| function_fs_hi | 980 to 1020 uA | 993.2 uA | tt | make check, a076ced | schematic |
+| function_fs_lo | 196 to 204 uA | 198.6 uA | tt | make check, a076ced | schematic |
+| function_codes | 0 codes missed | 0 | every corner | make check, a076ced | schematic |
+| saturation_margin | at least 0.1 V | 0.146 V | slow_cold | make check, a076ced | schematic |
+| rail_doubled | at most 0.1% | 0.0012% | fast_hot | make check, a076ced | schematic |
+| iref_pin | at most 0.8 V | 0.728 V | tt | make check, a076ced | schematic |
+| range_recovery_to_lo | at most 2 us | 1.12 us | fast_hot | make check, a076ced | schematic |
+| range_recovery_to_hi | at most 2 us | 1.20 us | fast_hot | make check, a076ced | schematic |
+| crossing_flips | 0 missed flips | 0 | every corner, AVDD crossed | signoff sim, 2026-12-25 | schematic |
+
+The glitch stretch goal is missed because the two switch gates of a driver cross about 280 ps apart. The last six rows are the project's own, each holding a fix from the design review.
 
 ## Documents
 

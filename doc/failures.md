@@ -27,3 +27,7 @@ Each failure met while building the first cut, with its cause and the fix that w
 **Yosys left the register outputs undriven.** `check -assert` failed with "T/B used but has no driver" because the mapped flip-flops were unknown cells. Fix: the synthesis script reads the Liberty file with `read_liberty -lib` first.
 
 **A `<` inside a control-section `let` was read as a redirection.** Fix: the comparisons use `lt` and `gt`.
+
+**The function script took the supply ramp for a RANGE edge.** RANGE starts high, so it rises with DVDD over the first microsecond, and the script counted that rise as a range change and refused the run ("the code moved during the wait after the RANGE edge at 0.50 us"). Fix: only RANGE edges after the first clock edge count, and the script's test record now ramps RANGE with the supply as the bench does.
+
+**The crossing row was refused before it ran.** The sign-off requires a deck to use `{vdd}` where a row runs at the corners, and the crossing bench sets AVDD to 6.6 V less the corner's supply. Fix: the row states in its reason that the bench crosses the supply on purpose.
