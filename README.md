@@ -82,6 +82,13 @@ We take every figure below from the schematic (no layout is drawn yet), in the s
 
 The glitch stretch goal is missed because the two switch gates of a driver cross about 280 ps apart. The last six rows are the project's own, each holding a fix from the design review.
 
+## Not built yet
+
+The model, the logic bench and flow, the drawn array and the datasheet are still to come, and each stands in `signoff/pending`. Two rules hold for the drawn array:
+
+- The array's AVDD mesh resistance, computed from its drawn mesh, vias and straps, stays in the schematic and in the extracted-array simulations as a distributed resistance, and a run that lacks it must fail. A capacitance-only extraction can't see the rail drop, which moves the range ratio.
+- INL in both ranges at all three corners is rerun on the extracted array with that resistance, because the ratio can't show a drop pattern that cancels at code 255.
+
 ## Documents
 
 - `doc/design_review.rst`: the findings of the design review of the plan, with the run that covers each.
