@@ -31,16 +31,16 @@ $(DECODER): rtl/alodac_decoder.sv scripts/synth_decoder.sh scripts/decoder_spice
 	$(PYTHON) scripts/decoder_spice.py build/decoder/alodac_decoder.json $(DECODER)
 
 # GENERATED SOURCES
-# The array and the function deck are committed; decks rewrites them from their generators,
-# and generated writes fresh copies under build/ for the sign-off to compare.
-decks: | $(VENV)
-	$(PYTHON) scripts/gen_array.py circuits/alodac_array.sp
-	$(PYTHON) scripts/gen_function_deck.py benches/function.sp
-
+# The array and the function deck are committed. generated writes fresh copies under build/
+# for the sign-off to compare, and decks copies them over the committed ones.
 generated: | $(VENV)
 	mkdir -p build/generated
 	$(PYTHON) scripts/gen_array.py build/generated/alodac_array.sp
 	$(PYTHON) scripts/gen_function_deck.py build/generated/function.sp
+
+decks: generated
+	cp build/generated/alodac_array.sp circuits/alodac_array.sp
+	cp build/generated/function.sp benches/function.sp
 
 # TESTS AND SIGN-OFF
 test: | $(VENV)

@@ -45,9 +45,10 @@ def transitions(time, clock, output, gates):
     half = 0.5 * np.max(clock)
     rising = [when for when, direction in crossings(time, clock, half) if direction > 0]
     results = {"up": [], "down": []}
+    msb_level = 0.5 * np.max(gates[MSB][0])
+    msb_changes = [when for when, _ in crossings(time, gates[MSB][0], msb_level)]
     for edge, following in zip(rising, rising[1:] + [time[-1]]):
-        level = 0.5 * np.max(gates[MSB][0])
-        if not any(edge <= when <= following for when, _ in crossings(time, gates[MSB][0], level)):
+        if not any(edge <= when <= following for when in msb_changes):
             continue
         found = switch_crossings(time, gates, edge, following)
         way = "up" if found[MSB][1] < 0 else "down"

@@ -71,81 +71,29 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* 1.0 mA RANGE
-alter vcode dc=0
-op
-* every cell flows through its OUTN switch at code 0
-let cell0 = @n.xdut.xdrv0.xswn.nsg13_hv_pmos[ids]
-let cell1 = @n.xdut.xdrv1.xswn.nsg13_hv_pmos[ids]
-let cell2 = @n.xdut.xdrv2.xswn.nsg13_hv_pmos[ids]
-let cell3 = @n.xdut.xdrv3.xswn.nsg13_hv_pmos[ids]
-let cell4 = @n.xdut.xdrv4.xswn.nsg13_hv_pmos[ids]
-let cell5 = @n.xdut.xdrv5.xswn.nsg13_hv_pmos[ids]
-let cell6 = @n.xdut.xdrv6.xswn.nsg13_hv_pmos[ids]
-let cell7 = @n.xdut.xdrv7.xswn.nsg13_hv_pmos[ids]
-let cell8 = @n.xdut.xdrv8.xswn.nsg13_hv_pmos[ids]
-let cell9 = @n.xdut.xdrv9.xswn.nsg13_hv_pmos[ids]
-let cell10 = @n.xdut.xdrv10.xswn.nsg13_hv_pmos[ids]
-let cell11 = @n.xdut.xdrv11.xswn.nsg13_hv_pmos[ids]
-let cell12 = @n.xdut.xdrv12.xswn.nsg13_hv_pmos[ids]
-let cell13 = @n.xdut.xdrv13.xswn.nsg13_hv_pmos[ids]
-let cell14 = @n.xdut.xdrv14.xswn.nsg13_hv_pmos[ids]
-let cell15 = @n.xdut.xdrv15.xswn.nsg13_hv_pmos[ids]
-let cell16 = @n.xdut.xdrv16.xswn.nsg13_hv_pmos[ids]
-let cell17 = @n.xdut.xdrv17.xswn.nsg13_hv_pmos[ids]
-let cell18 = @n.xdut.xdrv18.xswn.nsg13_hv_pmos[ids]
-let ip = i(vmp)
-wrdata linearity_cells_hi.txt cell0 cell1 cell2 cell3 cell4 cell5 cell6 cell7 cell8 cell9 cell10 cell11 cell12 cell13 cell14 cell15 cell16 cell17 cell18 ip
-alter vcode dc=127
-op
-let ip = i(vmp)
-wrdata linearity_hi_127.txt ip
-alter vcode dc=128
-op
-let ip = i(vmp)
-wrdata linearity_hi_128.txt ip
-alter vcode dc=255
-op
-let ip = i(vmp)
-wrdata linearity_hi_255.txt ip
+* BOTH RANGES
+* RANGE starts high and falls after the first pass.
+foreach tag hi lo
+  alter vcode dc=0
+  op
 
-* 200 uA RANGE
-alter vrange dc=0
-alter vcode dc=0
-op
-let cell0 = @n.xdut.xdrv0.xswn.nsg13_hv_pmos[ids]
-let cell1 = @n.xdut.xdrv1.xswn.nsg13_hv_pmos[ids]
-let cell2 = @n.xdut.xdrv2.xswn.nsg13_hv_pmos[ids]
-let cell3 = @n.xdut.xdrv3.xswn.nsg13_hv_pmos[ids]
-let cell4 = @n.xdut.xdrv4.xswn.nsg13_hv_pmos[ids]
-let cell5 = @n.xdut.xdrv5.xswn.nsg13_hv_pmos[ids]
-let cell6 = @n.xdut.xdrv6.xswn.nsg13_hv_pmos[ids]
-let cell7 = @n.xdut.xdrv7.xswn.nsg13_hv_pmos[ids]
-let cell8 = @n.xdut.xdrv8.xswn.nsg13_hv_pmos[ids]
-let cell9 = @n.xdut.xdrv9.xswn.nsg13_hv_pmos[ids]
-let cell10 = @n.xdut.xdrv10.xswn.nsg13_hv_pmos[ids]
-let cell11 = @n.xdut.xdrv11.xswn.nsg13_hv_pmos[ids]
-let cell12 = @n.xdut.xdrv12.xswn.nsg13_hv_pmos[ids]
-let cell13 = @n.xdut.xdrv13.xswn.nsg13_hv_pmos[ids]
-let cell14 = @n.xdut.xdrv14.xswn.nsg13_hv_pmos[ids]
-let cell15 = @n.xdut.xdrv15.xswn.nsg13_hv_pmos[ids]
-let cell16 = @n.xdut.xdrv16.xswn.nsg13_hv_pmos[ids]
-let cell17 = @n.xdut.xdrv17.xswn.nsg13_hv_pmos[ids]
-let cell18 = @n.xdut.xdrv18.xswn.nsg13_hv_pmos[ids]
-let ip = i(vmp)
-wrdata linearity_cells_lo.txt cell0 cell1 cell2 cell3 cell4 cell5 cell6 cell7 cell8 cell9 cell10 cell11 cell12 cell13 cell14 cell15 cell16 cell17 cell18 ip
-alter vcode dc=127
-op
-let ip = i(vmp)
-wrdata linearity_lo_127.txt ip
-alter vcode dc=128
-op
-let ip = i(vmp)
-wrdata linearity_lo_128.txt ip
-alter vcode dc=255
-op
-let ip = i(vmp)
-wrdata linearity_lo_255.txt ip
+  * every cell flows through its OUTN switch at code 0
+  foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
+    let cell{$k} = @n.xdut.xdrv{$k}.xswn.nsg13_hv_pmos[ids]
+  end
+  let ip = i(vmp)
+  wrdata linearity_cells_{$tag}.txt cell0 cell1 cell2 cell3 cell4 cell5 cell6 cell7 cell8 cell9 cell10 cell11 cell12 cell13 cell14 cell15 cell16 cell17 cell18 ip
+
+  * whole-circuit codes that check the sum of the cells
+  foreach code 127 128 255
+    alter vcode dc=$code
+    op
+    let ip = i(vmp)
+    wrdata linearity_{$tag}_{$code}.txt ip
+  end
+
+  alter vrange dc=0
+end
 
 .endc
 .end
