@@ -68,7 +68,7 @@ Every figure below is from the schematic, since no layout is drawn yet. Unless a
      - The plan's cascode-bias stack (source finger on VBP, diode cascode, sunk by IB2) has two current-setting ends and no good operating point.
      - high
      - Fixed. Each generator is a PMOS held in triode, gate on the generated node, W/L 5.2 um / 3.2 um, below 13 diode-connected array cascodes. Its V_SD becomes every source finger's V_SD.
-     - A DC run of the plan's stack at tt with VBP at the replica's 2.422 V: 1, 12 and 13 fingers drove VCASC below VSS and 14 fingers left the source finger at -0.045 V margin. With the fix, row saturation_margin holds at every corner (DR-4).
+     - A DC run at tt of the plan's stack, in a scratch deck that was not kept, with VBP at the replica's 2.422 V: 1, 12 and 13 fingers drove VCASC below VSS and 14 fingers left the source finger at -0.045 V margin. With the fix, row saturation_margin holds at every corner (DR-4).
    * - SR-4
      - INL is never rerun on the extracted array. Seven unary cells 1 mV high and seven 1 mV low add up to 1.1 LSB of INL while the ratio stays at 5.00.
      - medium
@@ -95,7 +95,7 @@ Plan figures are the plan's estimates. Measured figures are the CPU time of one 
    * - function
      - 3
      - 15
-     - 51.2 (16.7 at slow_cold, 17.2 at tt, 17.3 at fast_hot; 15.1 at tt when run alone)
+     - 51.2 (16.7 at slow_cold, 17.2 at tt, 17.3 at fast_hot; 15.1 at tt when run alone with ``make sim BENCH=function CORNER=tt``)
    * - ratio, drift, settle (3 each), compliance (3, since saturation_margin holds at every corner), supply, glitch (1 each)
      - 14
      - 15

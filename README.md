@@ -22,7 +22,7 @@ Each analog block is one hand-written SPICE subcircuit under `circuits/` on sg13
 
 | Block | Ports | Function |
 |---|---|---|
-| alodac_ref | AVDD VSS IREF IB1 IB2 IB3 | Low-voltage NMOS cascode mirror. IREF sits at one V_GS (0.73 V at tt). IB1 sinks 40 uA from VBP, IB2 and IB3 10 uA each. |
+| alodac_ref | AVDD VSS IREF IB1 IB2 IB3 | Low-voltage NMOS cascode mirror. IREF sits at one V_GS (0.73 V at tt on the schematic, ratio bench in the sign-off run below). IB1 sinks 40 uA from VBP, IB2 and IB3 10 uA each. |
 | alodac_bias | AVDD VCASC VCASR0 | Two identical cascode-bias generators, each a triode PMOS under 13 diode-connected array cascodes in the AVDD well. The triode device's V_SD becomes every source finger's V_SD. |
 | alodac_array | AVDD VBP VCASC VCASR CELL0..CELL18 | 255 units of 0.784 uA a finger, the 51-finger replica that sets VBP, dummies, wire loads and the AVDD mesh estimate. CELL0..14 join 16 units each, CELL15+j joins 2^j units. |
 | alodac_driver | AVDD DVDD VSS IN CELL OUTP OUTN | DVDD-to-AVDD level shifter, gate drivers that cross low, and the PMOS switch pair (W/L 60). IN high steers CELL to OUTP. |
