@@ -1,5 +1,6 @@
 Alodac compliance: full-scale change as a source moves IOUTP from 0 to 1.8 V, both ranges
 .include circuits/alodac_array.sp
+.include circuits/alodac_array_mesh.sp
 .include circuits/alodac_ref.sp
 .include circuits/alodac_bias.sp
 .include circuits/alodac_range.sp

@@ -1,5 +1,6 @@
 Alodac drift: full scale at code 255 over 3.0 to 3.6 V and -40 to 125 C against 3.3 V and 27 C
 .include circuits/alodac_array.sp
+.include circuits/alodac_array_mesh.sp
 .include circuits/alodac_ref.sp
 .include circuits/alodac_bias.sp
 .include circuits/alodac_range.sp

@@ -1,5 +1,6 @@
 Alodac glitch: mid-scale transitions 127 to 128 and back at 2 MS/s through the decoder
 .include circuits/alodac_array.sp
+.include circuits/alodac_array_mesh.sp
 .include circuits/alodac_ref.sp
 .include circuits/alodac_bias.sp
 .include circuits/alodac_range.sp

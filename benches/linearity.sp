@@ -1,5 +1,6 @@
 Alodac linearity: the 19 cell currents of both ranges, with whole-circuit codes that check their sum
 .include circuits/alodac_array.sp
+.include circuits/alodac_array_mesh.sp
 .include circuits/alodac_ref.sp
 .include circuits/alodac_bias.sp
 .include circuits/alodac_range.sp

@@ -1,5 +1,6 @@
-Alodac range ratio: full scale of both ranges at code 255, with the array's rail estimate as drawn and doubled
+Alodac range ratio: full scale of both ranges at code 255, with the array's supply mesh as drawn and doubled
 .include circuits/alodac_array.sp
+.include circuits/alodac_array_mesh.sp
 .include circuits/alodac_ref.sp
 .include circuits/alodac_bias.sp
 .include circuits/alodac_range.sp
@@ -51,10 +52,18 @@ cln loadn 0 10p
 .control
 set num_threads=1
 
-* RAIL ESTIMATE AS DRAWN
+* MESH AS DRAWN
 op
 let x = i(vmp) * 1e6
 set fs_hi = "$&x"
+
+* drop from the AVDD pin to the lowest column supply piece
+let pieces = vector(16)
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let pieces[$k] = v(xdut.avdd{$k})
+end
+let x = (v(avdd) - vecmin(pieces)) * 1e3
+set drop_mv = "$&x"
 let x = v(iref)
 set viref_hi = "$&x"
 alter vrange dc=0
@@ -66,7 +75,7 @@ set viref_lo = "$&x"
 let ratio = $fs_hi / $fs_lo
 set ratio_drawn = "$&ratio"
 
-* RAIL ESTIMATE DOUBLED
+* MESH DOUBLED
 * reset restores RANGE high
 alterparam rail_scale=2
 reset
@@ -82,6 +91,7 @@ let shift = abs(ratio2 / $ratio_drawn - 1) * 100
 echo "fs_hi_ua = $fs_hi"
 echo "fs_lo_ua = $fs_lo"
 echo "fs_ratio = $ratio_drawn"
+echo "mesh_drop_mv = $drop_mv"
 echo "viref_hi_v = $viref_hi"
 echo "viref_lo_v = $viref_lo"
 echo "fs_hi_rail2_ua = $fs_hi2"

@@ -1,5 +1,6 @@
 Alodac settling: full-scale steps 0 to 255 and back at 2 MS/s in both ranges
 .include circuits/alodac_array.sp
+.include circuits/alodac_array_mesh.sp
 .include circuits/alodac_ref.sp
 .include circuits/alodac_bias.sp
 .include circuits/alodac_range.sp

@@ -1,5 +1,6 @@
 Alodac supply current: AVDD and DVDD less the steered array current at code 128
 .include circuits/alodac_array.sp
+.include circuits/alodac_array_mesh.sp
 .include circuits/alodac_ref.sp
 .include circuits/alodac_bias.sp
 .include circuits/alodac_range.sp

@@ -1,5 +1,6 @@
 alodac_array block testbench
 .include circuits/alodac_array.sp
+.include circuits/alodac_array_mesh.sp
 
 * SOLVER
 * KLU, because Sparse 1.3 stalls in the operating point of the full array at slow_cold

@@ -1,6 +1,7 @@
 alodac_range block testbench
 .include circuits/alodac_range.sp
 .include circuits/alodac_array.sp
+.include circuits/alodac_array_mesh.sp
 
 .param avdd_level={vdd}
 
