@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from alodac_meas import function
-from alodac_meas.sequence import CLOCK_PERIOD_S, FIRST_EDGE_S, function_sequence
+from alodac_meas.sequence import CLOCK_PERIOD_S, FIRST_EDGE_S, RANGE_WAIT_PERIODS, function_sequence
 from alodac_meas.wrdata import MeasurementError
 from helpers import write_table
 
@@ -33,7 +33,7 @@ def run(code_map=None, tau_to_lo=200e-9, tau_to_hi=150e-9, fs_lo=200e-6, periods
             bits[bit] = np.where(time >= change, DVDD * ((code >> bit) & 1), bits[bit])
         if level != previous_level:
             range_pin = np.where(time >= change, DVDD * level, range_pin)
-            window = (time >= change) & (time < change + 4.7e-6)
+            window = (time >= change) & (time < change + RANGE_WAIT_PERIODS * CLOCK_PERIOD_S)
             tau = np.where(window, tau_to_hi if level else tau_to_lo, tau)
             if not range_stuck:
                 lsb = np.where(time >= change, 1e-3 / 255 if level else fs_lo / 255, lsb)
@@ -76,14 +76,14 @@ def test_recoveries_keep_their_direction_when_swapped():
 
 
 def test_one_code_a_step_off_is_counted():
-    result = judge(run(code_map=lambda level, code: code + 1 if (level, code) == (0, 64) else code))
+    result = judge(run(code_map=lambda level, code: code + 1 if (level, code) == (0, 96) else code))
     assert result["code_errors"] == 1
     assert result["worst_code_lsb"] == pytest.approx(1.0, abs=0.01)
 
 
 def test_stuck_data_bit_is_counted():
     result = judge(run(code_map=lambda level, code: code & ~8))
-    # codes 8 and 170 in both ranges, and 255 moves the endpoint line in every other code
+    # code 72 in both ranges, and 255 moves the endpoint line in every other code
     assert result["code_errors"] >= 4
 
 
@@ -96,7 +96,7 @@ def test_range_that_never_changes_is_counted():
 def test_recovery_longer_than_the_wait_is_counted():
     result = judge(run(tau_to_lo=600e-9))
     assert result["code_errors"] >= 1
-    assert result["recovery_to_lo_us"] > 3.9
+    assert result["recovery_to_lo_us"] > RANGE_WAIT_PERIODS * CLOCK_PERIOD_S * 1e6
 
 
 def test_record_cut_short_fails(clean):
