@@ -7,11 +7,16 @@ BENCH ?= function
 export PDK_ROOT ?= /opt/pdk
 
 DECODER := build/decoder/alodac_decoder.sp
+LAYOUT := build/layout/alodac_array.gds
+CONFIGS := signoff/alodac_array.toml signoff/alodac.toml
+
+# The layout script needs the kit's PCells, which run in the machine's KLayout python.
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
 # The sign-off runs the measurement scripts with the first python3 on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all decoder decks generated test check sim blocks va clean
+.PHONY: all decoder layout picture decks generated test check sim blocks va clean
 
 # MAIN JOB
 all: $(VENV) decoder
@@ -30,16 +35,27 @@ $(DECODER): rtl/alodac_decoder.sv scripts/synth_decoder.sh scripts/decoder_spice
 	scripts/synth_decoder.sh build/decoder
 	$(PYTHON) scripts/decoder_spice.py build/decoder/alodac_decoder.json $(DECODER)
 
+# LAYOUT
+# The array's GDS is built, never committed. Its supply mesh netlist comes out beside it.
+layout: $(LAYOUT)
+
+$(LAYOUT): scripts/layout_array.py scripts/array_placement.py
+	$(KLAYOUT_PYTHON) scripts/layout_array.py $(LAYOUT) --mesh build/generated/alodac_array_mesh.sp
+
+picture: $(LAYOUT)
+	$(KLAYOUT_PYTHON) scripts/layout_array.py $(LAYOUT) --png doc/alodac_array.png
+
 # GENERATED SOURCES
-# The array and the function deck are committed. generated writes fresh copies under build/
-# for the sign-off to compare, and decks copies them over the committed ones.
-generated: | $(VENV)
+# The array, its mesh and the function deck are committed. generated writes fresh copies
+# under build/ for the sign-off to compare, and decks copies them over the committed ones.
+generated: $(LAYOUT) | $(VENV)
 	mkdir -p build/generated
 	$(PYTHON) scripts/gen_array.py build/generated/alodac_array.sp
 	$(PYTHON) scripts/gen_function_deck.py build/generated/function.sp
 
 decks: generated
 	cp build/generated/alodac_array.sp circuits/alodac_array.sp
+	cp build/generated/alodac_array_mesh.sp circuits/alodac_array_mesh.sp
 	cp build/generated/function.sp benches/function.sp
 
 # TESTS AND SIGN-OFF
@@ -47,7 +63,7 @@ test: | $(VENV)
 	$(PYTHON) -m pytest -q tests
 
 check: test decoder generated
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # ONE BENCH AT ONE CORNER
 sim: $(VENV) decoder

@@ -37,7 +37,7 @@ TOPMETAL1_PIN = (126, 2)
 
 # PITCHES (nm)
 FINGER_PITCH = 4900
-ROW_PITCH = 18000
+ROW_PITCH = 21600
 FINGERS_PER_ROW = plan.COLUMNS * plan.FINGERS_PER_UNIT + 2
 
 # ROW FRAME (nm above the row's origin)
@@ -49,7 +49,7 @@ VBP_Y = SOURCE_Y + 3580             # centre of each M2 gate line
 VCASC_Y = SOURCE_Y + 6100
 VCASR_Y = SOURCE_Y + 6700
 TRACK_Y = SOURCE_Y + 7400           # CELL track 0, then one track every TRACK_PITCH
-TRACK_PITCH = 450
+TRACK_PITCH = 650                   # 0.45 um between tracks keeps a unary CELL net under 1 pF
 
 # FINGER FRAME (nm right of the finger's origin)
 CASCODE_X = 3580                    # cascode source strip on top of the source finger's drain strip
@@ -232,8 +232,12 @@ def draw(layout):
         canvas.box(PSD, -180, row_y + SOURCE_Y - 400, right - FINGER_PITCH + 5440, row_y + SOURCE_Y + 5600)
 
         # gate lines
-        for name, y in (("VBP", VBP_Y), ("VCASC", VCASC_Y), ("VCASR", VCASR_Y)):
-            canvas.box(METAL2, LEFT_BUSES[name], row_y + y - 150, right, row_y + y + 150)
+        # none in the dummy rows, where they would only add CELL coupling to VBP
+        lines = (("VBP", VBP_Y), ("VCASC", VCASC_Y), ("VCASR", VCASR_Y))
+        if all(role == "dummy" for role, _ in row):
+            lines = ()
+        for name, y in lines:
+            canvas.box(METAL2, LEFT_BUSES[name], row_y + y - 150, right - FINGER_PITCH, row_y + y + 150)
             for dx in (-250, 250):
                 canvas.via(VIA2, LEFT_BUSES[name] + BUS_WIDTH // 2 + dx, row_y + y)
 
@@ -357,6 +361,7 @@ def main():
 
     if args.mesh:
         text, strap = mesh_netlist(straps)
+        pathlib.Path(args.mesh).parent.mkdir(parents=True, exist_ok=True)
         pathlib.Path(args.mesh).write_text(text)
         # 1 mA over 16 straps, loaded evenly, fed at both ends
         print(f"strap {strap * 1000:.1f} mOhm, largest drop within a strap {1e-3 / 16 * strap / 8 * 1e6:.2f} uV")
