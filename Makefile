@@ -42,8 +42,8 @@ layout: $(LAYOUT)
 $(LAYOUT): scripts/layout_array.py scripts/array_placement.py
 	$(KLAYOUT_PYTHON) scripts/layout_array.py $(LAYOUT) --mesh build/generated/alodac_array_mesh.sp
 
-picture: $(LAYOUT)
-	$(KLAYOUT_PYTHON) scripts/layout_array.py $(LAYOUT) --png doc/alodac_array.png
+picture: scripts/layout_array.py scripts/array_placement.py
+	$(KLAYOUT_PYTHON) scripts/layout_array.py build/layout/picture/alodac_array.gds --png doc/alodac_array.png
 
 # GENERATED SOURCES
 # The array, its mesh and the function deck are committed. generated writes fresh copies

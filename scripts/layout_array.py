@@ -341,7 +341,7 @@ def picture(gds, png):
         view.load_layer_props(str(lyp))
     view.max_hier()
     view.zoom_fit()
-    view.save_image(str(png), 900, 760)
+    view.save_image(str(png), 640, 620)
 
 
 def main():
