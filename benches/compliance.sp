@@ -45,43 +45,97 @@ vmn ioutn loadn 0
 rln loadn 0 1.8k
 cln loadn 0 10p
 
+* TWIN FINGERS
+* The drawn array's devices are renumbered by extraction, so V_DSsat is read from these copies and
+* never from a device inside it. Their sources are set from the array's inner nets in the control
+* section, because a controlled source on a net name that fails to resolve would silently read 0 V.
+xtwinmain tdmain tgate tsunit twell sg13_hv_pmos w=3.2u l=3.2u ng=1
+xtwinrange tdrange tgate tsunit twell sg13_hv_pmos w=3.2u l=3.2u ng=1
+xtwinreplica tdreplica tgate tsreplica twell sg13_hv_pmos w=3.2u l=3.2u ng=1
+xtwincascode tdcascode tgcascode tdrange twell sg13_hv_pmos w=1u l=1u ng=1
+vtgate tgate 0 0
+vtwell twell 0 0
+vtsunit tsunit 0 0
+vtsreplica tsreplica 0 0
+vtdmain tdmain 0 0
+vtdrange tdrange 0 0
+vtdreplica tdreplica 0 0
+vtgcascode tgcascode 0 0
+vtdcascode tdcascode 0 0
+
 .control
 set num_threads=1
 
-* 1.0 mA RANGE
+* HIGH RANGE
 dc vout 0 1.8 0.05
 let iout = i(vout)
 let change = (vecmax(iout) - vecmin(iout)) / abs(iout[0]) * 100
+let level = v(rangesrc)[0]
 set change_hi = "$&change"
+set range_level = "$&level"
 
-* SATURATION MARGINS AT 1.8 V OUT
-* a main and a range finger of a unary cell in the middle of the mesh, and a replica finger
-alter vout dc=1.8
-op
-let main = @n.xdut.xarray.xu1_8.xs0.nsg13_hv_pmos[vds] - @n.xdut.xarray.xu1_8.xs0.nsg13_hv_pmos[vdss]
-let range = @n.xdut.xarray.xu1_8.xs1.nsg13_hv_pmos[vds] - @n.xdut.xarray.xu1_8.xs1.nsg13_hv_pmos[vdss]
-let replica = @n.xdut.xarray.xr0.xs.nsg13_hv_pmos[vds] - @n.xdut.xarray.xr0.xs.nsg13_hv_pmos[vdss]
-let cascode = @n.xdut.xarray.xu1_8.xc0.nsg13_hv_pmos[vds] - @n.xdut.xarray.xu1_8.xc0.nsg13_hv_pmos[vdss]
-let least = min(main, min(range, replica))
-set margin_main = "$&main"
-set margin_range = "$&range"
-set margin_replica = "$&replica"
-set margin_cascode = "$&cascode"
-set margin_least = "$&least"
-
-* 200 uA RANGE
+* LOW RANGE
 alter vrange dc=0
-alter vout dc=0
 dc vout 0 1.8 0.05
 let iout = i(vout)
 let change = (vecmax(iout) - vecmin(iout)) / abs(iout[0]) * 100
 
 echo "fs_change_hi_pct = $change_hi"
 echo "fs_change_lo_pct = $&change"
-echo "margin_main_v = $margin_main"
-echo "margin_range_v = $margin_range"
-echo "margin_replica_v = $margin_replica"
-echo "margin_cascode_v = $margin_cascode"
-echo "sat_margin_min_v = $margin_least"
+
+* INNER NETS, HIGH RANGE, 1.8 V OUT
+* unit xu1_8 sits in the middle of the mesh on column piece AVDD8 and drives CELL9; its finger 2 is
+* the main finger and finger 1 a range finger. Replica finger xr0 is on piece AVDD2.
+alter vrange dc=$range_level
+alter vout dc=1.8
+op
+let gate = v(xdut.vbp)
+let well = v(xdut.well)
+let unit = v(xdut.avdd8)
+let replica = v(xdut.avdd2)
+let drain_main = v(xdut.xarray.xu1_8.m2)
+let drain_range = v(xdut.xarray.xu1_8.m1)
+let drain_replica = v(xdut.xarray.xr0.m)
+let cascode_gate = v(xdut.vcasr)
+let cell = v(xdut.cell9)
+let sd_main = unit - drain_main
+let sd_range = unit - drain_range
+let sd_replica = replica - drain_replica
+let sd_cascode = drain_range - cell
+set gate = "$&gate"
+set well = "$&well"
+set unit = "$&unit"
+set replica = "$&replica"
+set drain_main = "$&drain_main"
+set drain_range = "$&drain_range"
+set drain_replica = "$&drain_replica"
+set cascode_gate = "$&cascode_gate"
+set cell = "$&cell"
+set sd_main = "$&sd_main"
+set sd_range = "$&sd_range"
+set sd_replica = "$&sd_replica"
+set sd_cascode = "$&sd_cascode"
+
+* TWINS AT THE SAME VOLTAGES
+alter vtgate dc=$gate
+alter vtwell dc=$well
+alter vtsunit dc=$unit
+alter vtsreplica dc=$replica
+alter vtdmain dc=$drain_main
+alter vtdrange dc=$drain_range
+alter vtdreplica dc=$drain_replica
+alter vtgcascode dc=$cascode_gate
+alter vtdcascode dc=$cell
+op
+let main = $sd_main - @n.xtwinmain.nsg13_hv_pmos[vdss]
+let range = $sd_range - @n.xtwinrange.nsg13_hv_pmos[vdss]
+let replica = $sd_replica - @n.xtwinreplica.nsg13_hv_pmos[vdss]
+let cascode = $sd_cascode - @n.xtwincascode.nsg13_hv_pmos[vdss]
+let least = min(main, min(range, replica))
+echo "margin_main_v = $&main"
+echo "margin_range_v = $&range"
+echo "margin_replica_v = $&replica"
+echo "margin_cascode_v = $&cascode"
+echo "sat_margin_min_v = $&least"
 .endc
 .end
