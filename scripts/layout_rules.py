@@ -4,8 +4,7 @@ import sys
 
 import klayout.db as db
 
-# LAYERS
-# GDS layer and datatype of the kit's drawing layers, as in its KLayout layer properties
+# KIT LAYERS
 ACTIV = (1, 0)
 NSD_BLOCK = (7, 21)
 PSD = (14, 0)
@@ -33,34 +32,25 @@ WIDE_SPACE_RULES = (
 
 
 class LayoutError(Exception):
-    """A layout that can't be measured."""
+    pass
 
 
-def load(path, top_name=None):
+def load(path, top_name):
     layout = db.Layout()
     try:
         layout.read(path)
     except Exception as error:
         raise LayoutError(f"{path}: can't read: {error}") from None
-
-    if top_name:
-        if not layout.has_cell(top_name):
-            raise LayoutError(f"{path}: no cell {top_name}")
-        return layout, layout.cell(top_name)
-    tops = list(layout.top_cells())
-    if len(tops) != 1:
-        names = ", ".join(cell.name for cell in tops) or "none"
-        raise LayoutError(f"{path}: {len(tops)} top cells ({names}), name one with --top")
-    return layout, tops[0]
+    if not layout.has_cell(top_name):
+        raise LayoutError(f"{path}: no cell {top_name}")
+    return layout, layout.cell(top_name)
 
 
 def shapes(layout, top, layer):
     index = layout.find_layer(*layer)
     if index is None:
         return db.Region()
-    region = db.Region(top.begin_shapes_rec(index))
-    region.merge()
-    return region
+    return db.Region(top.begin_shapes_rec(index)).merged()
 
 
 def to_dbu(layout, microns):
@@ -68,58 +58,54 @@ def to_dbu(layout, microns):
 
 
 def disk(radius):
-    """Polygon inscribed in a circle, so a reach taken with it never exceeds the radius."""
-    points = [db.Point(int(math.floor(radius * math.cos(2 * math.pi * k / DISK_SIDES))),
-                       int(math.floor(radius * math.sin(2 * math.pi * k / DISK_SIDES))))
+    # Inscribed and truncated toward the centre, so the reach drawn with it is never above the radius.
+    points = [db.Point(int(radius * math.cos(2 * math.pi * k / DISK_SIDES)),
+                       int(radius * math.sin(2 * math.pi * k / DISK_SIDES)))
               for k in range(DISK_SIDES)]
     return db.Polygon(points)
 
 
 # LU.B
 def latchup_b(layout, top):
-    """N+ areas outside an n-well that have any part farther than 20 um from a substrate tie."""
     activ = shapes(layout, top, ACTIV)
     psd = shapes(layout, top, PSD)
     nwell = shapes(layout, top, NWELL)
-    blocked = shapes(layout, top, NSD_BLOCK)
 
-    nplus = (activ - psd - blocked - nwell).merged()
-    ties = ((activ & psd) - nwell).merged()
-    areas = nplus.count()
-    if areas == 0:
+    # nSD block is taken out of N+ as the kit's own deck does
+    nplus = activ - psd - shapes(layout, top, NSD_BLOCK) - nwell
+    ties = (activ & psd) - nwell
+    if nplus.is_empty():
         return 0, 0
 
-    reach = db.Region()
-    # each tie grown by a 20 um disk, Minkowski sum polygon by polygon
-    for polygon in ties.each():
-        reach += db.Region(polygon).minkowski_sum(disk(to_dbu(layout, LUB_REACH_UM)))
-    uncovered = nplus - reach.merged()
-    return areas, nplus.interacting(uncovered).count()
+    reach = ties.minkowski_sum(disk(to_dbu(layout, LUB_REACH_UM))).merged()
+    uncovered = nplus - reach
+    return nplus.count(), nplus.interacting(uncovered).count()
 
 
 # WIDE-METAL SPACING
 def wide_space(layout, top, layer, width, run, space):
-    """Wide parts of a layer and the places where other metal comes closer than space to them."""
     metal = shapes(layout, top, layer)
-    half = to_dbu(layout, width / 2)
+
     # opening by half the width keeps only what is strictly wider than width
+    half = to_dbu(layout, width / 2)
     wide = metal.sized(-half).sized(half) & metal
     if wide.is_empty():
         return 0, 0
+
     pairs = metal.separation_check(
         wide, to_dbu(layout, space), False, db.Region.Euclidian, None,
         to_dbu(layout, run) + 1, None)
     return wide.count(), pairs.count()
 
 
-def measure(path, top_name=None, out=sys.stdout):
+def measure(path, top_name, out=sys.stdout):
     layout, top = load(path, top_name)
 
     areas, violations = latchup_b(layout, top)
-    print(f"lub_areas_checked = {areas}", file=out)
+    print(f"lub_n_areas = {areas}", file=out)
     print(f"lub_violations = {violations}", file=out)
     if areas == 0:
-        print("note: no N+ area outside an n-well, so LU.b has nothing to measure", file=out)
+        print("LU.b has nothing to measure: no N+ area outside an n-well", file=out)
 
     total = 0
     for name, layer, width, run, space in WIDE_SPACE_RULES:
@@ -134,12 +120,12 @@ def measure(path, top_name=None, out=sys.stdout):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="LU.b and wide-metal spacing on a GDS")
     parser.add_argument("gds")
-    parser.add_argument("--top", help="top cell, when the file has more than one")
+    parser.add_argument("top", help="top cell")
     arguments = parser.parse_args(argv)
     try:
         measure(arguments.gds, arguments.top)
     except LayoutError as error:
-        print(f"layout rules failed: {error}", file=sys.stderr)
+        print(f"layout rules: {error}", file=sys.stderr)
         return 2
     return 0
 

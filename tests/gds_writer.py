@@ -7,11 +7,14 @@ import klayout.db as db
 def write(spec):
     layout = db.Layout()
     layout.dbu = 0.001
-    for cell_name, boxes in spec["cells"].items():
-        cell = layout.create_cell(cell_name)
+    cells = {name: layout.create_cell(name) for name in spec["cells"]}
+    for name, boxes in spec["cells"].items():
         for layer, datatype, left, bottom, right, top in boxes:
             index = layout.layer(layer, datatype)
-            cell.shapes(index).insert(db.DBox(left, bottom, right, top))
+            cells[name].shapes(index).insert(db.DBox(left, bottom, right, top))
+    for parent, child, dx, dy in spec.get("instances", []):
+        transform = db.DCplxTrans(db.DVector(dx, dy))
+        cells[parent].insert(db.DCellInstArray(cells[child].cell_index(), transform))
     layout.write(spec["file"])
 
 
