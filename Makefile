@@ -11,7 +11,9 @@ DECODER := build/decoder/alodac_decoder.sp
 # The sign-off runs the measurement scripts with the first python3 on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all decoder decks generated test check sim blocks va clean
+ARRAY_GDS := build/layout/alodac_array.gds
+
+.PHONY: all decoder decks generated test check sim blocks va rules clean
 
 # MAIN JOB
 all: $(VENV) decoder
@@ -48,6 +50,11 @@ test: | $(VENV)
 
 check: test decoder generated
 	signoff run $(CONFIG)
+
+# LAYOUT RULES
+# The venv has no klayout, so the script runs under the Python named by PYTHON_EXE.
+rules: layout
+	$(or $(PYTHON_EXE),$(error PYTHON_EXE must name a Python with klayout.db)) scripts/layout_rules.py $(ARRAY_GDS) alodac_array
 
 # ONE BENCH AT ONE CORNER
 sim: $(VENV) decoder
