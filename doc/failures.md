@@ -31,3 +31,11 @@ Each failure met while building the first cut, with its cause and the fix that w
 **The function script took the supply ramp for a RANGE edge.** RANGE starts high, so it rises with DVDD over the first microsecond, and the script counted that rise as a range change and refused the run ("the code moved during the wait after the RANGE edge at 0.50 us"). Fix: only RANGE edges after the first clock edge count, and the script's test record now ramps RANGE with the supply as the bench does.
 
 **The crossing row was refused before it ran.** The sign-off requires a deck to use `{vdd}` where a row runs at the corners, and the crossing bench sets AVDD to 6.6 V less the corner's supply. Fix: the row states in its reason that the bench crosses the supply on purpose.
+
+**The compliance bench read devices inside the array.** It took V_SD and V_DSsat as `@n.xdut.xarray...[vds]` and `[vdss]`. Once the array is drawn, benches simulate its extracted netlist, which is flat with renumbered devices, so these probes would stop ngspice and the compliance figures would never be printed. Fix: V_SD comes from the array's inner nets (source piece AVDDk against the finger's drain net), and V_DSsat from twin fingers placed in the bench and biased at the same gate, well, source and drain voltages. The compliance figures are printed before any inner net is probed. At slow_cold on the schematic the figures did not move beyond 30 uV (signoff sim compliance, slow_cold, before on d289b6a and after on commit f04378f).
+
+**The compliance bench called a range finger the main finger.** Finger 0 of a unit was read as the main finger, but the unit now has the main finger in the middle (finger 2, cascode on VCASC) between its four range fingers. Fix: the bench reads finger 2 as the main finger and finger 1 as the range finger.
+
+**`alter` from a vector left the twin sources at 0 V.** In a scratch deck, `alter v2 dc=mid` with a vector of an earlier plot, and vectors written as `const.mid`, printed "no such vector" and "Cannot alter parameters" and went on with the source unchanged. Fix: each voltage is copied into a control variable (`set mid = "$&mid"`) and the source is altered from that variable.
+
+**The LU.b reach could pass 20 um by a nanometre.** The disk that grows each substrate tie rounded its vertices down, which moves the vertices in the third quadrant outwards. Fix: vertices are truncated toward the centre, so the reach is never above 20 um.
