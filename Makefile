@@ -10,13 +10,13 @@ DECODER := build/decoder/alodac_decoder.sp
 LAYOUT := build/layout/alodac_array.gds
 CONFIGS := signoff/alodac_array.toml signoff/alodac.toml
 
-# The layout script needs the kit's PCells, which run in the machine's KLayout python.
-KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+# The layout scripts run in the machine's KLayout python, which has the kit's PCells; the venv has no klayout.
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(error PYTHON_EXE must name a Python with klayout.db))
 
 # The sign-off runs the measurement scripts with the first python3 on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all decoder layout picture decks generated test check sim blocks va clean
+.PHONY: all decoder layout picture rules decks generated test check sim blocks va clean
 
 # MAIN JOB
 all: $(VENV) decoder
@@ -62,8 +62,14 @@ decks: generated
 test: | $(VENV)
 	$(PYTHON) -m pytest -q tests
 
+# The own rule script runs beside the sign-off, since a command bench there must read a netlist.
 check: test decoder generated
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	status=0; $(MAKE) -s rules || status=1; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# LAYOUT RULES
+rules: $(LAYOUT)
+	$(KLAYOUT_PYTHON) scripts/layout_rules.py $(LAYOUT) alodac_array
 
 # ONE BENCH AT ONE CORNER
 sim: $(VENV) decoder
