@@ -47,18 +47,19 @@ cln loadn 0 10p
 
 * TWIN FINGERS
 * The drawn array's devices are renumbered by extraction, so V_DSsat is read from these copies and
-* never from a device inside it. Their sources are set from the array's inner nets in the control
+* never from a device inside it. Their sources are set from the array's nets in the control
 * section, because a controlled source on a net name that fails to resolve would silently read 0 V.
+* The four range fingers of a unit are interchangeable, so extraction leaves their drain nets
+* unnamed; the range finger's V_SD comes from its twin stack, biased like the array's.
 xtwinmain tdmain tgate tsunit twell sg13_hv_pmos w=3.2u l=3.2u ng=1
-xtwinrange tdrange tgate tsunit twell sg13_hv_pmos w=3.2u l=3.2u ng=1
+xtwinrange trange tgate tsunit twell sg13_hv_pmos w=3.2u l=3.2u ng=1
 xtwinreplica tdreplica tgate tsreplica twell sg13_hv_pmos w=3.2u l=3.2u ng=1
-xtwincascode tdcascode tgcascode tdrange twell sg13_hv_pmos w=1u l=1u ng=1
+xtwincascode tdcascode tgcascode trange twell sg13_hv_pmos w=1u l=1u ng=1
 vtgate tgate 0 0
 vtwell twell 0 0
 vtsunit tsunit 0 0
 vtsreplica tsreplica 0 0
 vtdmain tdmain 0 0
-vtdrange tdrange 0 0
 vtdreplica tdreplica 0 0
 vtgcascode tgcascode 0 0
 vtdcascode tdcascode 0 0
@@ -84,8 +85,9 @@ echo "fs_change_hi_pct = $change_hi"
 echo "fs_change_lo_pct = $&change"
 
 * INNER NETS, HIGH RANGE, 1.8 V OUT
-* unit xu1_8 sits in the middle of the mesh on column piece AVDD8 and drives CELL9; its finger 2 is
-* the main finger and finger 1 a range finger. Replica finger xr0 is on piece AVDD2.
+* Unit xu1_8 sits in the middle of the mesh on column piece AVDD8 and drives CELL9, and its finger 2
+* is the main finger. Replica finger xr0 is on piece AVDD2. The extracted array is flat, so the
+* unit's inner net m2 is xu1_8_m2.
 alter vrange dc=$range_level
 alter vout dc=1.8
 op
@@ -93,28 +95,22 @@ let gate = v(xdut.vbp)
 let well = v(xdut.well)
 let unit = v(xdut.avdd8)
 let replica = v(xdut.avdd2)
-let drain_main = v(xdut.xarray.xu1_8.m2)
-let drain_range = v(xdut.xarray.xu1_8.m1)
-let drain_replica = v(xdut.xarray.xr0.m)
+let drain_main = v(xdut.xarray.xu1_8_m2)
+let drain_replica = v(xdut.xarray.xr0_m)
 let cascode_gate = v(xdut.vcasr)
 let cell = v(xdut.cell9)
 let sd_main = unit - drain_main
-let sd_range = unit - drain_range
 let sd_replica = replica - drain_replica
-let sd_cascode = drain_range - cell
 set gate = "$&gate"
 set well = "$&well"
 set unit = "$&unit"
 set replica = "$&replica"
 set drain_main = "$&drain_main"
-set drain_range = "$&drain_range"
 set drain_replica = "$&drain_replica"
 set cascode_gate = "$&cascode_gate"
 set cell = "$&cell"
 set sd_main = "$&sd_main"
-set sd_range = "$&sd_range"
 set sd_replica = "$&sd_replica"
-set sd_cascode = "$&sd_cascode"
 
 * TWINS AT THE SAME VOLTAGES
 alter vtgate dc=$gate
@@ -122,15 +118,16 @@ alter vtwell dc=$well
 alter vtsunit dc=$unit
 alter vtsreplica dc=$replica
 alter vtdmain dc=$drain_main
-alter vtdrange dc=$drain_range
 alter vtdreplica dc=$drain_replica
 alter vtgcascode dc=$cascode_gate
 alter vtdcascode dc=$cell
 op
 let main = $sd_main - @n.xtwinmain.nsg13_hv_pmos[vdss]
-let range = $sd_range - @n.xtwinrange.nsg13_hv_pmos[vdss]
+let sd_range = v(tsunit) - v(trange)
+let sd_cascode = v(trange) - v(tdcascode)
+let range = sd_range - @n.xtwinrange.nsg13_hv_pmos[vdss]
 let replica = $sd_replica - @n.xtwinreplica.nsg13_hv_pmos[vdss]
-let cascode = $sd_cascode - @n.xtwincascode.nsg13_hv_pmos[vdss]
+let cascode = sd_cascode - @n.xtwincascode.nsg13_hv_pmos[vdss]
 let least = min(main, min(range, replica))
 echo "margin_main_v = $&main"
 echo "margin_range_v = $&range"

@@ -69,7 +69,6 @@ CELL_BUS_WIDTH = 400
 TOPMETAL1_OHM_SQ = 0.018
 TOPMETAL2_OHM_SQ = 0.011
 TOPVIA2_OHM = 1.1
-METAL_TC1 = 0.00353
 
 
 class Canvas:
@@ -300,11 +299,11 @@ def mesh_netlist(straps):
     feed_end = 0.011 * 10 / 20
     via_end = TOPVIA2_OHM / 8
     for edge in ("t", "b"):
-        lines.append(f"r{edge}l AVDD {edge}0 {{{feed_end:.5f}*rail}} tc1={METAL_TC1}")
-        lines.append(f"r{edge}r AVDD {edge}{len(straps) - 1} {{{feed_end:.5f}*rail}} tc1={METAL_TC1}")
+        lines.append(f"x{edge}l AVDD {edge}0 Rparasitic R={{{feed_end:.5f}*rail}}")
+        lines.append(f"x{edge}r AVDD {edge}{len(straps) - 1} Rparasitic R={{{feed_end:.5f}*rail}}")
         for k in range(len(straps) - 1):
             squares = (centres[k + 1] - centres[k]) / 1000 / 20
-            lines.append(f"r{edge}{k} {edge}{k} {edge}{k + 1} {{{TOPMETAL2_OHM_SQ * squares:.5f}*rail}} tc1={METAL_TC1}")
+            lines.append(f"x{edge}{k} {edge}{k} {edge}{k + 1} Rparasitic R={{{TOPMETAL2_OHM_SQ * squares:.5f}*rail}}")
     lines += [
         "",
         "* COLUMN STRAPS",
@@ -316,16 +315,16 @@ def mesh_netlist(straps):
         squares = (top - bottom) / (right - left)
         strap = TOPMETAL1_OHM_SQ * squares
         half = strap / 6
-        lines.append(f"rst{k} t{k} st{k} {{{via_end:.5f}*rail}} tc1={METAL_TC1}")
-        lines.append(f"rsb{k} b{k} sb{k} {{{via_end:.5f}*rail}} tc1={METAL_TC1}")
-        lines.append(f"rht{k} st{k} AVDD{k} {{{half:.5f}*rail}} tc1={METAL_TC1}")
-        lines.append(f"rhb{k} sb{k} AVDD{k} {{{half:.5f}*rail}} tc1={METAL_TC1}")
+        lines.append(f"xst{k} t{k} st{k} Rparasitic R={{{via_end:.5f}*rail}}")
+        lines.append(f"xsb{k} b{k} sb{k} Rparasitic R={{{via_end:.5f}*rail}}")
+        lines.append(f"xht{k} st{k} AVDD{k} Rparasitic R={{{half:.5f}*rail}}")
+        lines.append(f"xhb{k} sb{k} AVDD{k} Rparasitic R={{{half:.5f}*rail}}")
         worst = max(worst, strap)
     lines += [
         "",
         "* WELL",
         "* The ties carry no current, so the well joins AVDD at the feed.",
-        "rwell AVDD WELL 1",
+        "xwell AVDD WELL Rparasitic R=1",
         ".ends alodac_array_mesh",
     ]
     return "\n".join(lines) + "\n", worst
