@@ -39,3 +39,20 @@ Each failure met while building the first cut, with its cause and the fix that w
 **`alter` from a vector left the twin sources at 0 V.** In a scratch deck, `alter v2 dc=mid` with a vector of an earlier plot, and vectors written as `const.mid`, printed "no such vector" and "Cannot alter parameters" and went on with the source unchanged. Fix: each voltage is copied into a control variable (`set mid = "$&mid"`) and the source is altered from that variable.
 
 **The LU.b reach could pass 20 um by a nanometre.** The disk that grows each substrate tie rounded its vertices down, which moves the vertices in the third quadrant outwards. Fix: vertices are truncated toward the centre, so the reach is never above 20 um.
+
+## Drawn array
+
+**Replica drains shorted VBP to the well.** The first layout had 50 Metal1 spacing errors (M1.b) and LVS found the ports WELL and VBP shorted. Each replica finger's cascode drain came down to the VBP line on its own Metal1 strip, which lands right above the next finger's source strip, and in a dummy finger that strip is raised to its gate pad and tied to WELL. Fix: the replica drain jogs left above the next finger before it drops to its Via1 on VBP. DRC and LVS then passed (signoff run of signoff/alodac_array.toml, drc and lvs, on the layout script of commit 71efb03).
+
+**CELL nets above 1 pF.** With 19 CELL tracks at 0.25 um spacing, the extraction gave 1.26 to 1.35 pF a unary cell, about 0.58 pF of it to each neighbouring track. Fix: 0.45 um spacing (0.65 um pitch), which gives 0.60 to 0.83 pF a unary cell and 0.11 to 0.26 pF a binary one, for 20% more array height (`signoff extract` of the array on 2026-12-25, capacitances summed per net by hand from the netlist).
+
+**VBP coupling to the CELL tracks over budget.** The same extraction gave 55.7 fF from all CELL nets into VBP against 50 fF, mostly at the first and last tracks of the rows next to the dummy rows, whose gate lines served nothing. Fix: the dummy rows carry no gate lines and every line stops one finger short of the CELL buses, which gave 48.3 fF.
+
+**Ratio row judged on the schematic in the array's configuration.** With the reference, bias, range switch and drivers listed as cells without layouts, the sign-off judged the ratio "met on the schematic" and failed the row. Fix: the drawn array's configuration lists the array alone, and the ratio bench includes the schematic blocks around it itself.
+
+**Compliance probes not found on the extracted array.** `v(xdut.xarray.xu1_8.m2)` was "not available" in the extracted run at slow_cold, because the flat netlist names that net `xu1_8_m2`, and the four range fingers of a unit are interchangeable, so their drain nets get no name at all. Fix: the main finger and the replica are read by their flat names, and the range finger from a twin stack in the bench at the array's VBP, VCASR, supply piece and cell node. On the extracted array at slow_cold the margins came out at 0.146, 0.146 and 0.146 V (signoff sim compliance, slow_cold, commit 0feeff5).
+
+**The planted ratio fault no longer applied.** The fault edited one instance line of the array's schematic, which had changed once the array got its column supply pieces, and once the array is drawn that schematic is only LVS's reference. Fix: the fault is a slip in the shared slot plan, and its build remakes the layout, the schematic and the mesh together.
+
+**A geometry script can't be a sign-off bench.** A command bench must read the extracted netlist, and the sign-off refused the rule script's figures ("never read $SIGNOFF_NETLIST, so its figures are not this circuit's"). Fix: `make check` runs the rule script beside the sign-off and fails on any violation, and the pending list says so with a `tool:` row.
+
