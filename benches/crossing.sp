@@ -1,11 +1,14 @@
-Alodac level-shifter crossing: driver and range switch toggled both ways with AVDD at the far end of its range
+Alodac crossing: whole analog core with AVDD at the far end of its range, T7, B0 and RANGE toggled both ways
+.include circuits/alodac_array.sp
+.include circuits/alodac_array_mesh.sp
 .include circuits/alodac_ref.sp
 .include circuits/alodac_bias.sp
 .include circuits/alodac_range.sp
 .include circuits/alodac_driver.sp
+.include circuits/alodac_core.sp
 
-* The process corner's own supply is swapped to the other end of 3.0 to 3.6 V, so slow
-* and cold meets 3.6 V against the 1.08 V logic, and fast and hot runs at 3.0 V.
+* The corner's own supply is swapped to the other end of 3.0 to 3.6 V, so slow and
+* cold meets 3.6 V against the 1.08 V logic, and fast and hot runs at 3.0 V.
 .param avdd_crossed = {6.6 - vdd}
 
 * SUPPLIES AND REFERENCE
@@ -15,65 +18,56 @@ iref 0 iref pwl(0 0 1u 10u)
 rref iref 0 10meg
 cref iref 0 5p
 
-* INPUTS
-vin ins 0 pwl(0 0 2u 0 2.001u {dvdd} 3u {dvdd} 3.001u 0 4u 0 4.001u {dvdd} 5u {dvdd} 5.001u 0)
-rin ins in 1k
-vrange ranges 0 pwl(0 0 1u {dvdd} 2.5u {dvdd} 2.501u 0 6.5u 0 6.501u {dvdd})
+* HELD CODE 112
+vheld helds 0 pwl(0 0 1u {dvdd})
+rt0 helds t0 1k
+rt1 helds t1 1k
+rt2 helds t2 1k
+rt3 helds t3 1k
+rt4 helds t4 1k
+rt5 helds t5 1k
+rt6 helds t6 1k
+vlow lows 0 0
+rt8 lows t8 1k
+rt9 lows t9 1k
+rt10 lows t10 1k
+rt11 lows t11 1k
+rt12 lows t12 1k
+rt13 lows t13 1k
+rt14 lows t14 1k
+rb1 lows b1 1k
+rb2 lows b2 1k
+rb3 lows b3 1k
+
+* TOGGLED INPUTS
+* codes 112, 128, 129, 113, 112 in each range, 300 ns apart; RANGE falls at 3.7 us and rises at 7.0 us
+vt7 t7s 0 pwl(0 0 2.5u 0 2.501u {dvdd} 3.1u {dvdd} 3.101u 0 5.8u 0 5.801u {dvdd} 6.4u {dvdd} 6.401u 0)
+rt7 t7s t7 1k
+vb0 b0s 0 pwl(0 0 2.8u 0 2.801u {dvdd} 3.4u {dvdd} 3.401u 0 6.1u 0 6.101u {dvdd} 6.7u {dvdd} 6.701u 0)
+rb0 b0s b0 1k
+vrange ranges 0 pwl(0 0 1u {dvdd} 3.7u {dvdd} 3.701u 0 7.0u 0 7.001u {dvdd})
 rrange ranges range 1k
 
-* BLOCKS
-xref avdd 0 iref vbp vcasc vcasr0 alodac_ref
-xbias avdd vcasc vcasr0 alodac_bias
-xrange avdd dvdd 0 range vcasr0 vcasr alodac_range
-xdrv avdd dvdd 0 in cell outp outn alodac_driver
-
-* NEXT STAGES
-* The array's VCASR gates and VBP replica stand in as a capacitance and a 40 uA sink,
-* and the unary cell as 62.7 uA from AVDD.
-cvcasr vcasr 0 6p
-vvbp vbp 0 {avdd_crossed - 0.9}
-icell avdd cell pwl(0 0 1u 62.7u)
-ccell cell 0 0.3p
-rlp outp 0 1.8k
-clp outp 0 10p
-rln outn 0 1.8k
-cln outn 0 10p
+* DUT AND LOADS
+xdut avdd dvdd 0 iref range t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 ioutp ioutn alodac_core
+vmp ioutp loadp 0
+rlp loadp 0 1.8k
+clp loadp 0 10p
+vmn ioutn loadn 0
+rln loadn 0 1.8k
+cln loadn 0 10p
 
 .control
 set num_threads=1
-save v(avdd) v(vcasr) v(vcasr0) v(xdrv.gp) v(xdrv.gn)
-tran 1n 9.5u
+set wr_singlescale
+set wr_vecnames
 
-* DRIVER
-* each check is one switch gate, low when its switch should be on
-meas tran gp_in_low find v(xdrv.gp) at=1.9u
-meas tran gn_in_low find v(xdrv.gn) at=1.9u
-meas tran gp_in_high find v(xdrv.gp) at=2.2u
-meas tran gn_in_high find v(xdrv.gn) at=2.2u
-meas tran gp_in_low2 find v(xdrv.gp) at=3.2u
-meas tran gn_in_low2 find v(xdrv.gn) at=3.2u
-meas tran gp_in_high2 find v(xdrv.gp) at=4.2u
-meas tran gn_in_high2 find v(xdrv.gn) at=4.2u
-meas tran gp_in_low3 find v(xdrv.gp) at=5.2u
-meas tran gn_in_low3 find v(xdrv.gn) at=5.2u
-meas tran supply find v(avdd) at=9u
+* OUTPUT, BIAS AND LEVEL-SHIFTER LATCHES
+save v(t7) v(b0) v(range) v(avdd) i(vmp) v(xdut.vcasr) v(xdut.vcasr0) v(xdut.xdrv7.shp) v(xdut.xdrv7.shn) v(xdut.xdrv15.shp) v(xdut.xdrv15.shn) v(xdut.xrange.shift) v(xdut.xrange.shiftb)
+tran 2n 9.05u
 
-* RANGE SWITCH
-* 2 us after each RANGE edge VCASR must sit on VCASR0 (high) or on AVDD (low)
-meas tran vcasr_high find v(vcasr) at=2.4u
-meas tran vcasr0_high find v(vcasr0) at=2.4u
-meas tran vcasr_low find v(vcasr) at=4.5u
-meas tran vcasr_high2 find v(vcasr) at=8.5u
-meas tran vcasr0_high2 find v(vcasr0) at=8.5u
-
-let low = 0.2 * supply
-let high = 0.8 * supply
-let misses = (gp_in_low lt high) + (gn_in_low gt low) + (gp_in_high gt low) + (gn_in_high lt high)
-let misses = misses + (gp_in_low2 lt high) + (gn_in_low2 gt low) + (gp_in_high2 gt low) + (gn_in_high2 lt high)
-let misses = misses + (gp_in_low3 lt high) + (gn_in_low3 gt low)
-let misses = misses + (abs(vcasr_high - vcasr0_high) gt 0.05) + (vcasr_low lt supply - 0.05)
-let misses = misses + (abs(vcasr_high2 - vcasr0_high2) gt 0.05)
-echo "flip_misses = $&misses"
-echo "avdd_v = $&supply"
+let iout = i(vmp)
+wrdata crossing.txt v(t7) v(b0) v(range) v(avdd) iout v(xdut.vcasr) v(xdut.vcasr0) v(xdut.xdrv7.shp) v(xdut.xdrv7.shn) v(xdut.xdrv15.shp) v(xdut.xdrv15.shn) v(xdut.xrange.shift) v(xdut.xrange.shiftb)
+meas tran avdd_v find v(avdd) at=9u
 .endc
 .end
