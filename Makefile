@@ -11,7 +11,7 @@ DECODER := build/decoder/alodac_decoder.sp
 # The sign-off runs the measurement scripts with the first python3 on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all decoder decks generated test check sim blocks va clean
+.PHONY: all decoder decks generated test check sim crossings va clean
 
 # MAIN JOB
 all: $(VENV) decoder
@@ -53,11 +53,11 @@ check: test decoder generated
 sim: $(VENV) decoder
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# BLOCK BENCHES AND SWEEPS
-blocks:
-	for bench in ref_block bias_block array_block range_block driver_block; do \
-	  for corner in tt slow_cold fast_hot; do signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; \
-	done
+# CROSSINGS AND SWEEPS
+# Outside CI: each block's shortest bench once at every crossing of process,
+# temperature and supply that the ranges allow, two runs at a time.
+crossings: | $(VENV)
+	$(PYTHON) scripts/crossings.py --log build/crossings --note doc/crossings.md
 
 va:
 	for corner in tt slow_cold fast_hot; do signoff sim $(CONFIG) kit_va --corner $$corner || exit 1; done

@@ -1,0 +1,150 @@
+#!/usr/bin/env python3
+import argparse
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+CONFIG = "signoff/alodac.toml"
+LIMITS = "signoff/alodac.limits.toml"
+
+# CROSSINGS
+# (name, corner, AVDD or None for the corner's own, temperature or None for the corner's own)
+CROSSINGS = [
+    ("slow, cold, AVDD 3.6 V", "slow_cold", 3.6, None),
+    ("fast, hot, AVDD 3.0 V", "fast_hot", 3.0, None),
+    ("slow, hot", "slow_cold", None, 125),
+    ("fast, cold", "fast_hot", None, -40),
+]
+DVDD = [1.08, 1.32]
+
+# BLOCKS AND THEIR SHORTEST BENCH
+BENCHES = {
+    "ratio": "reference, bias, array, range switch (DC)",
+    "compliance": "array headroom",
+    "crossing": "drivers and range switch on the whole core",
+}
+
+
+def corners():
+    with open(LIMITS, "rb") as handle:
+        return {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
+
+
+def settings(bench, corner, avdd, temp, dvdd):
+    """--at settings of one run, leaving out those equal to the corner's own."""
+    result = {}
+    if avdd is not None:
+        # the crossing bench runs AVDD at 6.6 V less the corner's supply
+        result["vdd"] = round(6.6 - avdd, 3) if bench == "crossing" else avdd
+    if temp is not None:
+        result["temp"] = temp
+    result["dvdd"] = dvdd
+    own = {"vdd": corner["vdd"], "temp": corner["temp"], "dvdd": corner["params"]["dvdd"]}
+    return {name: value for name, value in result.items() if value != own[name]}
+
+
+def runs():
+    known = corners()
+    result = []
+    for name, corner, avdd, temp in CROSSINGS:
+        for dvdd in DVDD:
+            for bench in BENCHES:
+                at = settings(bench, known[corner], avdd, temp, dvdd)
+                tag = "_".join([bench, corner] + [f"{key}{value:g}" for key, value in at.items()])
+                result.append({"crossing": name, "corner": corner, "dvdd": dvdd, "bench": bench, "at": at,
+                               "tag": tag})
+    return result
+
+
+def command(run, log):
+    words = ["signoff", "sim", CONFIG, run["bench"], "--corner", run["corner"], "--out", str(log / run["tag"])]
+    for key, value in run["at"].items():
+        words += ["--at", f"{key}={value:g}"]
+    return words
+
+
+def simulate(run, log):
+    words = command(run, log)
+    with open(log / f"{run['tag']}.log", "w") as output:
+        output.write(" ".join(words) + "\n")
+        output.flush()
+        code = subprocess.run(words, stdout=output, stderr=subprocess.STDOUT).returncode
+    table = log / run["tag"] / "spec" / "table.md"
+    rows = table.read_text().splitlines()[2:] if table.is_file() else []
+    text = (log / f"{run['tag']}.log").read_text().splitlines()
+    figures = next((line for line in text[1:] if line.startswith(run["bench"] + " ")), None)
+    return {**run, "code": code, "rows": rows, "figures": figures, "words": words}
+
+
+def note(results, commit):
+    lines = [
+        "# Crossing runs",
+        "",
+        "Each block's shortest bench was run once at the crossings of process, temperature and supply that "
+        "the specification's ranges allow, outside CI. The crossing bench sets AVDD to 6.6 V "
+        f"less the corner's supply, so its runs ask for the crossed value. Run by `make crossings` at commit "
+        f"{commit}.",
+        "",
+        "| Bench | Blocks |",
+        "|---|---|",
+    ]
+    lines += [f"| {bench} | {blocks} |" for bench, blocks in BENCHES.items()]
+    lines += ["", "## Runs", "", "| Crossing | DVDD (V) | Bench | Command | Exit |", "|---|---|---|---|---|"]
+    for result in results:
+        words = " ".join(word for word in result["words"] if not word.startswith("build/") and word != "--out")
+        lines.append(f"| {result['crossing']} | {result['dvdd']:g} | {result['bench']} | `{words}` | "
+                     f"{result['code']} |")
+
+    lines += ["", "## Figures", ""]
+    for result in results:
+        lines.append(f"- {result['figures'] or result['tag'] + ': no figures printed'}")
+
+    lines += ["", "## Rows", "", "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |",
+              "|---|---|---|---|---|---|---|---|"]
+    for result in results:
+        lines += result["rows"]
+
+    lines += ["", "## Failures", ""]
+    failed = [row for result in results for row in result["rows"] if "missed" in row]
+    broken = [result for result in results if not result["rows"] or result["figures"] is None]
+    for row in failed:
+        cells = [cell.strip() for cell in row.strip("|").split("|")]
+        lines.append(f"- {cells[0]}: {cells[2]} {cells[3]} against {cells[1]}, at {cells[4]}.")
+    for result in broken:
+        lines.append(f"- {result['tag']}: the run printed no figures or rows (exit {result['code']}).")
+    if not failed and not broken:
+        lines.append("No run missed a row.")
+    return "\n".join(lines) + "\n", bool(failed or broken)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--log", default="build/crossings")
+    parser.add_argument("--note", default="doc/crossings.md")
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--only", help="run only the benches named, with commas between them")
+    options = parser.parse_args()
+
+    log = Path(options.log)
+    log.mkdir(parents=True, exist_ok=True)
+    chosen = [run for run in runs() if not options.only or run["bench"] in options.only.split(",")]
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                            check=True).stdout.strip()
+    if subprocess.run(["git", "diff", "--quiet", "HEAD", "--", ".", ":!" + options.note]).returncode:
+        commit += " with uncommitted changes"
+    # longest benches first, so that the two slots finish together
+    order = sorted(range(len(chosen)), key=lambda number: chosen[number]["bench"] != "crossing")
+    with ThreadPoolExecutor(max_workers=options.jobs) as pool:
+        done = dict(zip(order, pool.map(lambda number: simulate(chosen[number], log), order)))
+    results = [done[number] for number in range(len(chosen))]
+
+    text, failed = note(results, commit)
+    Path(options.note).write_text(text)
+    print(text)
+    sys.exit(1 if failed else 0)
+
+
+if __name__ == "__main__":
+    main()

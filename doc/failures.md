@@ -1,6 +1,6 @@
 # Design failures
 
-Each failure met while building the first cut, with its cause and the fix that went in. The figures are from the schematic, in block benches (benches/blocks), single-bench runs (`make sim`) and scratch decks that were not kept, all run on 2026-12-25 while the first cut was built. They stand for the design as it was then, and the sign-off figures of the finished first cut are in the README.
+Each failure met while building the first cut, with its cause and the fix that went in. The figures are from the schematic, in block benches that have since been dropped (they stood ideal sources in for the neighbouring blocks), single-bench runs (`make sim`) and scratch decks that were not kept, all run on 2026-12-25 while the first cut was built. They stand for the design as it was then, and the sign-off figures of the finished first cut are in the README.
 
 ## Circuits
 
