@@ -40,7 +40,7 @@ rb2 lows b2 1k
 rb3 lows b3 1k
 
 * TOGGLED INPUTS
-* codes 112, 128, 129, 113, 112 in each range, 300 ns apart; RANGE falls at 3.7 us and rises at 7.0 us
+* codes 112, 128, 129, 113 and 112 in each range, 300 ns apart, with RANGE falling at 3.7 us and rising at 7.0 us
 vt7 t7s 0 pwl(0 0 2.5u 0 2.501u {dvdd} 3.1u {dvdd} 3.101u 0 5.8u 0 5.801u {dvdd} 6.4u {dvdd} 6.401u 0)
 rt7 t7s t7 1k
 vb0 b0s 0 pwl(0 0 2.8u 0 2.801u {dvdd} 3.4u {dvdd} 3.401u 0 6.1u 0 6.101u {dvdd} 6.7u {dvdd} 6.701u 0)
