@@ -31,3 +31,13 @@ Each failure met while building the first cut, with its cause and the fix that w
 **The function script took the supply ramp for a RANGE edge.** RANGE starts high, so it rises with DVDD over the first microsecond, and the script counted that rise as a range change and refused the run ("the code moved during the wait after the RANGE edge at 0.50 us"). Fix: only RANGE edges after the first clock edge count, and the script's test record now ramps RANGE with the supply as the bench does.
 
 **The crossing row was refused before it ran.** The sign-off requires a deck to use `{vdd}` where a row runs at the corners, and the crossing bench sets AVDD to 6.6 V less the corner's supply. Fix: the row states in its reason that the bench crosses the supply on purpose.
+
+## Crossing runs
+
+The entries below were met while the crossing bench was moved onto the whole analog core and the crossing runs were added. Their figures name the run that gave them.
+
+**Crossing bench stood ideal sources in for the array.** The first crossing bench drove one driver and the range switch alone. VBP was held by a voltage source, the unary cell was an ideal 62.7 uA source and VCASR was a 6 pF capacitor, so neither block saw the real array as its next stage, and only the switch gates and VCASR were judged. Fix: the bench runs `alodac_core` whole with both loads, and judges the output current after every toggle against the same run's held-code line, as well as the level-shifter latches and VCASR.
+
+**Crossing bench over its CPU budget.** The deck's 2 ns print step is also ngspice's step limit, and the whole core took 9.7 CPU-min at tt (signoff sim crossing, tt, commit 7d0ab0b). Fix: a 10 ns step limit, 5.0 CPU-min with every figure within 0.002 LSB of the 2 ns run (plain ngspice on the same deck at tt).
+
+**State before the first toggle judged on the toggle itself.** The crossing script judged the first state at the instant of the next edge, so its own test record read the T7 latch mid-flip and counted a miss. Fix: no state is judged within 10 ns of the next edge.
