@@ -52,9 +52,11 @@ def runs():
         for dvdd in DVDD:
             for bench in BENCHES:
                 at = settings(bench, known[corner], avdd, temp, dvdd)
+                supply = at.get("vdd", known[corner]["vdd"])
+                seen = round(6.6 - supply, 3) if bench == "crossing" else supply
                 tag = "_".join([bench, corner] + [f"{key}{value:g}" for key, value in at.items()])
-                result.append({"crossing": name, "corner": corner, "dvdd": dvdd, "bench": bench, "at": at,
-                               "tag": tag})
+                result.append({"crossing": name, "corner": corner, "avdd": seen, "dvdd": dvdd, "bench": bench,
+                               "at": at, "tag": tag})
     return result
 
 
@@ -71,11 +73,31 @@ def simulate(run, log):
         output.write(" ".join(words) + "\n")
         output.flush()
         code = subprocess.run(words, stdout=output, stderr=subprocess.STDOUT).returncode
+    (log / f"{run['tag']}.exit").write_text(f"{code}\n")
+    return collect(run, log)
+
+
+def collect(run, log):
+    words = command(run, log)
+    status = log / f"{run['tag']}.exit"
+    code = int(status.read_text()) if status.is_file() else None
     table = log / run["tag"] / "spec" / "table.md"
     rows = table.read_text().splitlines()[2:] if table.is_file() else []
-    text = (log / f"{run['tag']}.log").read_text().splitlines()
+    logged = log / f"{run['tag']}.log"
+    text = logged.read_text().splitlines() if logged.is_file() else []
     figures = next((line for line in text[1:] if line.startswith(run["bench"] + " ")), None)
     return {**run, "code": code, "rows": rows, "figures": figures, "words": words}
+
+
+def held_corners():
+    """Corners of the rows that hold at fewer than all, keyed by the words the table shows."""
+    result = {}
+    for path in (LIMITS, CONFIG):
+        with open(path, "rb") as handle:
+            for row in tomllib.load(handle).get("spec", []):
+                if "corners" in row:
+                    result[row.get("about", row["name"])] = row["corners"]
+    return result
 
 
 def note(results, commit):
@@ -91,11 +113,12 @@ def note(results, commit):
         "|---|---|",
     ]
     lines += [f"| {bench} | {blocks} |" for bench, blocks in BENCHES.items()]
-    lines += ["", "## Runs", "", "| Crossing | DVDD (V) | Bench | Command | Exit |", "|---|---|---|---|---|"]
+    lines += ["", "## Runs", "", "| Crossing | AVDD (V) | DVDD (V) | Bench | Command | Exit |",
+              "|---|---|---|---|---|---|"]
     for result in results:
         words = " ".join(word for word in result["words"] if not word.startswith("build/") and word != "--out")
-        lines.append(f"| {result['crossing']} | {result['dvdd']:g} | {result['bench']} | `{words}` | "
-                     f"{result['code']} |")
+        lines.append(f"| {result['crossing']} | {result['avdd']:g} | {result['dvdd']:g} | {result['bench']} | `{words}` | "
+                     f"{'not recorded' if result['code'] is None else result['code']} |")
 
     lines += ["", "## Figures", ""]
     for result in results:
@@ -107,11 +130,15 @@ def note(results, commit):
         lines += result["rows"]
 
     lines += ["", "## Failures", ""]
-    failed = [row for result in results for row in result["rows"] if "missed" in row]
+    failed = [(result, row) for result in results for row in result["rows"] if "missed" in row]
     broken = [result for result in results if not result["rows"] or result["figures"] is None]
-    for row in failed:
+    fewer = held_corners()
+    for result, row in failed:
         cells = [cell.strip() for cell in row.strip("|").split("|")]
-        lines.append(f"- {cells[0]}: {cells[2]} {cells[3]} against {cells[1]}, at {cells[4]}.")
+        line = f"- {cells[0]}: {cells[2]} {cells[3]} against {cells[1]}, at {cells[4]}."
+        if cells[0] in fewer and result["corner"] not in fewer[cells[0]]:
+            line += f" The row holds at {', '.join(fewer[cells[0]])} only, so this miss does not bind."
+        lines.append(line)
     for result in broken:
         lines.append(f"- {result['tag']}: the run printed no figures or rows (exit {result['code']}).")
     if not failed and not broken:
@@ -125,20 +152,27 @@ def main():
     parser.add_argument("--note", default="doc/crossings.md")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--only", help="run only the benches named, with commas between them")
+    parser.add_argument("--no-run", action="store_true", help="write the note from the runs already logged")
     options = parser.parse_args()
 
     log = Path(options.log)
     log.mkdir(parents=True, exist_ok=True)
     chosen = [run for run in runs() if not options.only or run["bench"] in options.only.split(",")]
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
-                            check=True).stdout.strip()
-    if subprocess.run(["git", "diff", "--quiet", "HEAD", "--", ".", ":!" + options.note]).returncode:
-        commit += " with uncommitted changes"
-    # longest benches first, so that the two slots finish together
-    order = sorted(range(len(chosen)), key=lambda number: chosen[number]["bench"] != "crossing")
-    with ThreadPoolExecutor(max_workers=options.jobs) as pool:
-        done = dict(zip(order, pool.map(lambda number: simulate(chosen[number], log), order)))
-    results = [done[number] for number in range(len(chosen))]
+    if options.no_run:
+        commit = (log / "commit.txt").read_text().strip()
+        results = [collect(run, log) for run in chosen]
+    else:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                                check=True).stdout.strip()
+        if subprocess.run(["git", "diff", "--quiet", "HEAD", "--", ".", ":!" + options.note]).returncode:
+            commit += " with uncommitted changes"
+        (log / "commit.txt").write_text(commit + "\n")
+
+        # longest benches first, so that the two slots finish together
+        order = sorted(range(len(chosen)), key=lambda number: chosen[number]["bench"] != "crossing")
+        with ThreadPoolExecutor(max_workers=options.jobs) as pool:
+            done = dict(zip(order, pool.map(lambda number: simulate(chosen[number], log), order)))
+        results = [done[number] for number in range(len(chosen))]
 
     text, failed = note(results, commit)
     Path(options.note).write_text(text)
