@@ -117,8 +117,9 @@ def note(results, commit):
               "|---|---|---|---|---|---|"]
     for result in results:
         words = " ".join(word for word in result["words"] if not word.startswith("build/") and word != "--out")
-        lines.append(f"| {result['crossing']} | {result['avdd']:g} | {result['dvdd']:g} | {result['bench']} | `{words}` | "
-                     f"{'not recorded' if result['code'] is None else result['code']} |")
+        code = "not recorded" if result["code"] is None else result["code"]
+        lines.append(f"| {result['crossing']} | {result['avdd']:g} | {result['dvdd']:g} | {result['bench']} | "
+                     f"`{words}` | {code} |")
 
     lines += ["", "## Figures", ""]
     for result in results:
