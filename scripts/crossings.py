@@ -113,6 +113,9 @@ def note(results, commit):
         "|---|---|",
     ]
     lines += [f"| {bench} | {blocks} |" for bench, blocks in BENCHES.items()]
+    lines += ["", "The crossing of passives against transistors (slow transistors with best-case passives, and the "
+              "reverse) is not run. The only kit passives in the analog core are the output bus wires (6 Ohm and "
+              "60 fF to each pin), and the array's supply mesh is plain resistors that follow no resistor corner."]
     lines += ["", "## Runs", "", "| Crossing | AVDD (V) | DVDD (V) | Bench | Command | Exit |",
               "|---|---|---|---|---|---|"]
     for result in results:
