@@ -1,6 +1,6 @@
 # Design failures
 
-Each failure met while building the first cut, with its cause and the fix that went in. The figures are from the schematic, in block benches (benches/blocks), single-bench runs (`make sim`) and scratch decks that were not kept, all run on 2026-12-25 while the first cut was built. They stand for the design as it was then, and the sign-off figures of the finished first cut are in the README.
+Each failure met while building the first cut, with its cause and the fix that went in. The figures are from the schematic, in block benches that have since been dropped (they stood ideal sources in for the neighbouring blocks), single-bench runs (`make sim`) and scratch decks that were not kept, all run on 2026-12-25 while the first cut was built. They stand for the design as it was then, and the sign-off figures of the finished first cut are in the README.
 
 ## Circuits
 
@@ -56,3 +56,12 @@ Each failure met while building the first cut, with its cause and the fix that w
 
 **A geometry script can't be a sign-off bench.** A command bench must read the extracted netlist, and the sign-off refused the rule script's figures ("never read $SIGNOFF_NETLIST, so its figures are not this circuit's"). Fix: `make check` runs the rule script beside the sign-off and fails on any violation, and the pending list says so with a `tool:` row.
 
+## Crossing runs
+
+The entries below were met while the crossing bench was moved onto the whole analog core and the crossing runs were added. Their figures name the run that gave them.
+
+**Crossing bench stood ideal sources in for the array.** The first crossing bench drove one driver and the range switch alone. VBP was held by a voltage source, the unary cell was an ideal 62.7 uA source and VCASR was a 6 pF capacitor, so neither block saw the real array as its next stage, and only the switch gates and VCASR were judged. Fix: the bench runs `alodac_core` whole with both loads, and judges the output current after every toggle against the same run's held-code line, as well as the level-shifter latches and VCASR.
+
+**Crossing bench over its CPU budget.** The deck's 2 ns print step is also ngspice's step limit, and the whole core took 9.7 CPU-min at tt (signoff sim crossing, tt, commit 7d0ab0b). Fix: a 10 ns step limit, 5.0 CPU-min with every figure within 0.002 LSB of the 2 ns run (plain ngspice on the same deck at tt).
+
+**State before the first toggle judged on the toggle itself.** The crossing script judged the first state at the instant of the next edge, so its own test record read the T7 latch mid-flip and counted a miss. Fix: no state is judged within 10 ns of the next edge.
