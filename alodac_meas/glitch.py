@@ -8,15 +8,35 @@ from .wrdata import MeasurementError, emit, main_wrapper, read
 LOAD_TAU_S = 1800.0 * 10e-12   # the bench load, 1.8 kOhm with 10 pF
 WINDOW_S = 250e-9              # area is taken over half a 2 MS/s period
 AVERAGE_S = 20e-9
-MSB = "7"                      # T7 turns on at 127 to 128
-LSBS = ["15", "16", "17", "18"]  # B0 to B3 turn off
+
+# the code registered at each rising clock edge of the bench, from code 0 after reset
+CODES = [0, 1, 0, 15, 16, 15, 127, 128, 127, 239, 240, 239, 254, 255, 254]
+MEASURED = [(0, 1), (1, 0), (15, 16), (16, 15), (127, 128), (128, 127), (239, 240), (240, 239), (254, 255), (255, 254)]
+
+# probed drivers: unary cells T0, T7, T14 and the binary cells B0 to B3
+DRIVERS = ["0", "7", "14", "15", "16", "17", "18"]
+
+
+def moving(before, after):
+    """Probed drivers that change over between two codes, each with +1 when it turns on to IOUTP."""
+    result = {}
+    for name in DRIVERS:
+        index = int(name)
+        if index < 15:
+            was, now = before >> 4 > index, after >> 4 > index
+        else:
+            was, now = bool(before >> (index - 15) & 1), bool(after >> (index - 15) & 1)
+        if was != now:
+            result[name] = 1 if now else -1
+    return result
 
 
 def switch_crossings(time, gates, start, stop):
-    """Time at which each switch pair changes over between start and stop, with its direction.
+    """Time at which each probed switch pair changes over between start and stop, with its direction.
 
-    The gates cross low, so both can sit near VSS together; each gate's own pass through
-    half of its swing is used instead, and the pair's time is the mean of the two.
+    The gates cross low, so both can sit near their on level together; each gate's own pass
+    through half of its swing is used instead, and the pair's time is the mean of the two.
+    A pair that does not move is left out; one that moves more than once is refused.
     """
     found = {}
     for name, (positive, negative) in gates.items():
@@ -24,9 +44,12 @@ def switch_crossings(time, gates, start, stop):
         events = []
         for gate in (positive, negative):
             events.append([(when, direction) for when, direction in crossings(time, gate, level) if start <= when <= stop])
+        if not events[0] and not events[1]:
+            continue
         if len(events[0]) != 1 or len(events[1]) != 1 or events[0][0][1] == events[1][0][1]:
             raise MeasurementError(f"switch {name}: gates did not change over once after the clock edge at {start * 1e9:.1f} ns")
-        found[name] = (0.5 * (events[0][0][0] + events[1][0][0]), events[0][0][1])
+        # the OUTP gate falls when the switch turns on to IOUTP
+        found[name] = (0.5 * (events[0][0][0] + events[1][0][0]), -events[0][0][1])
     return found
 
 
@@ -41,36 +64,43 @@ def area(time, output, edge, crossing, stop):
 
 
 def transitions(time, clock, output, gates):
-    """Glitch area and switch skew of every code change, keyed by 'up' (127 to 128) or 'down'."""
+    """Glitch area and switch skew of each measured code change, keyed by (code before, code after)."""
     half = 0.5 * np.max(clock)
     rising = [when for when, direction in crossings(time, clock, half) if direction > 0]
-    results = {"up": [], "down": []}
-    msb_level = 0.5 * np.max(gates[MSB][0])
-    msb_changes = [when for when, _ in crossings(time, gates[MSB][0], msb_level)]
-    for edge, following in zip(rising, rising[1:] + [time[-1]]):
-        if not any(edge <= when <= following for when in msb_changes):
+    if len(rising) < len(CODES):
+        raise MeasurementError(f"{len(rising)} rising clock edges, the code sequence needs {len(CODES)}")
+    results = {}
+    previous = 0
+    for edge, following, code in zip(rising, rising[1:] + [time[-1]], CODES):
+        change = (previous, code)
+        previous = code
+        if change not in MEASURED:
             continue
+        expected = moving(*change)
         found = switch_crossings(time, gates, edge, following)
-        way = "up" if found[MSB][1] < 0 else "down"
-        if any(found[name][1] == found[MSB][1] for name in LSBS):
-            raise MeasurementError(f"at {edge * 1e9:.1f} ns an LSB switch moved with the MSB")
+        seen = {name: direction for name, (_, direction) in found.items()}
+        if seen != expected:
+            raise MeasurementError(f"{change[0]} to {change[1]} at {edge * 1e9:.1f} ns: switches moved {seen}, expected {expected}")
         times = [when for when, _ in found.values()]
-        skew = max(times) - min(times)
-        results[way].append((area(time, output, edge, float(np.mean(times)), following), skew))
-    if not results["up"] or not results["down"]:
-        raise MeasurementError("no 127 to 128 and 128 to 127 transition seen")
+        results[change] = (area(time, output, edge, float(np.mean(times)), following), max(times) - min(times))
+    missing = [f"{before} to {after}" for before, after in MEASURED if (before, after) not in results]
+    if missing:
+        raise MeasurementError(f"code changes not seen: {', '.join(missing)}")
     return results
 
 
 def measure(folder):
-    names = [f"gp{n}" for n in [MSB] + LSBS] + [f"gn{n}" for n in [MSB] + LSBS]
+    names = [f"gp{n}" for n in DRIVERS] + [f"gn{n}" for n in DRIVERS]
     data = read(os.path.join(folder, "glitch.txt"), ["time", "v(clk)", "v(loadp)"] + names, min_rows=100)
-    gates = {n: (data[f"gp{n}"], data[f"gn{n}"]) for n in [MSB] + LSBS}
+    gates = {n: (data[f"gp{n}"], data[f"gn{n}"]) for n in DRIVERS}
     results = transitions(data["time"], data["v(clk)"], data["v(loadp)"], gates)
-    emit("glitch_area_pvs", max(a for a, _ in results["up"]) * 1e12)
-    emit("glitch_down_area_pvs", max(a for a, _ in results["down"]) * 1e12)
-    emit("skew_ps", max(s for _, s in results["up"]) * 1e12)
-    emit("skew_down_ps", max(s for _, s in results["down"]) * 1e12)
+    for (before, after), (glitch, _) in results.items():
+        emit(f"area_{before}_to_{after}_pvs", glitch * 1e12)
+    emit("glitch_area_pvs", results[(127, 128)][0] * 1e12)
+    emit("glitch_down_area_pvs", results[(128, 127)][0] * 1e12)
+    emit("skew_ps", results[(127, 128)][1] * 1e12)
+    emit("skew_down_ps", results[(128, 127)][1] * 1e12)
+    emit("worst_area_pvs", max(glitch for glitch, _ in results.values()) * 1e12)
 
 
 if __name__ == "__main__":

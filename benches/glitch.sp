@@ -1,4 +1,4 @@
-Alodac glitch: mid-scale transitions 127 to 128 and back at 2 MS/s through the decoder
+Alodac glitch: code changes at both ends, at the major carries and at mid-scale, at 2 MS/s through the decoder
 .include circuits/alodac_array.sp
 .include circuits/alodac_array_mesh.sp
 .include circuits/alodac_ref.sp
@@ -23,22 +23,25 @@ vclk clks 0 pulse(0 {dvdd} 2000n 1n 1n 249n 500n)
 rclk clks clk 1k
 vrange ranges 0 pwl(0 0 1u {dvdd})
 rrange ranges range 1k
-* codes 127, 127, 128 and 127, changing half a period before each clock edge
-vd0 d0s 0 pwl(0 0 1750n 0 1751n {dvdd} 2750n {dvdd} 2751n 0 3250n 0 3251n {dvdd})
+
+* CODES
+* One code a clock edge from 2.0 us: 0, 1, 0, 15, 16, 15, 127, 128, 127, 239, 240,
+* 239, 254, 255, 254. Data change half a period before each edge.
+vd0 d0s 0 pwl(0 0 2250n 0 2251n {dvdd} 2750n {dvdd} 2751n 0 3250n 0 3251n {dvdd} 3750n {dvdd} 3751n 0 4250n 0 4251n {dvdd} 5250n {dvdd} 5251n 0 5750n 0 5751n {dvdd} 6750n {dvdd} 6751n 0 7250n 0 7251n {dvdd} 7750n {dvdd} 7751n 0 8250n 0 8251n {dvdd} 8750n {dvdd} 8751n 0)
 rd0 d0s d0 1k
-vd1 d1s 0 pwl(0 0 1750n 0 1751n {dvdd} 2750n {dvdd} 2751n 0 3250n 0 3251n {dvdd})
+vd1 d1s 0 pwl(0 0 3250n 0 3251n {dvdd} 3750n {dvdd} 3751n 0 4250n 0 4251n {dvdd} 5250n {dvdd} 5251n 0 5750n 0 5751n {dvdd} 6750n {dvdd} 6751n 0 7250n 0 7251n {dvdd})
 rd1 d1s d1 1k
-vd2 d2s 0 pwl(0 0 1750n 0 1751n {dvdd} 2750n {dvdd} 2751n 0 3250n 0 3251n {dvdd})
+vd2 d2s 0 pwl(0 0 3250n 0 3251n {dvdd} 3750n {dvdd} 3751n 0 4250n 0 4251n {dvdd} 5250n {dvdd} 5251n 0 5750n 0 5751n {dvdd} 6750n {dvdd} 6751n 0 7250n 0 7251n {dvdd})
 rd2 d2s d2 1k
-vd3 d3s 0 pwl(0 0 1750n 0 1751n {dvdd} 2750n {dvdd} 2751n 0 3250n 0 3251n {dvdd})
+vd3 d3s 0 pwl(0 0 3250n 0 3251n {dvdd} 3750n {dvdd} 3751n 0 4250n 0 4251n {dvdd} 5250n {dvdd} 5251n 0 5750n 0 5751n {dvdd} 6750n {dvdd} 6751n 0 7250n 0 7251n {dvdd})
 rd3 d3s d3 1k
-vd4 d4s 0 pwl(0 0 1750n 0 1751n {dvdd} 2750n {dvdd} 2751n 0 3250n 0 3251n {dvdd})
+vd4 d4s 0 pwl(0 0 3750n 0 3751n {dvdd} 4250n {dvdd} 4251n 0 4750n 0 4751n {dvdd} 5250n {dvdd} 5251n 0 5750n 0 5751n {dvdd} 6250n {dvdd} 6251n 0 6750n 0 6751n {dvdd} 7250n {dvdd} 7251n 0 7750n 0 7751n {dvdd})
 rd4 d4s d4 1k
-vd5 d5s 0 pwl(0 0 1750n 0 1751n {dvdd} 2750n {dvdd} 2751n 0 3250n 0 3251n {dvdd})
+vd5 d5s 0 pwl(0 0 4750n 0 4751n {dvdd} 5250n {dvdd} 5251n 0 5750n 0 5751n {dvdd})
 rd5 d5s d5 1k
-vd6 d6s 0 pwl(0 0 1750n 0 1751n {dvdd} 2750n {dvdd} 2751n 0 3250n 0 3251n {dvdd})
+vd6 d6s 0 pwl(0 0 4750n 0 4751n {dvdd} 5250n {dvdd} 5251n 0 5750n 0 5751n {dvdd})
 rd6 d6s d6 1k
-vd7 d7s 0 pwl(0 0 2750n 0 2751n {dvdd} 3250n {dvdd} 3251n 0)
+vd7 d7s 0 pwl(0 0 5250n 0 5251n {dvdd} 5750n {dvdd} 5751n 0 6250n 0 6251n {dvdd})
 rd7 d7s d7 1k
 
 * DUT AND LOADS
@@ -54,10 +57,14 @@ cln loadn 0 10p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(loadp) v(xdut.xcore.xdrv7.gp) v(xdut.xcore.xdrv15.gp) v(xdut.xcore.xdrv16.gp) v(xdut.xcore.xdrv17.gp) v(xdut.xcore.xdrv18.gp) v(xdut.xcore.xdrv7.gn) v(xdut.xcore.xdrv15.gn) v(xdut.xcore.xdrv16.gn) v(xdut.xcore.xdrv17.gn) v(xdut.xcore.xdrv18.gn)
-tran 0.5n 3.8u
+save v(clk) v(loadp) v(xdut.xcore.xdrv0.gp) v(xdut.xcore.xdrv0.gn) v(xdut.xcore.xdrv7.gp) v(xdut.xcore.xdrv7.gn) v(xdut.xcore.xdrv14.gp) v(xdut.xcore.xdrv14.gn) v(xdut.xcore.xdrv15.gp) v(xdut.xcore.xdrv15.gn) v(xdut.xcore.xdrv16.gp) v(xdut.xcore.xdrv16.gn) v(xdut.xcore.xdrv17.gp) v(xdut.xcore.xdrv17.gn) v(xdut.xcore.xdrv18.gp) v(xdut.xcore.xdrv18.gn)
+tran 0.5n 9.3u
+let gp0 = v(xdut.xcore.xdrv0.gp)
+let gn0 = v(xdut.xcore.xdrv0.gn)
 let gp7 = v(xdut.xcore.xdrv7.gp)
 let gn7 = v(xdut.xcore.xdrv7.gn)
+let gp14 = v(xdut.xcore.xdrv14.gp)
+let gn14 = v(xdut.xcore.xdrv14.gn)
 let gp15 = v(xdut.xcore.xdrv15.gp)
 let gn15 = v(xdut.xcore.xdrv15.gn)
 let gp16 = v(xdut.xcore.xdrv16.gp)
@@ -66,6 +73,6 @@ let gp17 = v(xdut.xcore.xdrv17.gp)
 let gn17 = v(xdut.xcore.xdrv17.gn)
 let gp18 = v(xdut.xcore.xdrv18.gp)
 let gn18 = v(xdut.xcore.xdrv18.gn)
-wrdata glitch.txt v(clk) v(loadp) gp7 gp15 gp16 gp17 gp18 gn7 gn15 gn16 gn17 gn18
+wrdata glitch.txt v(clk) v(loadp) gp0 gp7 gp14 gp15 gp16 gp17 gp18 gn0 gn7 gn14 gn15 gn16 gn17 gn18
 .endc
 .end

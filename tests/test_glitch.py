@@ -1,89 +1,142 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from alodac_meas import glitch
-from alodac_meas.glitch import LOAD_TAU_S, LSBS, MSB, transitions
+from alodac_meas.glitch import CODES, DRIVERS, LOAD_TAU_S, moving, transitions
 from alodac_meas.wrdata import MeasurementError
 from helpers import write_table
 
-STEP = 0.05e-9
+CASES = Path(__file__).parent / "cases"
+STEP = 0.1e-9
+PERIOD = 300e-9
+FIRST_EDGE = 400e-9
 LSB_V = 3.92e-6 * 1800
-EDGES = [500e-9, 1000e-9, 1500e-9, 2000e-9]     # 127->128, 128->127, 127->128, 128->127
 DELAY = 2e-9
+SWING = 3.3
 
 
-def gate_pair(time, switch_times, msb):
-    """Gate ramps of one switch pair that cross at the given times (10 V/ns, both gates moving)."""
-    positive = np.full_like(time, 3.3 if msb else 0.0)
-    negative = np.full_like(time, 0.0 if msb else 3.3)
-    for index, when in enumerate(switch_times):
-        # the MSB's OUTP gate falls on the way up, the LSBs' rises
-        falling = (index % 2 == 0) == msb
-        ramp = np.clip((time - when) / 0.33e-9 + 0.5, 0, 1) * 3.3
-        positive = np.where(time > when - 1e-9, 3.3 - ramp if falling else ramp, positive)
-        negative = np.where(time > when - 1e-9, ramp if falling else 3.3 - ramp, negative)
-    return positive, negative
+def record(late=None, bumps=None, period=PERIOD):
+    """Clock, output and probed gates of the bench's code sequence.
 
-
-def record(skews=(30e-12, 0, 60e-12, 0), bump_pvs=(0, 0, 0, 0)):
-    time = np.arange(0, 2.5e-6, STEP)
-    clock = np.where((time % 500e-9 < 250e-9) & (time >= 500e-9), 1.2, 0.0)
-    gates = {}
-    for name in [MSB] + LSBS:
-        extra = [skew if name == LSBS[-1] else 0.0 for skew in skews]
-        gates[name] = gate_pair(time, [edge + DELAY + late for edge, late in zip(EDGES, extra)], name == MSB)
-    output = np.full_like(time, 127 * LSB_V)
-    for number, edge in enumerate(EDGES):
-        centre = edge + DELAY + skews[number] / 5   # mean of five crossings, one of them late
-        target = 128 * LSB_V if number % 2 == 0 else 127 * LSB_V
+    late maps (code before, code after) to the lateness of B3's switch; bumps maps it to a
+    glitch area in pVs added 5 ns after the mean crossing.
+    """
+    late = late or {}
+    bumps = bumps or {}
+    time = np.arange(0, FIRST_EDGE + len(CODES) * period, STEP)
+    clock = np.where((time >= FIRST_EDGE) & ((time - FIRST_EDGE) % period < period / 2), 1.2, 0.0)
+    positive = {name: np.full_like(time, SWING) for name in DRIVERS}
+    negative = {name: np.zeros_like(time) for name in DRIVERS}
+    output = np.zeros_like(time)
+    previous = 0
+    for index, code in enumerate(CODES):
+        edge = FIRST_EDGE + index * period
+        change = (previous, code)
+        switches = moving(*change)
+        crossing = []
+        for name, direction in switches.items():
+            when = edge + DELAY + (late.get(change, 0.0) if name == "18" else 0.0)
+            crossing.append(when)
+            ramp = np.clip((time - when) / 0.33e-9 + 0.5, 0, 1) * SWING
+            rising = time > when - 1e-9
+            # the OUTP gate falls when the switch turns on to IOUTP
+            positive[name] = np.where(rising, SWING - ramp if direction > 0 else ramp, positive[name])
+            negative[name] = np.where(rising, ramp if direction > 0 else SWING - ramp, negative[name])
+        centre = float(np.mean(crossing)) if crossing else edge + DELAY
         start = output[np.searchsorted(time, centre)]
+        target = code * LSB_V
         after = time > centre
         output = np.where(after, target + (start - target) * np.exp(-(time - centre) / LOAD_TAU_S), output)
         width = 2e-9
-        output = output + bump_pvs[number] * 1e-12 / (width * np.sqrt(2 * np.pi)) * np.exp(-0.5 * ((time - centre - 5e-9) / width) ** 2)
+        output = output + bumps.get(change, 0.0) * 1e-12 / (width * np.sqrt(2 * np.pi)) * np.exp(-0.5 * ((time - centre - 5e-9) / width) ** 2)
+        previous = code
+    gates = {name: (positive[name], negative[name]) for name in DRIVERS}
     return time, clock, output, gates
 
 
+def write_record(folder, time, clock, output, gates):
+    columns = {"time": time, "v(clk)": clock, "v(loadp)": output}
+    for name, (positive, _) in gates.items():
+        columns[f"gp{name}"] = positive
+    for name, (_, negative) in gates.items():
+        columns[f"gn{name}"] = negative
+    write_table(folder / "glitch.txt", list(columns), list(columns.values()))
+
+
+def figures(folder, capsys):
+    glitch.measure(str(folder))
+    return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def test_moving_switches_of_each_change():
+    assert moving(0, 1) == {"15": 1}
+    assert moving(16, 15) == {"0": -1, "15": 1, "16": 1, "17": 1, "18": 1}
+    assert moving(127, 128) == {"7": 1, "15": -1, "16": -1, "17": -1, "18": -1}
+    assert moving(239, 240) == {"14": 1, "15": -1, "16": -1, "17": -1, "18": -1}
+    assert moving(255, 254) == {"15": -1}
+
+
 def test_clean_steps_have_no_area_and_known_skew():
-    results = transitions(*record())
-    assert [round(a * 1e12, 3) for a, _ in results["up"]] == [0.0, 0.0]
-    assert results["up"][0][1] == pytest.approx(30e-12, abs=2e-12)
-    assert results["up"][1][1] == pytest.approx(60e-12, abs=2e-12)
+    results = transitions(*record(late={(127, 128): 30e-12, (128, 127): 60e-12}))
+    assert len(results) == 10
+    assert max(area for area, _ in results.values()) * 1e12 < 0.05
+    assert results[(127, 128)][1] == pytest.approx(30e-12, abs=2e-12)
+    assert results[(128, 127)][1] == pytest.approx(60e-12, abs=2e-12)
+    assert results[(0, 1)][1] == 0.0
 
 
 def test_bump_gives_its_area():
-    results = transitions(*record(bump_pvs=(10, 0, 20, 0)))
-    assert results["up"][0][0] * 1e12 == pytest.approx(10, rel=0.03)
-    assert results["up"][1][0] * 1e12 == pytest.approx(20, rel=0.03)
+    results = transitions(*record(bumps={(0, 1): 10, (240, 239): 20}))
+    assert results[(0, 1)][0] * 1e12 == pytest.approx(10, rel=0.03)
+    assert results[(240, 239)][0] * 1e12 == pytest.approx(20, rel=0.03)
+    assert results[(1, 0)][0] * 1e12 < 0.05
 
 
-@pytest.mark.parametrize("first, second", [(10, 4), (4, 10)])
-def test_worst_transition_in_either_order(tmp_path, capsys, first, second):
-    time, clock, output, gates = record(skews=(20e-12, 0, 50e-12, 0) if first > second else (50e-12, 0, 20e-12, 0),
-                                        bump_pvs=(first, 0, second, 0))
-    columns = {"time": time, "v(clk)": clock, "v(loadp)": output}
-    for name, (positive, negative) in gates.items():
-        columns[f"gp{name}"] = positive
-        columns[f"gn{name}"] = negative
-    write_table(tmp_path / "glitch.txt", list(columns), list(columns.values()))
-    glitch.measure(str(tmp_path))
-    out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(out["glitch_area_pvs"]) == pytest.approx(10, rel=0.03)
-    assert float(out["skew_ps"]) == pytest.approx(50, abs=2)
+@pytest.mark.parametrize("first, last", [(12, 5), (5, 12)])
+def test_worst_transition_in_either_order(tmp_path, capsys, first, last):
+    write_record(tmp_path, *record(late={(127, 128): 40e-12}, bumps={(0, 1): first, (127, 128): 3, (255, 254): last}))
+    out = figures(tmp_path, capsys)
+    assert out["worst_area_pvs"] == pytest.approx(12, rel=0.03)
+    assert out["glitch_area_pvs"] == pytest.approx(3, rel=0.05)
+    assert out["area_0_to_1_pvs"] == pytest.approx(first, rel=0.03)
+    assert out["area_255_to_254_pvs"] == pytest.approx(last, rel=0.03)
+    assert out["skew_ps"] == pytest.approx(40, abs=2)
 
 
-def test_stuck_lsb_switch_fails():
+def test_stuck_binary_switch_fails():
     time, clock, output, gates = record()
-    gates[LSBS[0]] = (np.full_like(time, 3.3), np.zeros_like(time))
-    with pytest.raises(MeasurementError, match="did not change over"):
+    gates["16"] = (np.full_like(time, SWING), np.zeros_like(time))
+    with pytest.raises(MeasurementError, match="switches moved"):
         transitions(time, clock, output, gates)
 
 
-def test_lsb_moving_with_the_msb_fails():
+def test_switch_turning_the_wrong_way_fails():
     time, clock, output, gates = record()
-    gates[LSBS[1]] = gates[MSB]
-    with pytest.raises(MeasurementError, match="moved with the MSB"):
+    gates["7"] = (gates["7"][1], gates["7"][0])
+    with pytest.raises(MeasurementError, match="switches moved"):
         transitions(time, clock, output, gates)
+
+
+def test_short_record_fails():
+    time, clock, output, gates = record()
+    keep = time < FIRST_EDGE + 10 * PERIOD
+    cut = {name: (positive[keep], negative[keep]) for name, (positive, negative) in gates.items()}
+    with pytest.raises(MeasurementError, match="rising clock edges"):
+        transitions(time[keep], clock[keep], output[keep], cut)
+
+
+def test_missing_gate_column_fails(tmp_path):
+    (tmp_path / "glitch.txt").write_text((CASES / "glitch_no_gate.txt").read_text())
+    with pytest.raises(MeasurementError, match="no column gn18"):
+        glitch.measure(str(tmp_path))
+
+
+def test_garbled_file_fails(tmp_path):
+    (tmp_path / "glitch.txt").write_text((CASES / "glitch_garbled.txt").read_text())
+    with pytest.raises(MeasurementError, match="not a number"):
+        glitch.measure(str(tmp_path))
 
 
 def test_missing_file_fails(tmp_path):
