@@ -58,7 +58,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(loadp) v(xdut.xcore.xdrv0.gp) v(xdut.xcore.xdrv0.gn) v(xdut.xcore.xdrv7.gp) v(xdut.xcore.xdrv7.gn) v(xdut.xcore.xdrv14.gp) v(xdut.xcore.xdrv14.gn) v(xdut.xcore.xdrv15.gp) v(xdut.xcore.xdrv15.gn) v(xdut.xcore.xdrv16.gp) v(xdut.xcore.xdrv16.gn) v(xdut.xcore.xdrv17.gp) v(xdut.xcore.xdrv17.gn) v(xdut.xcore.xdrv18.gp) v(xdut.xcore.xdrv18.gn)
-tran 0.5n 9.3u
+tran 0.5n 9.3u 0 5n
 let gp0 = v(xdut.xcore.xdrv0.gp)
 let gn0 = v(xdut.xcore.xdrv0.gn)
 let gp7 = v(xdut.xcore.xdrv7.gp)

@@ -1,18 +1,22 @@
 .subckt alodac_driver AVDD DVDD VSS IN CELL OUTP OUTN
 
-* INPUT BUFFERS ON DVDD
-* The DVDD PMOS sit in their own n-well on DVDD, because an AVDD well would
-* raise their |V_T| by body effect beyond the 1.08 V supply.
-xinv1n inb IN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-xinv1p inb IN DVDD DVDD sg13_hv_pmos w=2u l=0.4u ng=1     ; skew tracks corners best at 2u
-xinv2n ind inb VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-xinv2p ind inb DVDD DVDD sg13_hv_pmos w=2u l=0.4u ng=1
+* INPUT INVERTERS ON DVDD
+* Two inverters in parallel, one for each side of the level shifter, so both
+* sides are one stage from IN. The DVDD PMOS sit in their own n-well on DVDD,
+* because an AVDD well would raise their |V_T| by body effect beyond 1.08 V.
+* Their sizes set the skew between switch pairs turning on and off at tt.
+xinn a IN VSS VSS sg13_hv_nmos w=6u l=0.45u ng=1          ; also sinks the common-gate branch
+xinp a IN DVDD DVDD sg13_hv_pmos w=2.7u l=0.4u ng=1
+xinbn b IN VSS VSS sg13_hv_nmos w=0.7u l=0.45u ng=1
+xinbp b IN DVDD DVDD sg13_hv_pmos w=4.5u l=0.4u ng=1
 
 * LEVEL SHIFTER
-* Long, narrow latch PMOS against wide NMOS: the NMOS must win with only
-* 0.2 to 0.3 V of overdrive at ss, -40 C, DVDD 1.08 V and AVDD 3.6 V.
-xlsn1 shp ind VSS VSS sg13_hv_nmos w=4u l=0.45u ng=2      ; still flips at DVDD 0.8 V, ss, -40 C, 3.6 V
-xlsn2 shn inb VSS VSS sg13_hv_nmos w=4u l=0.45u ng=2
+* The shp side is pulled down by a common-gate NMOS from a and the shn side by a
+* common-source NMOS on b, so each side turns on as its input crosses about
+* DVDD/2. Long, narrow latch PMOS against wide NMOS, because the NMOS have only
+* 0.2 to 0.3 V of overdrive at ss, -40 C, 3.6 V.
+xlsn1 shp DVDD a VSS sg13_hv_nmos w=8u l=0.45u ng=4       ; common gate, on when a falls
+xlsn2 shn b VSS VSS sg13_hv_nmos w=4u l=0.45u ng=2        ; common source, on when b rises
 xlsp1 shp shn AVDD AVDD sg13_hv_pmos w=0.3u l=2u ng=1     ; weak pull-up, W/L 0.15
 xlsp2 shn shp AVDD AVDD sg13_hv_pmos w=0.3u l=2u ng=1
 
@@ -22,15 +26,26 @@ xlsp2 shn shp AVDD AVDD sg13_hv_pmos w=0.3u l=2u ng=1
 * always on.
 xbufpn gpb shp VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 xbufpp gpb shp AVDD AVDD sg13_hv_pmos w=1u l=0.4u ng=1
-xdrvpn gp gpb VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1      ; fast fall, switch turns on first
-xdrvpp gp gpb AVDD AVDD sg13_hv_pmos w=1u l=0.4u ng=1     ; slow rise, switch turns off late
+xdrvpn gp gpb onlevel VSS sg13_hv_nmos w=4u l=0.45u ng=1  ; fast fall, switch turns on first
+xdrvpp gp gpb AVDD AVDD sg13_hv_pmos w=1.5u l=0.4u ng=1   ; slow rise, switch turns off late
 xbufnn gnb shn VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 xbufnp gnb shn AVDD AVDD sg13_hv_pmos w=1u l=0.4u ng=1
-xdrvnn gn gnb VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1
-xdrvnp gn gnb AVDD AVDD sg13_hv_pmos w=1u l=0.4u ng=1
+xdrvnn gn gnb onlevel VSS sg13_hv_nmos w=4u l=0.45u ng=1
+xdrvnp gn gnb AVDD AVDD sg13_hv_pmos w=1.5u l=0.4u ng=1
+
+* ON LEVEL
+* The on gate rests on a diode held by a small bleed instead of on VSS, so the
+* on switch stays near saturation and the cell node stays put whichever output
+* it drives. Each driver has its own diode, so that a gate's charge moves no
+* other cell. The level must stay below 0.2 AVDD at ss, -40 C, 3.6 V, where the
+* crossing bench judges a gate low, which holds it near 0.54 V at tt.
+xclamp onlevel onlevel VSS VSS sg13_hv_nmos w=20u l=0.45u ng=2   ; weak inversion at the bleed
+xbleed onlevel VSS AVDD AVDD sg13_hv_pmos w=0.3u l=40u ng=1      ; 0.75 uA at tt
 
 * SWITCH PAIR
-xswp OUTP gp CELL AVDD sg13_hv_pmos w=24u l=0.4u ng=4     ; W/L 60, CELL 1.835 V at 62.7 uA, 1.8 V out, ss, -40 C, 3.0 V
-xswn OUTN gn CELL AVDD sg13_hv_pmos w=24u l=0.4u ng=4
+* L 0.6 um for output resistance near the saturation edge: with the gate at
+* 0.6 V the cell node moves 21 mV between 0 and 1.8 V out, against 49 mV at 0.4 um.
+xswp OUTP gp CELL AVDD sg13_hv_pmos w=36u l=0.6u ng=6     ; W/L 60
+xswn OUTN gn CELL AVDD sg13_hv_pmos w=36u l=0.6u ng=6
 
 .ends alodac_driver
