@@ -89,11 +89,23 @@ def transitions(time, clock, output, gates):
     return results
 
 
+def cell_move(time, clock, cell):
+    """How far B0's cell node settles from where it was when B0 moves from IOUTN to IOUTP at 0 to 1."""
+    half = 0.5 * np.max(clock)
+    rising = [when for when, direction in crossings(time, clock, half) if direction > 0]
+    index = CODES.index(1)
+    if len(rising) < index + 2:
+        raise MeasurementError("no clock edge after the 0 to 1 code change")
+    edge, following = rising[index], rising[index + 1]
+    return mean_over(time, cell, following - AVERAGE_S, following) - mean_over(time, cell, edge - AVERAGE_S, edge)
+
+
 def measure(folder):
     names = [f"gp{n}" for n in DRIVERS] + [f"gn{n}" for n in DRIVERS]
-    data = read(os.path.join(folder, "glitch.txt"), ["time", "v(clk)", "v(loadp)"] + names, min_rows=100)
+    data = read(os.path.join(folder, "glitch.txt"), ["time", "v(clk)", "v(loadp)", "cell15"] + names, min_rows=100)
     gates = {n: (data[f"gp{n}"], data[f"gn{n}"]) for n in DRIVERS}
     results = transitions(data["time"], data["v(clk)"], data["v(loadp)"], gates)
+    emit("cell_move_0_to_1_mv", cell_move(data["time"], data["v(clk)"], data["cell15"]) * 1e3)
     for (before, after), (glitch, _) in results.items():
         emit(f"area_{before}_to_{after}_pvs", glitch * 1e12)
     emit("glitch_area_pvs", results[(127, 128)][0] * 1e12)

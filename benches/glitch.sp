@@ -57,8 +57,9 @@ cln loadn 0 10p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(loadp) v(xdut.xcore.xdrv0.gp) v(xdut.xcore.xdrv0.gn) v(xdut.xcore.xdrv7.gp) v(xdut.xcore.xdrv7.gn) v(xdut.xcore.xdrv14.gp) v(xdut.xcore.xdrv14.gn) v(xdut.xcore.xdrv15.gp) v(xdut.xcore.xdrv15.gn) v(xdut.xcore.xdrv16.gp) v(xdut.xcore.xdrv16.gn) v(xdut.xcore.xdrv17.gp) v(xdut.xcore.xdrv17.gn) v(xdut.xcore.xdrv18.gp) v(xdut.xcore.xdrv18.gn)
+save v(clk) v(loadp) v(xdut.xcore.cell15) v(xdut.xcore.xdrv0.gp) v(xdut.xcore.xdrv0.gn) v(xdut.xcore.xdrv7.gp) v(xdut.xcore.xdrv7.gn) v(xdut.xcore.xdrv14.gp) v(xdut.xcore.xdrv14.gn) v(xdut.xcore.xdrv15.gp) v(xdut.xcore.xdrv15.gn) v(xdut.xcore.xdrv16.gp) v(xdut.xcore.xdrv16.gn) v(xdut.xcore.xdrv17.gp) v(xdut.xcore.xdrv17.gn) v(xdut.xcore.xdrv18.gp) v(xdut.xcore.xdrv18.gn)
 tran 0.5n 9.3u 0 5n
+let cell15 = v(xdut.xcore.cell15)
 let gp0 = v(xdut.xcore.xdrv0.gp)
 let gn0 = v(xdut.xcore.xdrv0.gn)
 let gp7 = v(xdut.xcore.xdrv7.gp)
@@ -73,6 +74,6 @@ let gp17 = v(xdut.xcore.xdrv17.gp)
 let gn17 = v(xdut.xcore.xdrv17.gn)
 let gp18 = v(xdut.xcore.xdrv18.gp)
 let gn18 = v(xdut.xcore.xdrv18.gn)
-wrdata glitch.txt v(clk) v(loadp) gp0 gp7 gp14 gp15 gp16 gp17 gp18 gn0 gn7 gn14 gn15 gn16 gn17 gn18
+wrdata glitch.txt v(clk) v(loadp) cell15 gp0 gp7 gp14 gp15 gp16 gp17 gp18 gn0 gn7 gn14 gn15 gn16 gn17 gn18
 .endc
 .end

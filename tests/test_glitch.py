@@ -56,8 +56,10 @@ def record(late=None, bumps=None, period=PERIOD):
     return time, clock, output, gates
 
 
-def write_record(folder, time, clock, output, gates):
-    columns = {"time": time, "v(clk)": clock, "v(loadp)": output}
+def write_record(folder, time, clock, output, gates, cell=None):
+    if cell is None:
+        cell = np.full_like(time, 2.0)
+    columns = {"time": time, "v(clk)": clock, "v(loadp)": output, "cell15": cell}
     for name, (positive, _) in gates.items():
         columns[f"gp{name}"] = positive
     for name, (_, negative) in gates.items():
@@ -103,6 +105,16 @@ def test_worst_transition_in_either_order(tmp_path, capsys, first, last):
     assert out["area_0_to_1_pvs"] == pytest.approx(first, rel=0.03)
     assert out["area_255_to_254_pvs"] == pytest.approx(last, rel=0.03)
     assert out["skew_ps"] == pytest.approx(40, abs=2)
+
+
+@pytest.mark.parametrize("move", [-0.03, 0.012])
+def test_cell_node_move_at_0_to_1(tmp_path, capsys, move):
+    time, clock, output, gates = record()
+    edge = FIRST_EDGE + CODES.index(1) * PERIOD
+    cell = 2.0 + np.where(time > edge + DELAY, move * (1 - np.exp(-(time - edge - DELAY) / 5e-9)), 0.0)
+    cell = cell + np.where(time > edge + PERIOD + DELAY, -move, 0.0)
+    write_record(tmp_path, time, clock, output, gates, cell)
+    assert figures(tmp_path, capsys)["cell_move_0_to_1_mv"] == pytest.approx(move * 1e3, rel=0.01)
 
 
 def test_stuck_binary_switch_fails():
