@@ -48,4 +48,12 @@ xbleed onlevel VSS AVDD AVDD sg13_hv_pmos w=0.3u l=40u ng=1      ; 0.75 uA at tt
 xswp OUTP gp CELL AVDD sg13_hv_pmos w=36u l=0.6u ng=6     ; W/L 60
 xswn OUTN gn CELL AVDD sg13_hv_pmos w=36u l=0.6u ng=6
 
+* FEEDTHROUGH CANCELLATION
+* Each output also sees the other gate through a MIM capacitor of about the
+* switch's effective C_gd (5.7 fF), and the two gates move in opposite
+* directions, so a driver that changes over puts almost no net charge on
+* either output whatever the cell's weight.
+xcfp gn OUTP cap_cmim w=1.9u l=1.9u
+xcfn gp OUTN cap_cmim w=1.9u l=1.9u
+
 .ends alodac_driver
