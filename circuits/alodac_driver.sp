@@ -49,11 +49,13 @@ xswp OUTP gp CELL AVDD sg13_hv_pmos w=36u l=0.6u ng=6     ; W/L 60
 xswn OUTN gn CELL AVDD sg13_hv_pmos w=36u l=0.6u ng=6
 
 * FEEDTHROUGH CANCELLATION
-* Each output also sees the other gate through a MIM capacitor of about the
-* switch's effective C_gd (5.7 fF), and the two gates move in opposite
-* directions, so a driver that changes over puts almost no net charge on
-* either output whatever the cell's weight.
-xcfp gn OUTP cap_cmim w=1.9u l=1.9u
-xcfn gp OUTN cap_cmim w=1.9u l=1.9u
+* Each output also sees its own gate's inverse, the last stage's input, through
+* a MIM capacitor (3.8 fF) of about the switch's effective C_gd scaled by the
+* two swings (2.76 V on the gate, 3.3 V on its input). The two edges are 0.1 to
+* 0.2 ns apart, so the gate's charge is taken back as it arrives. Coupling
+* from the other gate instead leaves a 1 ns dipole, because the gate that
+* turns off rises that much later.
+xcfp gpb OUTP cap_cmim w=1.53u l=1.53u
+xcfn gnb OUTN cap_cmim w=1.53u l=1.53u
 
 .ends alodac_driver
