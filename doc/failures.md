@@ -18,13 +18,17 @@ Each failure met while building the first cut, with its cause and the fix that w
 
 **Switch skew of about 180 ps.** The driver's two switch gates see one more DVDD inverter on one side, and on a falling input a latch NMOS still fights the latch until that inverter falls. Weakening the first inverter's PMOS made the skew depend strongly on the corner (52 to 683 ps with 1 um), so it was left at 2 um. The glitch stretch goal stays open; retiming after the level shifter is the likely fix.
 
-**Cell node swung with the output voltage.** With the switch gates' on level at VSS, the switch on the high output sat in triode and the one on the low output in saturation, so a cell node moved by about 0.5 V whenever its cell changed output and dumped its charge on IOUTP whatever the cell's weight. Fix: the last stage of each driver pulls the on gate down to its own NMOS diode, held by a 0.75 uA bleed, instead of to VSS. A single on-level node shared by all drivers was not taken, because every gate that turns on dumps tens of fC into it, and the kick moves every cell node on IOUTP together. Scratch runs at tt with 62.7 uA into one driver, outputs held at 0 and 1.8 V: the cell node moves 32 mV between the outputs, against 0.5 V before. The switch L went from 0.4 to 0.6 um at the same W/L, which halves that move near the saturation edge.
+**Cell node swung with the output voltage.** With the switch gates' on level at VSS, the switch on the high output sat in triode and the one on the low output in saturation, so a cell node moved by about 0.5 V whenever its cell changed output and dumped its charge on IOUTP whatever the cell's weight. Fix: the last stage of each driver pulls the on gate down to its own NMOS diode, held by a 0.75 uA bleed, instead of to VSS, and the switch L went from 0.4 to 0.6 um at the same W/L. A single on-level node shared by all drivers was not taken, because every gate that turns on dumps tens of fC into it and the kick moves every cell node on IOUTP together. The glitch bench at tt (commit c5cb23f) shows B0's cell node moving 66 mV at 0 to 1, against 540 mV before.
 
-**On level capped by the crossing bench.** The crossing bench counts a switch gate as low only below 0.2 AVDD, and at ss, -40 C and 3.6 V the diode sits highest (0.673 V against 0.72 V). This holds the on level near 0.54 V at tt and 0.34 V at ff, 125 C, below the 0.8 V that would keep the switch saturated at 1.8 V out at every corner. The diode is wide (20 um) and the bleed small, so the level is set in weak inversion and stays under that line.
+**On level capped by the crossing bench.** The crossing bench counts a switch gate as low only below 0.2 AVDD, and at ss, -40 C and 3.6 V the diode sits highest (0.673 V against 0.72 V, crossing bench at slow_cold, commit c5cb23f). This holds the on level near 0.54 V at tt and 0.34 V at ff, 125 C, below the 0.8 V that would keep the switch saturated at 1.8 V out at every corner. What is left shows at 254 to 255, where IOUTP sits at 1.78 V and the cell node still needs about 18 fC (34.8 pVs, the worst of the ten code changes).
 
-**Switch skew of about 280 ps.** One shifter input came through one more inverter than the other. Matching the two sides of the latch rise and fall separately did not hold, because the common-gate side loads its input inverter with the latch current and a late release of the other side's NMOS slows the latch's rise by up to 0.3 ns. Fix: two inverters in parallel from IN, one a common-gate source for the shp side and one the gate of the shn side, with their four widths searched on a scratch deck of two drivers fed by the kit's flip-flop. The pair crossings then differ by 10 ps at tt in that deck, 120 ps at ss, -40 C and 77 ps at ff, 125 C.
+**Switch skew of about 280 ps.** One shifter input came through one more inverter than the other (skew_ps 283 and 24.4 pVs at 127 to 128, 74.8 pVs back, glitch bench at tt on commit d289b6a). Feeding both latch NMOS from one inverter, one as a common-gate stage, did not hold, because the common-gate current loads that inverter and delays the release of the other side, which slows the latch's rise by up to 0.3 ns. Fix: two inverters in parallel from IN, one the common-gate source for the shp side and one the gate of the shn side, with their four widths searched on a scratch deck of two drivers fed by the kit's flip-flop (not kept). The glitch bench at tt then gives skew_ps 8.9 (25 ps back). The same scratch deck gives 120 ps at ss, -40 C and 77 ps at ff, 125 C, so the match holds at tt only.
+
+**Gate feedthrough after the skew was matched.** With matched delay and the diode on level, 127 to 128 rose to 74 pVs (glitch bench at tt, commit 1966934), a net 40 fC on IOUTP. At mid-code one switch turns on to IOUTP and four turn off, so three switches' C_gd times the 2.76 V gate swing are left over. Coupling each output to the other gate of the same driver through a 5.7 fF MIM capacitor cut it to 18 pVs but left 43 to 50 pVs on the falling code changes (commit 24c13b6), because the gate that turns off rises about 1 ns after the one that turns on falls. Fix: each output is coupled to its own gate's inverse, the last stage's input, through 3.8 fF, which moves within 0.2 ns of the gate. The glitch bench at tt (commit c5cb23f) gives 9.1 pVs at 127 to 128, 14.5 pVs back, and 34.8 pVs at worst.
 
 ## Benches and scripts
+
+**Glitch bench too slow for ten code changes.** The first-cut glitch deck took more than 11 CPU-min for 3.8 us at tt, because its 0.5 ns print step also capped the time step. Fix: the deck gives the transient a 5 ns largest step, and the 9.3 us of ten measured code changes take 10 CPU-min at tt.
 
 **Whole-circuit code sweep too slow.** A `.dc` sweep over the codes needed gmin stepping at every code, because each code flips driver latches, at 14 to 24 s a code: about 2 to 3 hours for one sample of both ranges. Fix: the linearity bench takes the 19 cell currents from the transistors at code 0 and builds the codes from them, which holds because the array always carries its whole current whatever the code. Codes 0, 127, 128 and 255 of each range are also solved as the whole circuit, and the script refuses a run where they differ from the sum of their cells by more than 0.1 LSB.
 
