@@ -43,7 +43,7 @@ xclamp onlevel onlevel VSS VSS sg13_hv_nmos w=20u l=0.45u ng=2   ; weak inversio
 xbleed onlevel VSS AVDD AVDD sg13_hv_pmos w=0.3u l=40u ng=1      ; 0.75 uA at tt
 
 * SWITCH PAIR
-* L 0.6 um for output resistance near the saturation edge: with the gate at
+* L is 0.6 um for output resistance near the saturation edge. With the gate at
 * 0.6 V the cell node moves 21 mV between 0 and 1.8 V out, against 49 mV at 0.4 um.
 xswp OUTP gp CELL AVDD sg13_hv_pmos w=36u l=0.6u ng=6     ; W/L 60
 xswn OUTN gn CELL AVDD sg13_hv_pmos w=36u l=0.6u ng=6
