@@ -114,8 +114,11 @@ def note(results, commit):
     ]
     lines += [f"| {bench} | {blocks} |" for bench, blocks in BENCHES.items()]
     lines += ["", "The crossing of passives against transistors (slow transistors with best-case passives, and the "
-              "reverse) is not run. The only kit passives in the analog core are the output bus wires (6 Ohm and "
-              "60 fF to each pin), and the array's supply mesh is plain resistors that follow no resistor corner."]
+              "reverse) is not run, because a corner ties its resistor and capacitor corner to its process and "
+              "`signoff sim --at` moves only the supply, the temperature and parameters. The kit passives in the "
+              "analog core are the output bus wires (6 Ohm and 60 fF to each pin), the drivers' MIM feedthrough "
+              "capacitors and the array's supply mesh (the kit's Rparasitic), whose drop the ratio runs below print "
+              "as mesh_drop_mv against its 0.1 mV row."]
     lines += ["", "## Runs", "", "| Crossing | AVDD (V) | DVDD (V) | Bench | Command | Exit |",
               "|---|---|---|---|---|---|"]
     for result in results:
