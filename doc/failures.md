@@ -75,3 +75,5 @@ The entries below were met while the crossing bench was moved onto the whole ana
 **Crossing bench over its CPU budget.** The deck's 2 ns print step is also ngspice's step limit, and the whole core took 9.7 CPU-min at tt (signoff sim crossing, tt, commit 7d0ab0b). Fix: a 10 ns step limit, 5.0 CPU-min with every figure within 0.002 LSB of the 2 ns run (plain ngspice on the same deck at tt).
 
 **State before the first toggle judged on the toggle itself.** The crossing script judged the first state at the instant of the next edge, so its own test record read the T7 latch mid-flip and counted a miss. Fix: no state is judged within 10 ns of the next edge.
+
+**Function bench over its CPU budget.** On the extracted array the function bench took 32 CPU-min at tt (signoff sim function, tt, commit 0feeff5), against about 12 in the plan's ledger. Dropping the array's 11,487 coupling and ground capacitors from a 4 us cut of the same deck saved only 6%, and the schematic array was 9% faster, so the time goes to the whole circuit's switching at every clock edge rather than to the extraction. A looser reltol of 1e-3 with a 20 ns step ceiling halved the cut, but the whole run stopped at 19.3 us on a timestep too small at node rst_n (signoff sim function, tt, commit 39b28ce). Fix: none yet. The bench stays at reltol 1e-4 and the CPU ledger carries its measured time.
