@@ -107,7 +107,8 @@ def note(results, commit):
         "Each block's shortest bench was run once at the crossings of process, temperature and supply that "
         "the specification's ranges allow, outside CI. The crossing bench sets AVDD to 6.6 V "
         f"less the corner's supply, so its runs ask for the crossed value. Run by `make crossings` at commit "
-        f"{commit}.",
+        f"{commit}. The array is its extracted netlist in every run. The sign-off calls a figure "
+        "'on the schematic' because the reference, bias, range switch and drivers are not drawn.",
         "",
         "| Bench | Blocks |",
         "|---|---|",
