@@ -3,7 +3,7 @@ Design review
 
 We reviewed the plan before any circuit was drawn, by reading and hand arithmetic. A second reading of the plan and the specification added four cases (SR-1 to SR-4). Each finding names its failing case, the fix that went into the design or the reason there is none, and the bench or run that covers it, with its result from the first cut.
 
-Every figure below is from the schematic, since no layout is drawn yet. Unless a row says otherwise, it comes from the sign-off run (``make check``) of 2026-12-25 on commit a076ced, which ran every bench at tt, slow_cold and fast_hot and 8 mismatch samples of the linearity bench at each corner.
+Every figure in the first table is from the schematic of the first cut. Unless a row says otherwise, it comes from the sign-off run (``make check``) of 2026-12-25 on commit a076ced, which ran every bench at tt, slow_cold and fast_hot and 8 mismatch samples of the linearity bench at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +23,7 @@ Every figure below is from the schematic, since no layout is drawn yet. Unless a
      - Ratio at every corner. Each finger's source sits below the replica's AVDD by its rail drop, and 1 Ohm of effective rail costs about 0.8% of ratio.
      - high
      - The 51-finger replica is inside alodac_array on the same AVDD mesh. The mesh is fed from both sides, and the schematic carries it as resistors with the metal temperature coefficient, scaled by the parameter ``rail``.
-     - Ratio bench: 5.000, 5.000 and 4.999 at tt, slow_cold and fast_hot. With the rail doubled the ratio moved by 0.0009%, 0.0009% and 0.0012% (row rail_doubled, at most 0.1%). The drawn mesh and its printed resistance are not built yet (pending ``array_layout``).
+     - Ratio bench: 5.000, 5.000 and 4.999 at tt, slow_cold and fast_hot. With the rail doubled the ratio moved by 0.0009%, 0.0009% and 0.0012% (row rail_doubled, at most 0.1%). The drawn mesh and its drop are under DR-14.
    * - DR-3
      - Function bench, worst at slow_cold. VCASR needs microseconds to move, while a code comes every 500 ns.
      - high
@@ -53,17 +53,17 @@ Every figure below is from the schematic, since no layout is drawn yet. Unless a
      - Each picosecond of skew between the 127 to 128 switch crossings costs 0.11 pVs. Shifter asymmetry of 100 to 300 ps gives 11 to 34 pVs.
      - low, stretch
      - Skew of at most 40 ps in the budget. Not met in the first cut. One gate path of the driver has one DVDD inverter more than the other, and retiming after the level shifter is the likely fix.
-     - Glitch bench at tt: 21.3 pVs (127 to 128) and 73.0 pVs (128 to 127), skew 281 ps and 275 ps, against the 5 pVs stretch goal. Open in the pending list (``glitch``).
+     - Glitch bench at tt: 21.3 pVs (127 to 128) and 73.0 pVs (128 to 127), skew 281 ps and 275 ps, against the 5 pVs stretch goal, on the first cut. The matched driver is under DR-12.
    * - SR-1
      - ss, -40 C, DVDD 1.08 V, AVDD 3.6 V. The shifter's NMOS has little overdrive while the PMOS it overpowers has 3.6 V of gate drive, and no bench flips a shifter there.
      - high
      - Fixed. The crossing bench toggles a driver and the range switch both ways with AVDD at the other end of its range (3.6 V at slow_cold, 3.0 V at fast_hot), kept as row crossing_flips.
-     - Crossing bench: no missed flip at tt, slow_cold (AVDD 3.6 V, DVDD 1.08 V) or fast_hot (AVDD 3.0 V, DVDD 1.32 V), from ``signoff sim`` of the crossing bench at each corner on 2026-12-25. The other blocks' crossing runs are not run yet (pending ``crossings``).
+     - Crossing bench: no missed flip at tt, slow_cold (AVDD 3.6 V, DVDD 1.08 V) or fast_hot (AVDD 3.0 V, DVDD 1.32 V), from ``signoff sim`` of the crossing bench at each corner on 2026-12-25. Since the crossing bench moved onto the whole core, every block's shortest bench has run at the crossings (``make crossings`` on commit ecf17df, in doc/crossings.md): every binding row met, and only the tt-only row iref_pin read 0.821 V at slow_cold with AVDD at 3.6 V.
    * - SR-2
      - Once the array is drawn, a capacitance-only extraction drops the AVDD mesh resistance. A 2 mV average drop would move the ratio to 4.92 while the extracted ratio bench reads 5.00.
      - high
-     - Not built yet. The drawn array must keep a distributed AVDD resistance, computed from its drawn mesh, vias and straps, in both the schematic and the extracted simulations, and a run without it must fail.
-     - Pending (``array_mesh_resistance``). The schematic carries the estimate today, and the ratio bench with it doubled is above (DR-2).
+     - The drawn array keeps its AVDD resistance, computed from its drawn straps and an estimated feed, in a mesh netlist outside the drawn cell, and the row mesh_drop fails a run without it.
+     - Built. The mesh netlist is typed out from the drawn straps and stays outside the drawn cell, so both the schematic and the extracted simulations carry it. A run with the mesh replaced by shorts fails the row mesh_drop (DR-14).
    * - SR-3
      - The plan's cascode-bias stack (source finger on VBP, diode cascode, sunk by IB2) has two current-setting ends and no good operating point.
      - high
@@ -72,13 +72,73 @@ Every figure below is from the schematic, since no layout is drawn yet. Unless a
    * - SR-4
      - INL is never rerun on the extracted array. Seven unary cells 1 mV high and seven 1 mV low add up to 1.1 LSB of INL while the ratio stays at 5.00.
      - medium
-     - Not built yet. INL in both ranges at all three corners, with the drawn supply resistance, goes into the drawn array's configuration and the ledger.
-     - Pending (``array_extracted_inl``). Its ledger line below is an estimate.
+     - INL in both ranges at all three corners runs on the extracted array with the drawn supply resistance, since the array's cell in signoff/alodac.toml has its layout key.
+     - CI run of commit 3afa25f: INL 0.119 and 0.320 LSB, DNL 0.072 and 0.176 LSB, worst of 8 samples at slow_cold, on the extracted array.
+
+Review of the drawn array, the driver and the crossing runs
+-----------------------------------------------------------
+
+A second review read the plan for the drawn array, the matched driver, the model and the logic against the first circuit, by reading and hand arithmetic, and DR-17 came from the first circuit's waveforms. The model and logic findings (DR-15, DR-16) belong to parts not built yet. Unless a row says otherwise, its result comes from the clean-clone CI run (``.ci/run``, ``make check``) of commit 3afa25f on 2026-12-25, with the array simulated as its extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 28 32
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - DR-9
+     - The planted ratio fault edits the array's schematic, which is only LVS's reference once the array is drawn, so the ratio stays at 5.000 and LVS fails first.
+     - high
+     - The circuit fault is a slip in the shared slot plan (the main finger's cascode gate given to the range fingers to its right), and its build (``make decks``) remakes the layout, the schematic and the mesh together.
+     - Faults check of ``signoff/alodac.toml``: range_fingers_on_vcasc was caught by the ratio row at every corner. In a scratch copy with the patch and ``make decks``, ``signoff sim ratio`` at tt read a ratio of 1.667 on the extracted array (commit 0feeff5).
+   * - DR-10
+     - The compliance bench probes devices inside the extracted array, whose devices are renumbered, so ngspice stops and no compliance figure is printed.
+     - high
+     - V_SD from the array's flat inner nets (xu1_8_m2, xr0_m), the range finger's V_SD from a twin stack in the bench, since extraction leaves the four interchangeable range-finger drains unnamed, and V_DSsat from twin fingers. The full-scale changes are printed before any inner net is probed.
+     - Compliance on the extracted array at slow_cold: full-scale change 0.00004% and 0.00003%, least margin 0.146 V (row saturation_margin, at least 0.1 V), 0.172 V at fast_hot.
+   * - DR-11
+     - A ring of n-well ties leaves most of a 450 um by 300 um array beyond the 20 um of LU.a.
+     - high
+     - An n-well tie strip on WELL at the foot of every row, 21.6 um apart, so every P+ area lies within about 7 um of a tie and the common centroid holds.
+     - DRC of the drawn array: zero errors in the kit's KLayout deck (SIGNOFF PASS of signoff/alodac_array.toml, which also held the ratio at 4.9991 to 5.0001 at the three corners on the extracted array). LVS: 3116 devices and 39 ports match, and the layout fault drain_on_neighbour_track (every unit's drain on its neighbour's CELL track) was refused by LVS in the faults check.
+   * - DR-12
+     - Matched rise and fall within one driver still leave the T7 and B0..B3 crossings 130 to 250 ps apart, and the budget held twice the goal.
+     - medium, stretch
+     - Both shifter sides are fed by two inverters in parallel from IN, one stage deep each, and all switches stay equal. A 3.8 fF MIM capacitor from each output to its own gate's inverse cancels gate feedthrough.
+     - Glitch bench at tt: skew 11.2 ps (127 to 128) and 19.8 ps (128 to 127), areas 23.9 and 12.6 pVs on the extracted array. On the schematic array (signoff sim glitch, tt, commit c5cb23f) the areas were 9.1 and 14.5 pVs. The net gate charge into IOUTP is not printed by the bench. Before, on commit d289b6a: skew 283 ps, 24.4 and 74.8 pVs. The 5 pVs stretch goal is still missed and stands in the pending list (``glitch``).
+   * - DR-13
+     - A full-scale step moves every CELL track together, and 0.5 pF from the channels into VBP would leave about 0.9 LSB at 250 ns.
+     - medium
+     - VBP runs on Metal2 at the source gates, with the VCASC and VCASR lines between it and the row's CELL channel on Metal3, the dummy rows carry no gate lines, and the lines stop one finger short of the CELL buses.
+     - Extraction of the drawn array: 48.3 fF from all CELL nets into VBP (budget 50 fF), 0.60 to 0.83 pF a unary CELL net (budget 1 pF). Settle on the extracted array: 151.6 ns (1.0 mA range, fast_hot) and 117.0 ns (200 uA range, slow_cold) against 250 ns.
+   * - DR-14
+     - The mesh's tc1 turns 0.1 mV at 27 C into 0.135 mV at 125 C.
+     - low
+     - The mesh is typed out from the drawn TopMetal1 straps (0.352 Ohm each, fed at both ends) and an estimated TopMetal2 feed, with the kit's Rparasitic, aiming at 0.074 mV at 27 C. A row holds the drop above zero and at most 0.1 mV.
+     - Ratio bench: drop from the AVDD pin to the lowest column piece 0.020 mV at tt, 0.015 to 0.027 mV over the corners (row mesh_drop, 0.001 to 0.1 mV), ratio moved by at most 0.0027% with the mesh doubled. With the mesh replaced by shorts in a scratch copy of commit 0feeff5, ``signoff sim ratio`` at tt read 0 mV and failed the row. The largest drop within a strap is 2.75 uV by the layout script's arithmetic (budget 20 uV).
+   * - DR-15
+     - Model and transistors in different mismatch samples.
+     - medium
+     - Same instance names and order in both decks, and a bench that refuses a mismatch between the two replica currents.
+     - Not built yet (pending ``model``).
+   * - DR-16
+     - The logic bench can't read the model bench's characterisation.
+     - low
+     - The logic bench reads a characterisation committed under tests/cases.
+     - Not built yet (pending ``alodac:spec:logic_bench``).
+   * - DR-17
+     - Code 0 to 1 at tt: the cell node swings between the outputs' voltages (CELL15 from 1.80 to 1.26 V) and dumps about 0.3 pC on IOUTP whatever the cell's weight.
+     - medium, dynamic
+     - Each driver pulls its on gate down to its own NMOS diode (about 0.54 V at tt) instead of VSS, with switches of L 0.6 um, so both switches sit near saturation and the cell node stays put.
+     - Glitch bench at tt: B0's cell node moves by 64 mV at 0 to 1, against about 540 mV before. The worst of the ten transitions is 254 to 255 at 50.4 pVs on the extracted array (34.8 pVs on the schematic array, commit c5cb23f), just over the 50 pVs stretch row, since the on level of about 0.54 V at tt leaves the switch on the high output short of saturation at 1.8 V out (row glitch_worst_stretch, at most 50 pVs, stretch).
 
 CPU ledger
 ----------
 
-Plan figures are the plan's estimates. Measured figures are the CPU time of one run at the named corner in the run above, where each simulation runs on one thread.
+Plan figures are the plan's estimates. Measured figures are the wall time of each run in the clean-clone CI run of commit 3afa25f (from each run's files, one thread a run on 8 cores), whose total CPU time /usr/bin/time measured.
 
 .. list-table::
    :header-rows: 1
@@ -90,31 +150,31 @@ Plan figures are the plan's estimates. Measured figures are the CPU time of one 
      - Measured CPU-min
    * - linearity, both ranges a run
      - 3 corners x 8 samples
-     - 48
-     - 36.4 (a run: 65 to 81 s at tt, 68 to 93 s at slow_cold, 115 to 140 s at fast_hot)
+     - about 45 extracted
+     - 92.4 (3.9 a run; a run at tt alone took 3.6 on the extracted array and 3.1 with the schematic array, so most of the rise from the first cut's 36.4 comes with the new driver, whose operating points need gmin stepping)
    * - function
      - 3
-     - 15
-     - 51.2 (16.7 at slow_cold, 17.2 at tt, 17.3 at fast_hot; 15.1 at tt when run alone with ``make sim BENCH=function CORNER=tt``)
-   * - ratio, drift, settle (3 each), compliance (3, since saturation_margin holds at every corner), supply, glitch (1 each)
+     - about 36 extracted
+     - 96.7 (32 a corner; 28.4 at tt alone with ``signoff sim``)
+   * - ratio, drift, settle, compliance (3 each), supply, glitch (1 each)
      - 14
-     - 15
-     - 32.6 (a run at tt: ratio 0.7, drift 1.0, settle 4.6, compliance 0.4, supply 3.3, glitch 8.5)
-   * - crossing (3)
+     - about 40
+     - 71.1 (ratio 6.5, drift 7.3, settle 29.7, compliance 5.4, supply 6.7, glitch 15.5)
+   * - crossing on the whole core
      - 3
-     - none
-     - 0.5
+     - about 15
+     - 17.4
+   * - drawn array: DRC, LVS, extraction, ratio at three corners, layout fault, own rule script
+     - 1
+     - about 8
+     - 8.6 (DRC, LVS and extraction about 0.6 each, ratio 6.2, layout fault on LVS about 0.5)
    * - circuit fault on ratio
      - 3
-     - part of 36
-     - about 2 (42 s wall for the three corners)
-   * - model, drawn array with INL on the extracted array (SR-4, estimate 40), other faults, logic bench and flow
-     - not built
-     - 30 + 6 + 34 + 7
-     - not run
+     - part of about 10
+     - 4.0
    * - whole make check
      -
-     - 157
-     - 118 CPU-min, 23.9 minutes wall on 8 cores
+     - about 180
+     - 290 CPU-min, 54 minutes wall on 8 cores
 
-The function bench is more than three times its plan, because every clock edge switches the decoder's transistor netlist and the 19 drivers, and it sets the wall time of the run (17 minutes a corner). A larger step ceiling does not help. A run at tt with 10 ns instead of 5 ns reached 6.5 us of its 25.5 us in 4 minutes, no faster than 5 ns, and was stopped there. With the parts not yet built, the ledger comes to about 195 CPU-min, above the 30 minute aim on 8 cores once the function bench's critical path is counted, and about 100 minutes on 2 cores.
+The run misses its 180 CPU-min budget by 110 CPU-min and its 30 minute aim by 24 minutes, and stands in the pending list. The function bench sets the wall time: the sign-off started it 18 minutes into the run, and each corner took 32 minutes. Its cost is the whole circuit's switching at every clock edge, not the extraction. A 4 us cut of the deck took 272 s with the extracted array, 256 s with the array's capacitors removed and 247 s with the schematic array, and a looser reltol stopped on a timestep too small (doc/failures.md). The linearity bench more than doubled with the new driver, whose operating points now go through gmin stepping at every code.

@@ -11,21 +11,22 @@ The range is changed by width, never by overdrive. Every unit cell is one PMOS f
  RANGE (DVDD) ----------------------------------------------------------------------------+                   |
                                                                                         [alodac_array] <------+
                                               51-finger replica on VBP, 255 units x (1 + 4) fingers,
-                                              232 dummy fingers, one AVDD mesh --CELL[18:0]--+
+                                              232 dummy fingers, AVDD0..15 pieces + mesh --CELL[18:0]--+
  D[7:0], CLK, RST_N (DVDD) -> [alodac_decoder] -T[14:0], B[3:0]-> [alodac_driver x 19] <-----+
                               thermometer + 19-bit register      level shift, low crossing, PMOS pair --> IOUTP, IOUTN
 ```
 
 ## Blocks
 
-Each analog block is one hand-written SPICE subcircuit under `circuits/` on sg13_hv devices. The array is regular and is typed out by `scripts/gen_array.py`, whose output is committed beside it. The decoder is SystemVerilog, synthesised to the kit's standard cells by `scripts/synth_decoder.sh` and converted to a transistor netlist by `scripts/decoder_spice.py` at build time.
+Each analog block is one hand-written SPICE subcircuit under `circuits/` on sg13_hv devices. The array is regular. Its schematic is typed out by `scripts/gen_array.py` and its layout drawn by `scripts/layout_array.py`, both from the slot plan in `scripts/array_placement.py`, so the two can't disagree. The generated schematic and the supply mesh netlist are committed beside their generators, and the GDS is built by `make layout`. The decoder is SystemVerilog, synthesised to the kit's standard cells by `scripts/synth_decoder.sh` and converted to a transistor netlist by `scripts/decoder_spice.py` at build time.
 
 | Block | Ports | Function |
 |---|---|---|
 | alodac_ref | AVDD VSS IREF IB1 IB2 IB3 | Low-voltage NMOS cascode mirror. IREF sits at one V_GS (0.73 V at tt on the schematic, ratio bench in the sign-off run below). IB1 sinks 40 uA from VBP, IB2 and IB3 10 uA each. |
 | alodac_bias | AVDD VCASC VCASR0 | Two identical cascode-bias generators, each a triode PMOS under 13 diode-connected array cascodes in the AVDD well. The triode device's V_SD becomes every source finger's V_SD. |
-| alodac_array | AVDD VBP VCASC VCASR CELL0..CELL18 | 255 units of 0.784 uA a finger, the 51-finger replica that sets VBP, dummies, wire loads and the AVDD mesh estimate. CELL0..14 join 16 units each, CELL15+j joins 2^j units. |
-| alodac_driver | AVDD DVDD VSS IN CELL OUTP OUTN | DVDD-to-AVDD level shifter, gate drivers that cross low, and the PMOS switch pair (W/L 60). IN high steers CELL to OUTP. |
+| alodac_array | AVDD0..AVDD15 WELL VBP VCASC VCASR CELL0..CELL18 | 255 units of 0.784 uA a finger in a 16 x 16 Latin square, the 51-finger replica that sets VBP, and a ring of dummies. CELL0..14 join 16 units each, CELL15+j joins 2^j units. The sources of each column of slots are one supply piece AVDDk, and every n-well tie is on WELL. Drawn, DRC clean and LVS matched. |
+| alodac_array_mesh | AVDD WELL AVDD0..AVDD15 | Not a listed cell. The resistance from the AVDD pin to each column piece, the drawn TopMetal1 straps computed from their shapes and the TopMetal2 feed at the level above as an estimate, typed out by the layout script with the kit's Rparasitic. |
+| alodac_driver | AVDD DVDD VSS IN CELL OUTP OUTN | DVDD-to-AVDD level shifter fed from two parallel inverters of equal depth, gate drivers that cross low onto the driver's own diode on level (about 0.54 V at tt), so the cell node stays put, MIM feedthrough cancellation, and the PMOS switch pair (W/L 60, L 0.6 um). IN high steers CELL to OUTP. |
 | alodac_range | AVDD DVDD VSS RANGE VCASR0 VCASR | Level-shifts RANGE. High passes VCASR0 to VCASR, low opens the pass gate and then pulls VCASR to AVDD. |
 | alodac_decoder | CLK RST_N D[7:0] T[14:0] B[3:0] | T[k] = (D[7:4] > k), B = D[3:0], registered on the rising CLK edge, cleared by RST_N. |
 
@@ -41,56 +42,76 @@ Each analog block is one hand-written SPICE subcircuit under `circuits/` on sg13
 
 ## Tools
 
-The project needs these on PATH: ngspice 45, Yosys with read_slang, the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), Python 3 with venv, and `signoff`, the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (`signoff/pending`).
+The project needs these on PATH: ngspice 45, Yosys with read_slang, Magic, Netgen, KLayout, the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), Python 3 with venv, and `signoff`, the project's sign-off tool. PYTHON_EXE must name a Python with the klayout module (the machine's KLayout Python), which runs the kit's PCells for the layout script. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (`signoff/pending`).
 
-Two commands do everything on a fresh machine:
+| Command | What it does | Time on 8 cores |
+|---|---|---|
+| `make` | the whole circuit at tt, through the decoder: both full scales, the codes missed and the range recovery | about 30 minutes (the function bench at tt, one thread) |
+| `make check` | the measurement tests, the own layout rule script, and `signoff run` on `signoff/alodac_array.toml` and `signoff/alodac.toml` | 54 minutes wall, 290 CPU-min |
+| `make test` | the pytest cases of the measurement, layout rule and crossing scripts | 30 s |
+| `make layout` | the array's GDS under build/layout and its mesh netlist under build/generated | 2 s |
+| `make rules` | LU.b and the wide-metal spacing rule on the drawn array, by the project's own script | 1 s |
+| `make picture` | the layout picture doc/alodac_array.png | 3 s |
+| `make decks` | rewrites the committed generated files (array schematic, mesh, function deck) | 3 s |
+| `make sim BENCH=ratio CORNER=slow_cold` | one bench at one corner | 1 to 15 minutes |
+| `make crossings` | ratio, compliance and crossing at the crossings of process, temperature and both supplies, written to doc/crossings.md | about 22 minutes with three runs at a time |
+| `make va` | the kit's V'_A at the three corners | about 1 minute |
 
-    make          # the whole circuit at tt: both full scales and the codes missed
-    make check    # the measurement tests and `signoff run signoff/alodac.toml`
-
-`make sim BENCH=ratio CORNER=slow_cold` runs one bench at one corner, `make blocks` runs the block benches at the three corners and `make va` measures the kit's V'_A. CI runs `.ci/run`, which installs what is missing and calls `make check`.
+Nothing is printed while a simulation runs, so `make` and `make check` stay quiet for most of their time. CI runs `.ci/run`, which installs what is missing and calls `make check`.
 
 ## Results
 
-We take every figure below from the schematic (no layout is drawn yet), in the sign-off run (`make check`) of 2026-12-25 on commit a076ced. Linearity is the worst of 8 mismatch samples at each corner, and a row with three corners gives the worst of them. Rows for the model, the logic bench and the flow are not built yet and stand in `signoff/pending`.
+Every figure below comes from the clean-clone CI run (`.ci/run`, which calls `make check`) of commit 3afa25f on 2026-12-25, unless its row names another run. In that run the array is its extracted netlist (capacitance only) with the supply mesh beside it, and the reference, bias, range switch, drivers and decoder are schematics, so the sign-off reports every row "on the schematic". Linearity is the worst of 8 mismatch samples at each corner, and a row with three corners gives the worst of them. Rows for the model, the logic bench and the flow are not built yet and stand in `signoff/pending`.
 
-| Row | Limit | Figure | Corner | Run | View |
-|---|---|---|---|---|---|
-| inl_hi | at most 1.0 LSB | 0.104 LSB | slow_cold, sample 4 | make check, a076ced | schematic |
-| inl_lo | at most 1.0 LSB | 0.231 LSB | slow_cold, sample 5 | make check, a076ced | schematic |
-| dnl_hi | at most 0.5 LSB | 0.105 LSB | slow_cold, sample 4 | make check, a076ced | schematic |
-| dnl_lo | at most 0.5 LSB | 0.239 LSB | slow_cold, sample 8 | make check, a076ced | schematic |
-| inl_hi_stretch, inl_lo_stretch | at most 0.5 LSB | 0.104 and 0.231 LSB | slow_cold | make check, a076ced | schematic |
-| ratio | 4.95 to 5.05 | 4.999 to 5.000 | fast_hot (4.999) | make check, a076ced | schematic, not the extracted array |
-| drift_hi | at most 1.5% | 0.156% | fast_hot | make check, a076ced | schematic |
-| drift_lo | at most 1.5% | 0.177% | fast_hot | make check, a076ced | schematic |
-| compliance_hi | at most 0.5% | 0.0009% | slow_cold | make check, a076ced | schematic |
-| compliance_lo | at most 0.5% | 0.0010% | slow_cold | make check, a076ced | schematic |
-| settle_hi | at most 250 ns | 149.3 ns | slow_cold | make check, a076ced | schematic |
-| settle_lo | at most 250 ns | 117.6 ns | slow_cold | make check, a076ced | schematic |
-| supply | at most 200 uA | 70.7 uA | tt | make check, a076ced | schematic |
-| glitch_stretch | at most 5 pVs | 21.3 pVs, not met | tt | make check, a076ced | schematic |
-| function_fs_hi | 980 to 1020 uA | 993.2 uA | tt | make check, a076ced | schematic |
-| function_fs_lo | 196 to 204 uA | 198.6 uA | tt | make check, a076ced | schematic |
-| function_codes | 0 codes missed | 0 | every corner | make check, a076ced | schematic |
-| saturation_margin | at least 0.1 V | 0.146 V | slow_cold | make check, a076ced | schematic |
-| rail_doubled | at most 0.1% | 0.0012% | fast_hot | make check, a076ced | schematic |
-| iref_pin | at most 0.8 V | 0.728 V | tt | make check, a076ced | schematic |
-| range_recovery_to_lo | at most 2 us | 1.12 us | fast_hot | make check, a076ced | schematic |
-| range_recovery_to_hi | at most 2 us | 1.20 us | fast_hot | make check, a076ced | schematic |
-| crossing_flips | 0 missed flips | 0 | every corner, AVDD crossed | signoff sim, 2026-12-25 | schematic |
+| Row | Limit | Figure | Corner | View |
+|---|---|---|---|---|
+| inl_hi | at most 1.0 LSB | 0.119 LSB | slow_cold, sample 5 | extracted array |
+| inl_lo | at most 1.0 LSB | 0.320 LSB | slow_cold, sample 1 | extracted array |
+| dnl_hi | at most 0.5 LSB | 0.072 LSB | slow_cold, sample 7 | extracted array |
+| dnl_lo | at most 0.5 LSB | 0.176 LSB | slow_cold, sample 2 | extracted array |
+| inl_hi_stretch, inl_lo_stretch | at most 0.5 LSB | 0.119 and 0.320 LSB | slow_cold | extracted array |
+| ratio, whole DAC | 4.95 to 5.05 | 4.9991 to 5.0001 | fast_hot (4.9991) | extracted array |
+| ratio, drawn array's own configuration | 4.95 to 5.05 | 4.9991 to 5.0001 | fast_hot (4.9991) | extracted array, SIGNOFF PASS with DRC 0 and LVS match |
+| drift_hi | at most 1.5% | 0.157% | fast_hot | extracted array |
+| drift_lo | at most 1.5% | 0.177% | fast_hot | extracted array |
+| compliance_hi | at most 0.5% | 0.00004% | slow_cold | extracted array |
+| compliance_lo | at most 0.5% | 0.00003% | slow_cold | extracted array |
+| settle_hi | at most 250 ns | 151.6 ns | fast_hot | extracted array |
+| settle_lo | at most 250 ns | 117.0 ns | slow_cold | extracted array |
+| supply | at most 200 uA | 84.9 uA | tt | extracted array |
+| glitch_stretch | at most 5 pVs | 23.9 pVs, not met | tt | extracted array |
+| function_fs_hi | 980 to 1020 uA | 993.2 uA | tt | extracted array |
+| function_fs_lo | 196 to 204 uA | 198.6 uA | tt | extracted array |
+| function_codes | 0 codes missed | 0 | every corner | extracted array |
+| saturation_margin | at least 0.1 V | 0.146 V | slow_cold | extracted array |
+| rail_doubled | at most 0.1% | 0.0027% | fast_hot | extracted array |
+| mesh_drop | 0.001 to 0.1 mV | 0.015 to 0.027 mV | fast_hot (0.027) | extracted array with the mesh |
+| iref_pin | at most 0.8 V | 0.728 V | tt | extracted array |
+| range_recovery_to_lo | at most 2 us | 1.04 us | fast_hot | extracted array |
+| range_recovery_to_hi | at most 2 us | 1.34 us | fast_hot | extracted array |
+| crossing_flips | 0 missed flips | 0 | every corner, AVDD crossed | extracted array |
+| glitch_worst_stretch | at most 50 pVs | 50.4 pVs at 254 to 255, not met | tt | extracted array |
+| wide_metal_spacing, LU.b (own script, make rules) | 0 violations | 0 and 0 | layout | drawn array |
 
-The glitch stretch goal is missed because the two switch gates of a driver cross about 280 ps apart. The last six rows are the project's own, each holding a fix from the design review.
+The glitch bench at tt measured 11.2 ps of skew between the T7 and B0..B3 pair crossings (budget 20 ps). Its areas grew from 9.1 pVs (127 to 128) and 34.8 pVs (worst) on the schematic array to 23.9 and 50.4 pVs on the extracted one, where each CELL net carries 0.1 to 0.8 pF of track. Both glitch rows are stretch goals and gate nothing. The crossing runs of every block at the crossings of process, temperature and both supplies are in `doc/crossings.md`. The rows crossing_flips, saturation_margin, rail_doubled, mesh_drop, iref_pin, range_recovery_to_lo and _to_hi and glitch_worst_stretch are the project's own, each holding a fix from the design review.
+
+The CI run took 54 minutes on 8 cores and 290 CPU-min (/usr/bin/time), over the 180 CPU-min that a 2-core machine needs to finish within 120 minutes. The CPU ledger in `doc/design_review.rst` gives each bench's share.
+
+## Drawn array
+
+The array core is drawn by `scripts/layout_array.py`, a short klayout.db script on the kit's pmosHV PCells (source finger W 3.2 um, L 3.2 um, cascode W 1 um, L 1 um). Each row holds 80 fingers between two dummy fingers, with an n-well tie strip on WELL at its foot, a supply via stack from each source finger to its column's TopMetal1 strap, the VBP, VCASC and VCASR lines on Metal2, and a channel of CELL tracks on Metal3 that runs to the CELL buses on the right. A dummy row closes the array at the top and the bottom. It measures 429.5 um by 412.9 um.
+
+![Drawn array](doc/alodac_array.png)
+
+Extraction is capacitance only, so the supply resistance that the straps and the feed add is kept outside the drawn cell as `circuits/alodac_array_mesh.sp`, which every bench includes. A user of the macro joins the sixteen AVDD pieces at the level above with a feed of at most the resistance in that file (TopMetal2 bars along the top and bottom edges, fed at both ends). The ratio bench prints the drop from the AVDD pin to the worst column piece, and the row mesh_drop fails a run without the mesh.
 
 ## Not built yet
 
-The model, the logic bench and flow, the drawn array and the datasheet are still to come, and each stands in `signoff/pending`. Two rules hold for the drawn array:
-
-- The array's AVDD mesh resistance, computed from its drawn mesh, vias and straps, stays in the schematic and in the extracted-array simulations as a distributed resistance, and a run that lacks it must fail. A capacitance-only extraction can't see the rail drop, which moves the range ratio.
-- INL in both ranges at all three corners is rerun on the extracted array with that resistance, because the ratio can't show a drop pattern that cancels at code 255.
+The real-number model, the logic bench and flow, the model-moving circuit fault, the logic fault and the datasheet are still to come, and each stands in `signoff/pending` with every other open item.
 
 ## Documents
 
 - `doc/design_review.rst`: the findings of the design review of the plan, with the run that covers each.
 - `doc/failures.md`: design failures met, with cause and fix.
+- `doc/crossings.md`: the crossing runs of `make crossings`, failures included.
 - `signoff/pending`: every row not met and every part not built yet.

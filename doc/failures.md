@@ -77,3 +77,7 @@ The entries below were met while the crossing bench was moved onto the whole ana
 **State before the first toggle judged on the toggle itself.** The crossing script judged the first state at the instant of the next edge, so its own test record read the T7 latch mid-flip and counted a miss. Fix: no state is judged within 10 ns of the next edge.
 
 **Function bench over its CPU budget.** On the extracted array the function bench took 32 CPU-min at tt (signoff sim function, tt, commit 0feeff5), against about 12 in the plan's ledger. Dropping the array's 11,487 coupling and ground capacitors from a 4 us cut of the same deck saved only 6%, and the schematic array was 9% faster, so the time goes to the whole circuit's switching at every clock edge rather than to the extraction. A looser reltol of 1e-3 with a 20 ns step ceiling halved the cut, but the whole run stopped at 19.3 us on a timestep too small at node rst_n (signoff sim function, tt, commit 39b28ce). Fix: none yet. The bench stays at reltol 1e-4 and the CPU ledger carries its measured time.
+
+**Glitch areas grew on the extracted array.** The driver met its skew budget and brought 127 to 128 down to 9.1 pVs and the worst of the ten transitions to 34.8 pVs on the schematic array (signoff sim glitch, tt, commit c5cb23f). With the array extracted, each CELL net carries 0.1 to 0.8 pF of track, and the same bench read 23.9 and 50.4 pVs (CI run of commit 3afa25f), against the 5 and 50 pVs stretch rows. Fix: none yet. A higher on level, which holds the switch on the high output in saturation, is the next step, now that the crossing bench judges the latches rather than a gate threshold.
+
+**Linearity bench slower with the new driver.** A linearity run at tt took 3.1 CPU-min with the schematic array and 3.6 with the extracted one, against 1.1 to 1.4 on the first cut, and every operating point now starts dynamic gmin stepping. A nodeset of 0.5 V on the drivers' on-level nodes did not remove the stepping. Fix: none yet, listed in the pending list with the CI run's time.
