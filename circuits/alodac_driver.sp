@@ -37,8 +37,8 @@ xdrvnp gn gnb AVDD AVDD sg13_hv_pmos w=1.5u l=0.4u ng=1
 * The on gate rests on a diode held by a small bleed instead of on VSS, so the
 * on switch stays near saturation and the cell node stays put whichever output
 * it drives. Each driver has its own diode, so that a gate's charge moves no
-* other cell. The level must stay below 0.2 AVDD at ss, -40 C, 3.6 V, where the
-* crossing bench judges a gate low, which holds it near 0.54 V at tt.
+* other cell. It sits near 0.54 V at tt and 0.67 V at ss, -40 C, 3.6 V, short of
+* the 0.8 V that would hold the switch on the high output in saturation at 1.8 V.
 xclamp onlevel onlevel VSS VSS sg13_hv_nmos w=20u l=0.45u ng=2   ; weak inversion at the bleed
 xbleed onlevel VSS AVDD AVDD sg13_hv_pmos w=0.3u l=40u ng=1      ; 0.75 uA at tt
 

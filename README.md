@@ -54,7 +54,7 @@ The project needs these on PATH: ngspice 45, Yosys with read_slang, Magic, Netge
 | `make picture` | the layout picture doc/alodac_array.png | 3 s |
 | `make decks` | rewrites the committed generated files (array schematic, mesh, function deck) | 3 s |
 | `make sim BENCH=ratio CORNER=slow_cold` | one bench at one corner | 1 to 15 minutes |
-| `make crossings` | ratio, compliance and crossing at the crossings of process, temperature and both supplies, written to doc/crossings.md | about 22 minutes with three runs at a time |
+| `make crossings` | ratio, compliance and crossing at the crossings of process, temperature and both supplies, written to doc/crossings.md | two runs at a time; 22 minutes with `scripts/crossings.py --jobs 3` on commit ecf17df, the target itself not timed |
 | `make va` | the kit's V'_A at the three corners | about 1 minute |
 
 Nothing is printed while a simulation runs, so `make` and `make check` stay quiet for most of their time. CI runs `.ci/run`, which installs what is missing and calls `make check`.

@@ -20,7 +20,7 @@ Each failure met while building the first cut, with its cause and the fix that w
 
 **Cell node swung with the output voltage.** With the switch gates' on level at VSS, the switch on the high output sat in triode and the one on the low output in saturation, so a cell node moved by about 0.5 V whenever its cell changed output and dumped its charge on IOUTP whatever the cell's weight. Fix: the last stage of each driver pulls the on gate down to its own NMOS diode, held by a 0.75 uA bleed, instead of to VSS, and the switch L went from 0.4 to 0.6 um at the same W/L. A single on-level node shared by all drivers was not taken, because every gate that turns on dumps tens of fC into it and the kick moves every cell node on IOUTP together. The glitch bench at tt (commit c5cb23f) shows B0's cell node moving 66 mV at 0 to 1, against 540 mV before.
 
-**On level capped by the crossing bench.** The crossing bench counts a switch gate as low only below 0.2 AVDD, and at ss, -40 C and 3.6 V the diode sits highest (0.673 V against 0.72 V, crossing bench at slow_cold, commit c5cb23f). This holds the on level near 0.54 V at tt and 0.34 V at ff, 125 C, below the 0.8 V that would keep the switch saturated at 1.8 V out at every corner. What is left shows at 254 to 255, where IOUTP sits at 1.78 V and the cell node still needs about 18 fC (34.8 pVs, the worst of the ten code changes).
+**On level capped by the crossing bench.** The crossing bench counts a switch gate as low only below 0.2 AVDD, and at ss, -40 C and 3.6 V the diode sits highest (0.673 V against 0.72 V, crossing bench at slow_cold, commit c5cb23f). This holds the on level near 0.54 V at tt and 0.34 V at ff, 125 C, below the 0.8 V that would keep the switch saturated at 1.8 V out at every corner. What is left shows at 254 to 255, where IOUTP sits at 1.78 V and the cell node still needs about 18 fC (34.8 pVs, the worst of the ten code changes). That gate threshold belonged to the first crossing bench. The crossing bench on the whole core judges the latches and the output current instead, so the cap no longer holds and the on level can be raised, which has not been tried yet.
 
 **Switch skew of about 280 ps.** One shifter input came through one more inverter than the other (skew_ps 283 and 24.4 pVs at 127 to 128, 74.8 pVs back, glitch bench at tt on commit d289b6a). Feeding both latch NMOS from one inverter, one as a common-gate stage, did not hold, because the common-gate current loads that inverter and delays the release of the other side, which slows the latch's rise by up to 0.3 ns. Fix: two inverters in parallel from IN, one the common-gate source for the shp side and one the gate of the shn side, with their four widths searched on a scratch deck of two drivers fed by the kit's flip-flop (not kept). The glitch bench at tt then gives skew_ps 8.9 (25 ps back). The same scratch deck gives 120 ps at ss, -40 C and 77 ps at ff, 125 C, so the match holds at tt only.
 
