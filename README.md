@@ -46,16 +46,16 @@ The project needs these on PATH: ngspice 45, Yosys with read_slang, Magic, Netge
 
 | Command | What it does | Time on 8 cores |
 |---|---|---|
-| `make` | the whole circuit at tt, through the decoder: both full scales, the codes missed and the range recovery | about 30 minutes (the function bench at tt, one thread) |
+| `make` | the whole circuit at tt, through the decoder: both full scales, the codes missed and the range recovery | 28 minutes (the function bench at tt, one thread, `signoff sim` on 2026-12-25) |
 | `make check` | the measurement tests, the own layout rule script, and `signoff run` on `signoff/alodac_array.toml` and `signoff/alodac.toml` | 54 minutes wall, 290 CPU-min |
 | `make test` | the pytest cases of the measurement, layout rule and crossing scripts | 30 s |
 | `make layout` | the array's GDS under build/layout and its mesh netlist under build/generated | 2 s |
 | `make rules` | LU.b and the wide-metal spacing rule on the drawn array, by the project's own script | 1 s |
 | `make picture` | the layout picture doc/alodac_array.png | 3 s |
 | `make decks` | rewrites the committed generated files (array schematic, mesh, function deck) | 3 s |
-| `make sim BENCH=ratio CORNER=slow_cold` | one bench at one corner | 1 to 15 minutes |
+| `make sim BENCH=ratio CORNER=slow_cold` | one bench at one corner | 1 minute (ratio) to 28 minutes (function at tt) |
 | `make crossings` | ratio, compliance and crossing at the crossings of process, temperature and both supplies, written to doc/crossings.md | two runs at a time; 22 minutes with `scripts/crossings.py --jobs 3` on commit ecf17df, the target itself not timed |
-| `make va` | the kit's V'_A at the three corners | about 1 minute |
+| `make va` | the kit's V'_A at the three corners | not timed |
 
 Nothing is printed while a simulation runs, so `make` and `make check` stay quiet for most of their time. CI runs `.ci/run`, which installs what is missing and calls `make check`.
 
