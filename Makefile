@@ -16,7 +16,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(error PYTHON_EXE must name a Python with 
 # The sign-off runs the measurement scripts with the first python3 on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all decoder layout picture rules decks generated test check sim crossings va clean
+.PHONY: all decoder logic flow layout picture rules decks generated test check sim crossings va clean
 
 # MAIN JOB
 all: $(VENV) decoder
@@ -34,6 +34,13 @@ decoder: $(DECODER)
 $(DECODER): rtl/alodac_decoder.sv scripts/synth_decoder.sh scripts/decoder_spice.py | $(VENV)
 	scripts/synth_decoder.sh build/decoder
 	$(PYTHON) scripts/decoder_spice.py build/decoder/alodac_decoder.json $(DECODER)
+
+# The decoder's own benches: the Icarus bench and reset test, and the OpenROAD flow.
+logic:
+	signoff sim $(CONFIG) logic --corner tt
+
+flow: | $(VENV)
+	signoff sim $(CONFIG) flow --corner tt
 
 # LAYOUT
 # The array's GDS is built, never committed. Its supply mesh netlist comes out beside it.

@@ -128,7 +128,7 @@ A second review read the plan for the drawn array, the matched driver, the model
      - The logic bench can't read the model bench's characterisation.
      - low
      - The logic bench reads a characterisation committed under tests/cases.
-     - Not built yet (pending ``alodac:spec:logic_bench``).
+     - Built. The bench reads tests/cases/alodac_cells_tt.txt, written from sample 1 of a linearity run at tt on the extracted array (commit 9c1bda6), and row logic_bench reads 0 failed checks of 3038 (``signoff sim`` of the logic bench, commit 8dac570).
    * - DR-17
      - Code 0 to 1 at tt: the cell node swings between the outputs' voltages (CELL15 from 1.80 to 1.26 V) and dumps about 0.3 pC on IOUTP whatever the cell's weight.
      - medium, dynamic
@@ -172,6 +172,10 @@ Plan figures are the plan's estimates. Measured figures are the wall time of eac
      - 3
      - part of about 10
      - 4.0
+   * - logic bench with reset test, and the decoder's flow
+     - 1 each
+     - about 7
+     - 3.5 (logic bench and reset test 0.02, flow 3.5 on one core, mostly the detailed router; ``signoff sim`` of each at commit 8dac570, timed by /usr/bin/time, not yet part of a CI run). The logic fault reruns the logic bench once, about 1 CPU-s.
    * - whole make check
      -
      - about 180

@@ -42,13 +42,15 @@ Each analog block is one hand-written SPICE subcircuit under `circuits/` on sg13
 
 ## Tools
 
-The project needs these on PATH: ngspice 45, Yosys with read_slang, Magic, Netgen, KLayout, the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), Python 3 with venv, and `signoff`, the project's sign-off tool. PYTHON_EXE must name a Python with the klayout module (the machine's KLayout Python), which runs the kit's PCells for the layout script. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (`signoff/pending`).
+The project needs these on PATH: ngspice 45, Yosys with read_slang, Icarus Verilog 13, OpenROAD, Magic, Netgen, KLayout, the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), the stock OpenROAD flow with its ihp-sg13g2 platform under FLOW_HOME, Python 3 with venv, and `signoff`, the project's sign-off tool. PYTHON_EXE must name a Python with the klayout module (the machine's KLayout Python), which runs the kit's PCells for the layout script. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (`signoff/pending`).
 
 | Command | What it does | Time on 8 cores |
 |---|---|---|
 | `make` | the whole circuit at tt, through the decoder: both full scales, the codes missed and the range recovery | 28 minutes (the function bench at tt, one thread, `signoff sim` on 2026-12-25) |
 | `make check` | the measurement tests, the own layout rule script, and `signoff run` on `signoff/alodac_array.toml` and `signoff/alodac.toml` | 54 minutes wall, 290 CPU-min |
 | `make test` | the pytest cases of the measurement, layout rule and crossing scripts | 30 s |
+| `make logic` | the decoder's self-checking bench and reset test in Icarus | 1 s |
+| `make flow` | the decoder through the stock OpenROAD flow, with its slack and router figures | 3.4 minutes, 3.5 CPU-min (signoff sim of the flow bench, commit 8dac570) |
 | `make layout` | the array's GDS under build/layout and its mesh netlist under build/generated | 2 s |
 | `make rules` | LU.b and the wide-metal spacing rule on the drawn array, by the project's own script | 1 s |
 | `make picture` | the layout picture doc/alodac_array.png | 3 s |
@@ -61,7 +63,7 @@ Nothing is printed while a simulation runs, so `make` and `make check` stay quie
 
 ## Results
 
-Every figure below comes from the clean-clone CI run (`.ci/run`, which calls `make check`) of commit 3afa25f on 2026-12-25, unless its row names another run. In that run the array is its extracted netlist (capacitance only) with the supply mesh beside it, and the reference, bias, range switch, drivers and decoder are schematics, so the sign-off reports every row "on the schematic". Linearity is the worst of 8 mismatch samples at each corner, and a row with three corners gives the worst of them. Rows for the model, the logic bench and the flow are not built yet and stand in `signoff/pending`.
+Every figure below comes from the clean-clone CI run (`.ci/run`, which calls `make check`) of commit 3afa25f on 2026-12-25, unless its row names another run. In that run the array is its extracted netlist (capacitance only) with the supply mesh beside it, and the reference, bias, range switch, drivers and decoder are schematics, so the sign-off reports every row "on the schematic". Linearity is the worst of 8 mismatch samples at each corner, and a row with three corners gives the worst of them. Rows for the model are not built yet and stand in `signoff/pending`. The logic and flow rows come from `signoff sim` of their benches on commit 8dac570, listed in the last rows of the table.
 
 | Row | Limit | Figure | Corner | View |
 |---|---|---|---|---|
@@ -92,6 +94,11 @@ Every figure below comes from the clean-clone CI run (`.ci/run`, which calls `ma
 | crossing_flips | 0 missed flips | 0 | every corner, AVDD crossed | extracted array |
 | glitch_worst_stretch | at most 50 pVs | 50.4 pVs at 254 to 255, not met | tt | extracted array |
 | wide_metal_spacing, LU.b (own script, make rules) | 0 violations | 0 and 0 | layout | drawn array |
+| logic_bench | 0 failed checks | 0 of 3038 | none (RTL) | model, tests/cases characterisation |
+| logic_reset | 0 unknown outputs | 0 | none (RTL) | RTL |
+| flow_setup | at least 0 ns | 3.96 ns | slow (fast 4.51 ns) | routed decoder, kit Liberty |
+| flow_hold | at least 0 ns | 0.08 ns | fast (slow 0.32 ns) | routed decoder, kit Liberty |
+| flow_route | 0 violations | 0 | routing | routed decoder |
 
 The glitch bench at tt measured 11.2 ps of skew between the T7 and B0..B3 pair crossings (budget 20 ps). Its areas grew from 9.1 pVs (127 to 128) and 34.8 pVs (worst) on the schematic array to 23.9 and 50.4 pVs on the extracted one, where each CELL net carries 0.1 to 0.8 pF of track. Both glitch rows are stretch goals and gate nothing. The crossing runs of every block at the crossings of process, temperature and both supplies are in `doc/crossings.md`. The rows crossing_flips, saturation_margin, rail_doubled, mesh_drop, iref_pin, range_recovery_to_lo and _to_hi and glitch_worst_stretch are the project's own, each holding a fix from the design review.
 
@@ -105,9 +112,26 @@ The array core is drawn by `scripts/layout_array.py`, a short klayout.db script 
 
 Extraction is capacitance only, so the supply resistance that the straps and the feed add is kept outside the drawn cell as `circuits/alodac_array_mesh.sp`, which every bench includes. A user of the macro joins the sixteen AVDD pieces at the level above with a feed of at most the resistance in that file (TopMetal2 bars along the top and bottom edges, fed at both ends). The ratio bench prints the drop from the AVDD pin to the worst column piece, and the row mesh_drop fails a run without the mesh.
 
+## Logic and flow
+
+The decoder has two benches of its own besides the transistor runs of the function bench. `tb/alodac_logic_tb.sv` drives `rtl/alodac_decoder.sv` into the real-number model `rtl/alodac_model.sv` in Icarus. It clocks every code in both ranges, every ordered pair of the codes 0, 1, 15, 16, 127, 128, 239, 240, 254 and 255, and 2000 seeded random codes with resets and RANGE changes in mid-stream. At each step it compares T and B with the thermometer code of the registered input, and the model's IOUTP with code x LSB. The allowed error in each range is the sum of the cells' own errors against their weights, so it is taken from the characterisation itself (0.337 LSB in the 1.0 mA range, 0.718 LSB in the 200 uA range). Failed checks are counted and printed as one figure. `tb/alodac_reset_tb.sv` asserts RST_N with no clock edge, over clock edges, with unknown data and with an unknown clock, and counts the outputs that are X or Z.
+
+The characterisation is `tests/cases/alodac_cells_tt.txt`. It is written by `scripts/gen_logic_cells.py` from sample 1 of `signoff sim signoff/alodac.toml linearity --corner tt --samples 2` on the extracted array (commit 9c1bda6), and it is never taken from the model bench's run. The linearity bench does not measure the cells' output-voltage slope, so lambda is written as 0 and the bench holds both outputs at 0 V.
+
+`scripts/flow_decoder.sh` takes the decoder through the stock OpenROAD flow with `flow/config.mk` and `flow/constraint.sdc`. The flow times the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty together, with a 5% derate on a 500 ns clock. The script then times the final database again at each corner with the flow's extracted parasitics, and reads the detailed router's last violation count. A missing report or count fails the run.
+
+The planted logic fault (`tests/faults/thermometer_at_least.patch`) takes >= for > in the thermometer compare. On a patched copy of commit 8dac570, `signoff sim signoff/alodac.toml logic --corner tt` read 5352 failed checks and the row logic_bench missed, while the reset test still read 0.
+
+| Constraint | Value | Stands for |
+|---|---|---|
+| input delay, D[7:0] and RST_N | 100 ns max, 0 min | the platform's registers on the same CLK and the top-level wiring |
+| output delay, T and B | 495 ns max, 0 min | the level shifters must see the new code 5 ns after the edge, half of the 10 ns that the settling budget leaves logic, shifter and driver |
+| output load | 0.05 pF | driver input gates and the track to the driver row |
+| input driver | sg13g2_buf_1 | a minimum kit buffer |
+
 ## Not built yet
 
-The real-number model, the logic bench and flow, the model-moving circuit fault, the logic fault and the datasheet are still to come, and each stands in `signoff/pending` with every other open item.
+The real-number model, the model-moving circuit fault and the datasheet are still to come, and each stands in `signoff/pending` with every other open item.
 
 ## Documents
 

@@ -81,3 +81,15 @@ The entries below were met while the crossing bench was moved onto the whole ana
 **Glitch areas grew on the extracted array.** The driver met its skew budget and brought 127 to 128 down to 9.1 pVs and the worst of the ten transitions to 34.8 pVs on the schematic array (signoff sim glitch, tt, commit c5cb23f). With the array extracted, each CELL net carries 0.1 to 0.8 pF of track, and the same bench read 23.9 and 50.4 pVs (CI run of commit 3afa25f), against the 5 and 50 pVs stretch rows. Fix: none yet. A higher on level, which holds the switch on the high output in saturation, is the next step, now that the crossing bench judges the latches rather than a gate threshold.
 
 **Linearity bench slower with the new driver.** A linearity run at tt took 3.1 CPU-min with the schematic array and 3.6 with the extracted one, against 1.1 to 1.4 on the first cut, and every operating point now starts dynamic gmin stepping. A nodeset of 0.5 V on the drivers' on-level nodes did not remove the stepping. Fix: none yet, listed in the pending list with the CI run's time.
+
+## Logic and flow
+
+**Every check after the first unknown counted as failed.** The logic bench's first run counted 3038 failures in 3038 checks, each reported as "unknown" while T and B printed as known values. Icarus 13 keeps the first answer of `$isunknown` inside an automatic task, and the first check saw the register before reset. Fix: both benches find X and Z by comparison (`^{t, b} === 1'bx`, and each bit against 0 and 1), and a deliberate slip in each of the decoder's compare, its B path and its reset was caught by the benches afterwards (Icarus runs on scratch copies, not kept).
+
+**Register unknown at the first check.** The bench declared RST_N as 0, so it never fell and the asynchronous reset never acted before the first clock edge. Fix: RST_N starts unknown and falls at time 0, as at power-up.
+
+**Characterisation path refused by Icarus.** Passing the bench's string parameter on to the model's `CELLS` stopped elaboration with "Unable to bind variable". Icarus passes a string parameter on only as a literal. Fix: the file name is a macro (`CELLS_FILE`), used by both the bench and the model instance.
+
+**Slack read from the wrong path.** The first slack script took the first path of `find_timing_paths -group_path_count 1` at each corner and read 398.6 ns of setup slack at slow, which is an input path. `report_checks` at the same corner showed 3.96 ns on the output path T[7]. Fix: the script writes `report_checks` with five paths a group at each corner, and `alodac_meas.flow` takes the least slack in each report.
+
+**The flow used every core.** The first flow run took 2.7 minutes and 7.5 CPU-min (scripts/flow_decoder.sh by hand, timed by the shell), since the stock flow runs OpenROAD on every core and the detailed router spent most of it. Fix: the script sets NUM_CORES to 1, which gave 3.6 CPU-min (3.6 minutes wall) for the same figures (scripts/flow_decoder.sh run by hand on commit 8dac570, timed by the shell).
