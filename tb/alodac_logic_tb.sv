@@ -129,7 +129,7 @@ module alodac_logic_tb #(
 
     // STIMULUS
     // Inputs change a quarter period after the rising edge and are checked a quarter period
-    // after the next one, as the converter's interface does.
+    // after the next one.
     task automatic clock_in(logic [7:0] code);
         d = code;
         @(posedge clk);
@@ -156,7 +156,8 @@ module alodac_logic_tb #(
 
     int seed = SEED;
     logic [31:0] draw;
-    int steps = 0;
+    int resets = 0;
+    int range_changes = 0;
 
     initial begin
         $timeformat(-9, 0, " ns", 0);
@@ -193,17 +194,20 @@ module alodac_logic_tb #(
         for (int n = 0; n < RANDOM_CODES; n++) begin
             draw = $random(seed);
             clock_in(draw[7:0]);
-            if (draw[15:10] == 0) reset_now();
+            if (draw[15:10] == 0) begin
+                reset_now();
+                resets++;
+            end
             if (draw[23:18] == 0) begin
                 #(PERIOD / 8);
                 range_hi = ~range_hi;
                 #1;
                 check("range changed");
+                range_changes++;
             end
-            steps++;
         end
 
-        $display("%0d checks, %0d random codes", checks, steps);
+        $display("%0d checks, %0d resets and %0d RANGE changes among the random codes", checks, resets, range_changes);
         $display("bench_failures = %0d", failures);
         $finish;
     end
