@@ -63,7 +63,7 @@ Nothing is printed while a simulation runs, so `make` and `make check` stay quie
 
 ## Results
 
-Every figure below comes from the clean-clone CI run (`.ci/run`, which calls `make check`) of commit 3afa25f on 2026-12-25, unless its row names another run. In that run the array is its extracted netlist (capacitance only) with the supply mesh beside it, and the reference, bias, range switch, drivers and decoder are schematics, so the sign-off reports every row "on the schematic". Linearity is the worst of 8 mismatch samples at each corner, and a row with three corners gives the worst of them. Rows for the model are not built yet and stand in `signoff/pending`. The logic and flow rows come from `signoff sim` of their benches on commit 8dac570, listed in the last rows of the table.
+Every figure below comes from the clean-clone CI run (`.ci/run`, which calls `make check`) of commit 3afa25f on 2026-12-25, unless its row names another run. In that run the array is its extracted netlist (capacitance only) with the supply mesh beside it, and the reference, bias, range switch, drivers and decoder are schematics, so the sign-off reports every row "on the schematic". Linearity is the worst of 8 mismatch samples at each corner, and a row with three corners gives the worst of them. Rows for the model are not built yet and stand in `signoff/pending`. The logic rows come from `signoff sim` of the logic bench on commit 25e4c54, and the flow rows from `signoff sim` of the flow bench on commit 8dac570 (the flow's files are unchanged since). They are the last rows of the table.
 
 | Row | Limit | Figure | Corner | View |
 |---|---|---|---|---|
@@ -120,7 +120,7 @@ The characterisation is `tests/cases/alodac_cells_tt.txt`. It is written by `scr
 
 `scripts/flow_decoder.sh` takes the decoder through the stock OpenROAD flow with `flow/config.mk` and `flow/constraint.sdc`. The flow times the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty together, with a 5% derate on a 500 ns clock. The script then times the final database again at each corner with the flow's extracted parasitics, and reads the detailed router's last violation count. A missing report or count fails the run.
 
-The planted logic fault (`tests/faults/thermometer_at_least.patch`) takes >= for > in the thermometer compare. On a patched copy of commit 8dac570, `signoff sim signoff/alodac.toml logic --corner tt` read 5352 failed checks and the row logic_bench missed, while the reset test still read 0.
+The planted logic fault (`tests/faults/thermometer_at_least.patch`) takes >= for > in the thermometer compare. On a patched copy of commit 25e4c54, `signoff sim signoff/alodac.toml logic --corner tt` read 5352 failed checks and the row logic_bench missed, while the reset test still read 0.
 
 | Constraint | Value | Stands for |
 |---|---|---|
