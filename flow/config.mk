@@ -31,5 +31,6 @@ export CTS_BUF_DISTANCE = 100
 export MAKE_TRACKS = $(ALODAC_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(ALODAC_ROOT)/flow/fastroute.tcl
 
-# The platform's decap cells are left out of the fill.
+# FILL
+# fill cells only, no decap
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
