@@ -53,8 +53,8 @@ cln loadn 0 10p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(range) v(loadp) v(xdut.vcasr)
+save v(t0) v(range) v(loadp) v(xdut.vcasr)
 tran 2n 9u
-wrdata range_change.txt v(range) v(loadp) v(xdut.vcasr)
+wrdata range_change.txt v(t0) v(range) v(loadp) v(xdut.vcasr)
 .endc
 .end
