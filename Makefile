@@ -16,7 +16,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(error PYTHON_EXE must name a Python with 
 # The sign-off runs the measurement scripts with the first python3 on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all decoder layout picture rules decks generated test check sim crossings va clean
+.PHONY: all decoder layout picture rules decks generated test check sim crossings va plots clean
 
 # MAIN JOB
 all: $(VENV) decoder
@@ -83,6 +83,19 @@ crossings: | $(VENV)
 
 va:
 	for corner in tt slow_cold fast_hot; do signoff sim $(CONFIG) kit_va --corner $$corner || exit 1; done
+
+# DATASHEET PLOTS
+# One tt run of each bench that the datasheet plots, outside CI, each run's commit kept beside it.
+# The linearity bench takes two samples, the fewest that signoff sim runs, and sample 1 is plotted.
+PLOT_RUNS := build/datasheet/linearity.commit build/datasheet/settle.commit build/datasheet/range_change.commit
+
+build/datasheet/%.commit: $(LAYOUT) | $(VENV)
+	mkdir -p build/datasheet
+	signoff sim $(CONFIG) $* --corner tt $(if $(filter linearity,$*),--samples 2) -j 1 --out build/datasheet/$* > build/datasheet/$*.log
+	git describe --always --dirty --abbrev=7 > $@
+
+plots: $(PLOT_RUNS) | $(VENV)
+	$(PYTHON) scripts/datasheet_plots.py build/datasheet doc
 
 clean:
 	rm -rf build
