@@ -85,14 +85,15 @@ va:
 	for corner in tt slow_cold fast_hot; do signoff sim $(CONFIG) kit_va --corner $$corner || exit 1; done
 
 # DATASHEET PLOTS
-# One tt run of each bench that the datasheet plots, outside CI, each run's commit kept beside it.
+# One tt run of each bench that the datasheet plots, outside CI, with the commit it started from.
 # The linearity bench takes two samples, the fewest that signoff sim runs, and sample 1 is plotted.
 PLOT_RUNS := build/datasheet/linearity.commit build/datasheet/settle.commit build/datasheet/range_change.commit
 
 build/datasheet/%.commit: $(LAYOUT) | $(VENV)
 	mkdir -p build/datasheet
+	git describe --always --dirty --abbrev=7 > $@.started
 	signoff sim $(CONFIG) $* --corner tt $(if $(filter linearity,$*),--samples 2) -j 1 --out build/datasheet/$* > build/datasheet/$*.log
-	git describe --always --dirty --abbrev=7 > $@
+	mv $@.started $@
 
 plots: $(PLOT_RUNS) | $(VENV)
 	$(PYTHON) scripts/datasheet_plots.py build/datasheet doc

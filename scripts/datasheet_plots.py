@@ -97,7 +97,8 @@ def mesh_drops(resistors, pieces=16, current=1e-3, feed_scale=1.0):
 def plot_linearity(folder, label, path):
     figure, (axis_inl, axis_dnl) = plt.subplots(1, 2, figsize=SIZE_INCHES)
     worst = {}
-    for tag in ("hi", "lo"):
+    # the 200 uA range first, so the smaller 1.0 mA trace stays visible on top
+    for tag in ("lo", "hi"):
         inl, dnl, lsb, _ = linearity.measure_range(str(folder), tag)
         worst[tag] = (linearity.worst(inl), linearity.worst(dnl), lsb)
         axis_inl.plot(np.arange(linearity.CODES), inl, color=COLOURS[tag], lw=0.9, label=RANGE_NAMES[tag])
@@ -111,7 +112,7 @@ def plot_linearity(folder, label, path):
         axis.set_ylabel(name)
         axis.grid(alpha=0.3)
         axis.tick_params(labelsize=8)
-    axis_inl.legend(fontsize=7, loc="lower left")
+    axis_inl.legend(fontsize=7, loc="lower left", reverse=True)
     footer(figure, label)
     figure.tight_layout(rect=(0, 0.05, 1, 1))
     return save(figure, path), worst
