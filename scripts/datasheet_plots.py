@@ -123,23 +123,32 @@ def plot_settle(folder, label, path):
     data = read(str(Path(folder) / "settle.txt"), ["time", "v(t0)", "v(range)", "v(loadp)"], min_rows=100)
     time, code, range_pin, output = data["time"], data["v(t0)"], data["v(range)"], data["v(loadp)"]
     results = settle.settle_times(time, code, range_pin, output)
-    rises = [when for when, direction in crossings(time, code, 0.5 * np.max(code)) if direction > 0]
 
-    figure, axis = plt.subplots(figsize=SIZE_INCHES)
-    for when in rises:
+    figure, (axis_step, axis_error) = plt.subplots(1, 2, figsize=SIZE_INCHES)
+    for when, direction in crossings(time, code, 0.5 * np.max(code)):
         tag = "hi" if np.interp(when, time, range_pin) > 0.5 * np.max(range_pin) else "lo"
-        window = (time >= when - 50e-9) & (time <= when + settle.PERIOD_S)
-        full = np.interp(when + settle.PERIOD_S - 5e-9, time, output)
-        axis.plot((time[window] - when) * 1e9, output[window] / full, color=COLOURS[tag], lw=1.0,
-                  label=f"{RANGE_NAMES[tag]}, {results[(tag, 'rise')][0] * 1e9:.0f} ns rise, "
-                        f"{results[(tag, 'fall')][0] * 1e9:.0f} ns fall")
-    axis.axvline(250, color="#888888", lw=0.6, ls="--")
-    axis.set_xlim(-50, 500)
-    axis.set_xlabel("time after the code edge (ns)")
-    axis.set_ylabel("IOUTP / full scale")
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=7, loc="lower right")
-    axis.tick_params(labelsize=8)
+        way = "rise" if direction > 0 else "fall"
+        stop = min(when + settle.PERIOD_S, time[-1])
+        window = (time >= when - 50e-9) & (time <= stop)
+        shifted = (time[window] - when) * 1e9
+        final = settle.mean_over(time, output, stop - settle.AVERAGE_S, stop)
+        lsb = results[(tag, way)][1] / 255
+        style = "-" if way == "rise" else ":"
+        axis_step.plot(shifted, output[window] / LOAD_OHM * 1e3, style, color=COLOURS[tag], lw=1.0)
+        axis_error.plot(shifted, (output[window] - final) / lsb, style, color=COLOURS[tag], lw=1.0,
+                        label=f"{RANGE_NAMES[tag]} {way}, {results[(tag, way)][0] * 1e9:.0f} ns")
+    axis_step.set_ylabel("IOUTP (mA)")
+    axis_error.set_ylabel("error (LSB)")
+    axis_error.set_ylim(-3, 3)
+    for limit in (0.5, -0.5):
+        axis_error.axhline(limit, color="#888888", lw=0.6, ls="--")
+    for axis in (axis_step, axis_error):
+        axis.axvline(250, color="#888888", lw=0.6, ls="--")
+        axis.set_xlim(-50, 500)
+        axis.set_xlabel("time after the code edge (ns)")
+        axis.grid(alpha=0.3)
+        axis.tick_params(labelsize=8)
+    axis_error.legend(fontsize=6, loc="upper right")
     footer(figure, label)
     figure.tight_layout(rect=(0, 0.05, 1, 1))
     return save(figure, path), results
