@@ -4,6 +4,8 @@ Alodac is an 8-bit current-steering DAC for IHP SG13G2 with two full-scale range
 
 The range is changed by width, never by overdrive. Every unit cell is one PMOS finger plus four range fingers of the same device at the same overdrive, each finger with its own identical cascode. RANGE switches the four range cascodes' gates (VCASR) to AVDD and leaves the single finger's cascode on VCASC. The gate bias VBP, the overdrive and the drain stack of every conducting device are therefore the same in both ranges, and only the conducting width changes by five. Product teams no longer need two DACs or a second reference current.
 
+The datasheet is `doc/datasheet.md`. Its plots are drawn by `make plots` in the project's venv, which installs matplotlib from requirements.txt.
+
 ```
  IREF 10 uA -> [alodac_ref] --IB1 40 uA----------------------------------> VBP --+
   pin at one V_GS   NMOS low-voltage cascode mirror --IB2, IB3 10 uA--> [alodac_bias] --VCASC------------+
