@@ -50,6 +50,10 @@ Each failure met while building the first cut, with its cause and the fix that w
 
 **The LU.b reach could pass 20 um by a nanometre.** The disk that grows each substrate tie rounded its vertices down, which moves the vertices in the third quadrant outwards. Fix: vertices are truncated toward the centre, so the reach is never above 20 um.
 
+**One mismatch sample refused by the single-bench command.** `signoff sim ... linearity --samples 1` stops with "--samples 0, or 2 or more". Fix: the datasheet's linearity run takes two samples and plots sample 1.
+
+**Last settle step ran past the record.** The datasheet's settle plot took each step's settled level one full period after its edge, but the 200 uA fall at 8.5 us has only 500 ns of record, and the level window ran out at 9.0005 us. Fix: the window ends at the end of the record, as the settle measurement does.
+
 ## Drawn array
 
 **Replica drains shorted VBP to the well.** The first layout had 50 Metal1 spacing errors (M1.b) and LVS found the ports WELL and VBP shorted. Each replica finger's cascode drain came down to the VBP line on its own Metal1 strip, which lands right above the next finger's source strip, and in a dummy finger that strip is raised to its gate pad and tied to WELL. Fix: the replica drain jogs left above the next finger before it drops to its Via1 on VBP. DRC and LVS then passed (signoff run of signoff/alodac_array.toml, drc and lvs, on the layout script of commit 71efb03).
@@ -81,7 +85,3 @@ The entries below were met while the crossing bench was moved onto the whole ana
 **Glitch areas grew on the extracted array.** The driver met its skew budget and brought 127 to 128 down to 9.1 pVs and the worst of the ten transitions to 34.8 pVs on the schematic array (signoff sim glitch, tt, commit c5cb23f). With the array extracted, each CELL net carries 0.1 to 0.8 pF of track, and the same bench read 23.9 and 50.4 pVs (CI run of commit 3afa25f), against the 5 and 50 pVs stretch rows. Fix: none yet. A higher on level, which holds the switch on the high output in saturation, is the next step, now that the crossing bench judges the latches rather than a gate threshold.
 
 **Linearity bench slower with the new driver.** A linearity run at tt took 3.1 CPU-min with the schematic array and 3.6 with the extracted one, against 1.1 to 1.4 on the first cut, and every operating point now starts dynamic gmin stepping. A nodeset of 0.5 V on the drivers' on-level nodes did not remove the stepping. Fix: none yet, listed in the pending list with the CI run's time.
-
-**One mismatch sample refused by the single-bench command.** `signoff sim ... linearity --samples 1` stops with "--samples 0, or 2 or more". Fix: the datasheet's linearity run takes two samples and plots sample 1.
-
-**Last settle step ran past the record.** The datasheet's settle plot took each step's settled level one full period after its edge, but the 200 uA fall at 8.5 us has only 500 ns of record, and the level window ran out at 9.0005 us. Fix: the window ends at the end of the record, as the settle measurement does.
