@@ -160,9 +160,17 @@ def plot_range_change(folder, label, path):
     time, code, range_pin, output = data["time"], data["v(t0)"], data["v(range)"], data["v(loadp)"]
     results, levels = range_change.recovery_times(time, code, range_pin, output)
 
+    # undershoot after RANGE falls and overshoot after it rises
+    extremes = {}
+    edges = [edge for edge in crossings(time, range_pin, 0.5 * np.max(range_pin)) if edge[0] > 2e-6]
+    for number, (when, direction) in enumerate(edges):
+        stop = edges[number + 1][0] if number + 1 < len(edges) else time[-1]
+        span = output[(time > when) & (time < stop)]
+        extremes["hi" if direction > 0 else "lo"] = np.max(span) if direction > 0 else np.min(span)
+
     figure, (axis_pin, axis_out) = plt.subplots(2, 1, figsize=(SIZE_INCHES[0], 3.8), sharex=True,
                                                 gridspec_kw={"height_ratios": [1, 3]})
-    shown = time >= 2e-6
+    shown = time >= 2.5e-6
     axis_pin.plot(time[shown] * 1e6, range_pin[shown], color="#333333", lw=1.0)
     axis_pin.set_ylabel("RANGE (V)", fontsize=8)
     axis_out.plot(time[shown] * 1e6, output[shown] / LOAD_OHM * 1e6, color=COLOURS["hi"], lw=1.0)
@@ -175,7 +183,7 @@ def plot_range_change(folder, label, path):
         axis.tick_params(labelsize=8)
     footer(figure, label)
     figure.tight_layout(rect=(0, 0.05, 1, 1))
-    return save(figure, path), results, levels
+    return save(figure, path), results, levels, extremes
 
 
 def main():
@@ -210,10 +218,11 @@ def main():
 
         folder = run_folder(args.runs, "range_change")
         label = f"signoff sim range_change, tt, extracted array, commit {run_commit(args.runs, 'range_change')}"
-        size, results, levels = plot_range_change(folder, label, out / "datasheet_range.png")
+        size, results, levels, extremes = plot_range_change(folder, label, out / "datasheet_range.png")
         print(f"datasheet_range.png {size} bytes ({label})")
         for tag in ("lo", "hi"):
-            print(f"  to {tag}: {results[tag] * 1e6:.3f} us, level {levels[tag] / LOAD_OHM * 1e6:.2f} uA")
+            print(f"  to {tag}: {results[tag] * 1e6:.3f} us, level {levels[tag] / LOAD_OHM * 1e6:.2f} uA, "
+                  f"{'least' if tag == 'lo' else 'peak'} {extremes[tag] / LOAD_OHM * 1e6:.1f} uA")
     except MeasurementError as error:
         print(f"plot failed: {error}", file=sys.stderr)
         sys.exit(1)

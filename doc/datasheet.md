@@ -33,7 +33,7 @@ Inside the macro the array's supply is split into 16 column pieces (AVDD0 to AVD
 |---|---|---|---|---|
 | AVDD | 3.0 | 3.3 | 3.6 | V |
 | DVDD | 1.08 | 1.2 | 1.32 | V |
-| Junction temperature | -40 | 27 | 125 | C |
+| Temperature | -40 | 27 | 125 | C |
 | Reference current into IREF | | 10 | | uA |
 | Output voltage, IOUTP and IOUTN | 0 | | 1.8 | V |
 | Load on each output, as simulated | | 1.8 kOhm in parallel with 10 pF | | |
@@ -55,9 +55,9 @@ The worst figures come from the clean-clone CI sign-off run of commit 3afa25f (`
 | INL, stretch goal | both ranges | within ±0.5 LSB | 0.064 and 0.279 LSB (a) | 0.119 and 0.320 LSB, met | slow_cold | extracted array |
 | Full scale, 1.0 mA range | code 255, whole circuit through the decoder | 980 to 1020 uA | 993.2 uA | | tt only | extracted array |
 | Full scale, 200 uA range | code 255, whole circuit through the decoder | 196 to 204 uA | 198.6 uA | | tt only | extracted array |
-| Range ratio | full scale high over low, every corner | 4.95 to 5.05 | RATIO_TT (b) | 4.9991 to 5.0001 | fast_hot (4.9991) | extracted array |
-| Full-scale drift, 1.0 mA range | AVDD 3.0 to 3.6 V, -40 to 125 C, against 3.3 V and 27 C | within ±1.5% | DRIFT_HI_TT (b) | 0.157% | fast_hot | extracted array |
-| Full-scale drift, 200 uA range | as above | within ±1.5% | DRIFT_LO_TT (b) | 0.177% | fast_hot | extracted array |
+| Range ratio | full scale high over low, every corner | 4.95 to 5.05 | 5.0001 (b) | 4.9991 to 5.0001 | fast_hot (4.9991) | extracted array |
+| Full-scale drift, 1.0 mA range | AVDD 3.0 to 3.6 V, -40 to 125 C, against 3.3 V and 27 C | within ±1.5% | 0.139% (b) | 0.157% | fast_hot | extracted array |
+| Full-scale drift, 200 uA range | as above | within ±1.5% | 0.151% (b) | 0.177% | fast_hot | extracted array |
 | Output compliance, 1.0 mA range | full-scale change, output 0 to 1.8 V, 3.0 V | at most 0.5% | | 0.00004% | slow_cold (the only corner stated) | extracted array |
 | Output compliance, 200 uA range | as above | at most 0.5% | | 0.00003% | slow_cold | extracted array |
 | Settling, 1.0 mA range | full-scale step to ±0.5 LSB, worse of rise and fall | at most 250 ns | 126.4 ns (c) | 151.6 ns | fast_hot | extracted array |
@@ -72,21 +72,21 @@ Rows of the project's own, each holding a fix from the design review:
 
 | Parameter | Limit | Typical (tt) | Worst | Where worst | View |
 |---|---|---|---|---|---|
-| Recovery after RANGE falls, code 255, to ±0.5 LSB | at most 2 us | RECOVERY_LO_TT (d) | 1.04 us | fast_hot | extracted array |
-| Recovery after RANGE rises, code 255, to ±0.5 LSB | at most 2 us | RECOVERY_HI_TT (d) | 1.34 us | fast_hot | extracted array |
+| Recovery after RANGE falls, code 255, to ±0.5 LSB | at most 2 us | 0.71 us (d) | 1.04 us | fast_hot | extracted array |
+| Recovery after RANGE rises, code 255, to ±0.5 LSB | at most 2 us | 1.20 us (d) | 1.34 us | fast_hot | extracted array |
 | Least V_SD - V_DSsat of a main, a range and a replica finger, 1.8 V out | at least 0.1 V | | 0.146 V | slow_cold | extracted array |
-| IREF pin voltage | at most 0.8 V at tt | 0.728 V | | tt only | extracted array |
-| Drop from AVDD to the lowest column piece, code 255, 1.0 mA range | 0.001 to 0.1 mV | MESH_TT (b) | 0.027 mV | fast_hot | extracted array with the mesh |
-| Range ratio change with the supply mesh doubled | at most 0.1% | | 0.0027% | fast_hot | extracted array |
+| IREF pin voltage | at most 0.8 V at tt | 0.728 V (b) | | tt only | extracted array |
+| Drop from AVDD to the lowest column piece, code 255, 1.0 mA range | 0.001 to 0.1 mV | 0.020 mV (b) | 0.027 mV | fast_hot | extracted array with the mesh |
+| Range ratio change with the supply mesh doubled | at most 0.1% | 0.0026% (b) | 0.0027% | fast_hot | extracted array |
 | Level shifters that fail to flip, AVDD at the far end of its range | 0 | 0 | 0 | every corner | extracted array |
 | Worst glitch area of ten code changes, stretch goal | at most 50 pVs | 50.4 pVs at 254 to 255, missed | | tt only | extracted array |
 
 Notes:
 
 - (a) `signoff sim signoff/alodac.toml linearity --corner tt --samples 2` on commit 9c1bda6, the worse of its two samples. INL and DNL are endpoint figures from settled codes, untrimmed, built from the 19 cell currents of each sample.
-- (b) `signoff sim signoff/alodac.toml ratio drift --corner tt` on commit RATIO_COMMIT.
+- (b) `signoff sim signoff/alodac.toml ratio drift --corner tt` on commit 759d26d. Its circuits and benches are those of 9c1bda6, to which it adds only the datasheet's own bench and scripts.
 - (c) `signoff sim signoff/alodac.toml settle --corner tt` on commit 9c1bda6.
-- (d) `signoff sim signoff/alodac.toml range_change --corner tt` on commit RANGE_COMMIT, a short bench of the datasheet's own (code 255 held, RANGE falls and rises). The worst figures come from the function bench, which judges recovery the same way (last exit from ±0.5 LSB of the settled level) against its own sequence.
+- (d) `signoff sim signoff/alodac.toml range_change --corner tt` on commit 759d26d, a short bench of the datasheet's own (code 255 held, RANGE falls and rises). The worst figures come from the function bench, which judges recovery the same way (last exit from ±0.5 LSB of the settled level) against its own sequence.
 - Every other typical figure is from the sign-off run of commit 3afa25f at tt. A blank typical field means the row is stated at one corner only, and that corner's figure is in the worst column.
 - Full scale includes the share of the reference lost in the simulated source's 10 MOhm (about 0.7% at tt), since the 4/51 replica ratio is not trimmed to the source.
 - Supply current is AVDD and DVDD current less all the current steered to IOUTP and IOUTN, at code 128 in the 1.0 mA range with the clock running. The steered current adds 1.0 mA or 200 uA to AVDD whatever the code, because every cell always flows to one of the two outputs.
@@ -103,11 +103,11 @@ Full-scale steps 0 to 255 (solid) and 255 to 0 (dotted) in both ranges, with the
 
 ### Range change
 
-RANGE is a static pin. After an edge on RANGE the range cascodes' gate line VCASR, which carries 1020 cascode gates, has to move between its bias and AVDD, and the range fingers that turn on or off kick the shared gate line VBP. Codes must not be taken as valid for 2 us after a RANGE edge. Within that time the output is back within ±0.5 LSB of its settled value, RECOVERY_TEXT Every bench holds the code through the wait, and code changes during it were not simulated.
+RANGE is a static pin. After an edge on RANGE the range cascodes' gate line VCASR, which carries 1020 cascode gates, has to move between its bias and AVDD, and the range fingers that turn on or off kick the shared gate line VBP. Codes must not be taken as valid for 2 us after a RANGE edge. Within that time the output is back within ±0.5 LSB of its settled value, 0.71 us after RANGE falls and 1.20 us after it rises at tt, and at most 1.34 us at any corner (function bench, fast_hot). The output undershoots to 135 uA on the way down and overshoots to 1111 uA on the way up at tt, so a load that must never see more than full scale should have a low code when RANGE changes. Only code 255 was simulated. Every bench holds the code through the wait, and code changes during it were not simulated.
 
 ![RANGE change](datasheet_range.png)
 
-RANGE falls at 3 us and rises at 6 us with code 255 held. The top trace is the RANGE pin, the bottom trace the IOUTP current. From `signoff sim signoff/alodac.toml range_change --corner tt` on commit RANGE_COMMIT, extracted array.
+RANGE falls at 3 us and rises at 6 us with code 255 held. The top trace is the RANGE pin, the bottom trace the IOUTP current. From `signoff sim signoff/alodac.toml range_change --corner tt` on commit 759d26d, extracted array.
 
 ### Glitch
 
@@ -135,7 +135,7 @@ The drop from the AVDD pin to the worst column piece at 1 mA, by a nodal solutio
 | feed resistance four times | 0.059 mV |
 | feed resistance five times | 0.072 mV |
 
-The architecture's budget for the drop from the AVDD pin to the worst finger is 0.074 mV at 27 C (0.1 mV at 125 C with the metal's temperature coefficient). We therefore ask for a feed of at most the estimate in the mesh netlist: each TopMetal2 bar segment between two straps at most 13.5 mOhm, and each bar end at most 5.5 mOhm from the AVDD pin. A feed of up to four times that resistance keeps the arithmetic within budget, but it was not simulated, and every ratio, drift and linearity figure here assumes the estimate. The range ratio moved by at most 0.0027% when the whole mesh was doubled (row rail_doubled), which is the only simulated case of a weaker feed. WELL, the n-well of the array, joins AVDD at the feed and carries no current.
+The budget in the architecture (Drawn array) for the drop from the AVDD pin to the worst finger is 0.074 mV at 27 C (0.1 mV at 125 C with the metal's temperature coefficient). We therefore ask for a feed of at most the estimate in the mesh netlist: each TopMetal2 bar segment between two straps at most 13.5 mOhm, and each bar end at most 5.5 mOhm from the AVDD pin. A feed of up to four times that resistance keeps the arithmetic within budget, but it was not simulated, and every ratio, drift and linearity figure here assumes the estimate. The range ratio moved by at most 0.0027% when the whole mesh was doubled (row rail_doubled), which is the only simulated case of a weaker feed. WELL, the n-well of the array, joins AVDD at the feed and carries no current.
 
 ### Outputs
 
