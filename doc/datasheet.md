@@ -18,7 +18,7 @@ The range is therefore changed by conducting width alone. The gate bias, the ove
 | DVDD | supply | 1.2 V | logic supply of the code register and the inputs of the level shifters |
 | VSS | ground | | one ground for both supplies |
 | IREF | input | AVDD | 10 uA reference current, driven into the pin and sunk to VSS by the reference mirror |
-| RANGE | input | DVDD | high selects 1.0 mA full scale, low 200 uA; static |
+| RANGE | input | DVDD | static, high selects 1.0 mA full scale and low 200 uA |
 | D[7:0] | input | DVDD | code, straight binary |
 | CLK | input | DVDD | code clock, 2 MS/s, the code is taken on the rising edge |
 | RST_N | input | DVDD | asynchronous reset, active low, clears the register to code 0 |
