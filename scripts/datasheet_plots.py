@@ -71,7 +71,8 @@ def mesh_resistors(path):
 def mesh_drops(resistors, pieces=16, current=1e-3, feed_scale=1.0):
     """Drop from AVDD to each column piece, full scale spread evenly, by nodal analysis.
 
-    feed_scale multiplies the feed at the level above (every resistor that is not a column strap).
+    feed_scale multiplies the feed at the level above, which is every resistor but the halves
+    of the column straps (ht, hb), so the TopVia2 onto the strap ends count with the feed.
     """
     nodes = sorted({node for _, a, b, _ in resistors for node in (a, b)} - {"AVDD"})
     index = {node: number for number, node in enumerate(nodes)}
@@ -80,7 +81,7 @@ def mesh_drops(resistors, pieces=16, current=1e-3, feed_scale=1.0):
         raise MeasurementError(f"the mesh has no piece {', '.join(missing)}")
     conductance = np.zeros((len(nodes), len(nodes)))
     for name, a, b, ohms in resistors:
-        strap = name.startswith(("st", "sb", "ht", "hb"))
+        strap = name.startswith(("ht", "hb"))
         g = 1.0 / (ohms * (1.0 if strap else feed_scale))
         for x, y in ((a, b), (b, a)):
             if x != "AVDD":
@@ -197,10 +198,10 @@ def main():
 
     try:
         resistors = mesh_resistors(args.mesh)
-        for scale in (1, 2, 4, 5):
+        for scale in (1, 2, 3, 4, 5):
             drops = mesh_drops(resistors, feed_scale=scale)
             print(f"mesh, feed x{scale}: worst drop {drops.max() * 1e3:.4f} mV at 1 mA, column {int(np.argmax(drops))}")
-        print(f"mesh, straps alone (feed shorted): worst drop {mesh_drops(resistors, feed_scale=1e-9).max() * 1e3:.4f} mV at 1 mA")
+        print(f"mesh, drawn straps alone (feed and its vias shorted): worst drop {mesh_drops(resistors, feed_scale=1e-9).max() * 1e3:.4f} mV at 1 mA")
 
         folder = run_folder(args.runs, "linearity", sample=args.sample)
         label = f"signoff sim linearity, tt, sample {args.sample}, extracted array, commit {run_commit(args.runs, 'linearity')}"

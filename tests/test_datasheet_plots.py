@@ -10,8 +10,8 @@ from datasheet_plots import mesh_drops, mesh_resistors, run_commit
 
 MESH = """.subckt alodac_array_mesh AVDD WELL AVDD0 AVDD1 rail=1
 xt0 AVDD t0 Rparasitic R={0.5*rail}
-xst0 t0 AVDD0 Rparasitic R={0.5*rail}
-xst1 AVDD AVDD1 Rparasitic R={2*rail}
+xht0 t0 AVDD0 Rparasitic R={0.5*rail}
+xht1 AVDD AVDD1 Rparasitic R={2*rail}
 xwell AVDD WELL Rparasitic R=1
 .ends alodac_array_mesh
 """
@@ -34,7 +34,7 @@ def test_feed_scale_moves_only_the_feed(tmp_path):
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_worst_piece_in_either_order(tmp_path, order):
     ohms = [1.0, 3.0]
-    lines = [f"xst{k} AVDD AVDD{k} Rparasitic R={{{ohms[order[k]]}*rail}}" for k in range(2)]
+    lines = [f"xht{k} AVDD AVDD{k} Rparasitic R={{{ohms[order[k]]}*rail}}" for k in range(2)]
     path = tmp_path / "mesh.sp"
     path.write_text("\n".join(lines) + "\n")
     drops = mesh_drops(mesh_resistors(path), pieces=2, current=2e-3)

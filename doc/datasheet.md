@@ -130,12 +130,12 @@ The drop from the AVDD pin to the worst column piece at 1 mA, by a nodal solutio
 | Feed | Worst drop at 1 mA |
 |---|---|
 | as estimated in the mesh netlist | 0.019 mV |
-| straps alone, feed shorted | 0.006 mV |
-| feed resistance doubled | 0.032 mV |
-| feed resistance four times | 0.059 mV |
-| feed resistance five times | 0.072 mV |
+| drawn straps alone, feed and its vias shorted | 0.002 mV |
+| feed resistance doubled | 0.037 mV |
+| feed resistance three times | 0.054 mV |
+| feed resistance four times | 0.072 mV |
 
-The budget in the architecture (Drawn array) for the drop from the AVDD pin to the worst finger is 0.074 mV at 27 C (0.1 mV at 125 C with the metal's temperature coefficient). We therefore ask for a feed of at most the estimate in the mesh netlist: each TopMetal2 bar segment between two straps at most 13.5 mOhm, and each bar end at most 5.5 mOhm from the AVDD pin. A feed of up to four times that resistance keeps the arithmetic within budget, but it was not simulated, and every ratio, drift and linearity figure here assumes the estimate. The range ratio moved by at most 0.0027% when the whole mesh was doubled (row rail_doubled), which is the only simulated case of a weaker feed. WELL, the n-well of the array, joins AVDD at the feed and carries no current.
+The budget in the architecture (Drawn array) for the drop from the AVDD pin to the worst finger is 0.074 mV at 27 C (0.1 mV at 125 C with the metal's temperature coefficient). We therefore ask for a feed of at most the estimate in the mesh netlist: each bar end at most 5.5 mOhm from the AVDD pin, each TopMetal2 bar segment between two straps at most 13.5 mOhm, and the eight TopVia2 at each strap end at most 0.1375 Ohm together. By the arithmetic above a feed of up to three times that resistance still keeps the drop within budget with margin, but no such feed was simulated, and every ratio, drift and linearity figure here assumes the estimate. The range ratio moved by at most 0.0027% when the whole mesh was doubled (row rail_doubled), which is the only simulated case of a weaker feed. The drawn straps alone drop only 0.002 mV, so almost all of the drop is in the feed. WELL, the n-well of the array, joins AVDD at the feed and carries no current.
 
 ### Outputs
 
@@ -165,7 +165,7 @@ The supplies in every bench ramp from zero over 1 us, with IREF ramping beside t
 
 ![Drawn array](alodac_array.png)
 
-The array core is drawn by `scripts/layout_array.py` on the kit's pmosHV PCells and measures 429.5 um by 412.9 um. The units sit in a 16 x 16 Latin square, where unary cell k takes the slots with (row + column) mod 16 = k, so every unary cell has one unit in each row and each column. The binary cells lie on the anti-diagonal, the 51-finger replica that sets VBP is a row across the middle, and a ring of dummy fingers closes the array. It passes the kit's DRC and matches its schematic in LVS (CI run of commit 3afa25f). The picture is made by `make picture`.
+The array core is drawn by `scripts/layout_array.py` on the kit's pmosHV PCells and measures 429.5 um by 412.9 um. The units sit in a 16 x 16 Latin square, where unary cell k takes the slots with (row + column) mod 16 = k, so every unary cell has one unit in each row and each column. The binary cells lie on the anti-diagonal, the 51-finger replica that sets VBP is a row across the middle, and a ring of dummy fingers closes the array. It passes the kit's DRC and matches its schematic in LVS (CI run of commit 3afa25f). The picture was made by `make picture` on commit 1f232a1.
 
 ## Figures and their runs
 
