@@ -58,8 +58,8 @@ The worst figures come from the clean-clone CI sign-off run of commit 3afa25f (`
 | Range ratio | full scale high over low, every corner | 4.95 to 5.05 | 5.0001 (b) | 4.9991 to 5.0001 | fast_hot (4.9991) | extracted array |
 | Full-scale drift, 1.0 mA range | AVDD 3.0 to 3.6 V, -40 to 125 C, against 3.3 V and 27 C | within ±1.5% | 0.139% (b) | 0.157% | fast_hot | extracted array |
 | Full-scale drift, 200 uA range | as above | within ±1.5% | 0.151% (b) | 0.177% | fast_hot | extracted array |
-| Output compliance, 1.0 mA range | full-scale change, output 0 to 1.8 V, 3.0 V | at most 0.5% | | 0.00004% | slow_cold (the only corner stated) | extracted array |
-| Output compliance, 200 uA range | as above | at most 0.5% | | 0.00003% | slow_cold | extracted array |
+| Output compliance, 1.0 mA range | full-scale change, output 0 to 1.8 V, 3.0 V | at most 0.5% | 0.00008% (e) | 0.00004% | slow_cold (the only corner stated) | extracted array |
+| Output compliance, 200 uA range | as above | at most 0.5% | 0.00011% (e) | 0.00003% | slow_cold | extracted array |
 | Settling, 1.0 mA range | full-scale step to ±0.5 LSB, worse of rise and fall | at most 250 ns | 126.4 ns (c) | 151.6 ns | fast_hot | extracted array |
 | Settling, 200 uA range | as above | at most 250 ns | 116.7 ns (c) | 117.0 ns | slow_cold | extracted array |
 | Supply current | AVDD and DVDD less all steered current, code 128, 2 MS/s | at most 200 uA | 84.9 uA | | tt only | extracted array |
@@ -74,7 +74,7 @@ Rows of the project's own, each holding a fix from the design review:
 |---|---|---|---|---|---|
 | Recovery after RANGE falls, code 255, to ±0.5 LSB | at most 2 us | 0.71 us (d) | 1.04 us | fast_hot | extracted array |
 | Recovery after RANGE rises, code 255, to ±0.5 LSB | at most 2 us | 1.20 us (d) | 1.34 us | fast_hot | extracted array |
-| Least V_SD - V_DSsat of a main, a range and a replica finger, 1.8 V out | at least 0.1 V | | 0.146 V | slow_cold | extracted array |
+| Least V_SD - V_DSsat of a main, a range and a replica finger, 1.8 V out | at least 0.1 V | 0.157 V (e) | 0.146 V | slow_cold | extracted array |
 | IREF pin voltage | at most 0.8 V at tt | 0.728 V (b) | | tt only | extracted array |
 | Drop from AVDD to the lowest column piece, code 255, 1.0 mA range | 0.001 to 0.1 mV | 0.020 mV (b) | 0.027 mV | fast_hot | extracted array with the mesh |
 | Range ratio change with the supply mesh doubled | at most 0.1% | 0.0026% (b) | 0.0027% | fast_hot | extracted array |
@@ -87,6 +87,7 @@ Notes:
 - (b) `signoff sim signoff/alodac.toml ratio drift --corner tt` on commit 759d26d. Its circuits and benches are those of 9c1bda6, to which it adds only the datasheet's own bench and scripts.
 - (c) `signoff sim signoff/alodac.toml settle --corner tt` on commit 9c1bda6.
 - (d) `signoff sim signoff/alodac.toml range_change --corner tt` on commit 759d26d, a short bench of the datasheet's own (code 255 held, RANGE falls and rises). The worst figures come from the function bench, which judges recovery the same way (last exit from ±0.5 LSB of the settled level) against its own sequence.
+- (e) `signoff sim signoff/alodac.toml compliance --corner tt` on commit 156f9f9, at 3.3 V, since the tt corner has no 3.0 V case. Its circuits and benches are those of 9c1bda6.
 - Every other typical figure is from the sign-off run of commit 3afa25f at tt. A blank typical field means the row is stated at one corner only, and that corner's figure is in the worst column.
 - Full scale includes the share of the reference lost in the simulated source's 10 MOhm (about 0.7% at tt), since the 4/51 replica ratio is not trimmed to the source.
 - Supply current is AVDD and DVDD current less all the current steered to IOUTP and IOUTN, at code 128 in the 1.0 mA range with the clock running. The steered current adds 1.0 mA or 200 uA to AVDD whatever the code, because every cell always flows to one of the two outputs.
