@@ -6,7 +6,7 @@ The array is segmented. Four unary MSBs drive 15 cells of 16 units each, and fou
 
 ## Range technique
 
-Every unit is one PMOS source finger plus four range fingers of the same size, all at the same overdrive (0.2 V at tt) and all biased from the same gate line VBP. Each finger has its own identical cascode. In the 1.0 mA range all five cascodes are on. In the 200 uA range the range switch pulls the four range cascodes' gates (VCASR) to AVDD and leaves the single finger's cascode on VCASC.
+Every unit is one PMOS source finger plus four range fingers of the same size, all at the same overdrive (designed for 0.2 V) and all biased from the same gate line VBP. Each finger has its own identical cascode. In the 1.0 mA range all five cascodes are on. In the 200 uA range the range switch pulls the four range cascodes' gates (VCASR) to AVDD and leaves the single finger's cascode on VCASC.
 
 The range is therefore changed by conducting width alone. The gate bias, the overdrive and the drain stack of every finger that conducts are the same in both ranges, so matching, saturation margin and drift stay alike between ranges, and the ratio of the two full scales is set by geometry. The reference current does not change with the range. The unit finger carries 0.784 uA, which gives an LSB of 3.92 uA in the 1.0 mA range and 0.784 uA in the 200 uA range.
 
