@@ -83,10 +83,11 @@ Rows of the project's own, each holding a fix from the design review:
 
 Notes:
 
-- (a) `signoff sim signoff/alodac.toml linearity --corner tt --samples 2` on commit 9c1bda6, the worse of its two samples. INL and DNL are endpoint figures from settled codes, untrimmed, built from the 19 cell currents of each sample.
+- (a) `signoff sim signoff/alodac.toml linearity --corner tt --samples 2` on commit 5192386, the worse of its two samples. INL and DNL are endpoint figures from settled codes, untrimmed, built from the 19 cell currents of each sample.
 - (b) `signoff sim signoff/alodac.toml ratio drift --corner tt` on commit 759d26d. Its circuits and benches are those of 9c1bda6, to which it adds only the datasheet's own bench and scripts.
-- (c) `signoff sim signoff/alodac.toml settle --corner tt` on commit 9c1bda6.
-- (d) `signoff sim signoff/alodac.toml range_change --corner tt` on commit 759d26d, a short bench of the datasheet's own (code 255 held, RANGE falls and rises). The worst figures come from the function bench, which judges recovery the same way (last exit from ±0.5 LSB of the settled level) against its own sequence.
+- (c) `signoff sim signoff/alodac.toml settle --corner tt` on commit 5192386.
+- (d) `signoff sim signoff/alodac.toml range_change --corner tt` on commit 5192386, a short bench of the datasheet's own (code 255 held, RANGE falls and rises). The worst figures come from the function bench, which judges recovery the same way (last exit from ±0.5 LSB of the settled level) against its own sequence.
+- The runs (a), (c) and (d) are those of `make -j2 plots` on commit 5192386, whose circuits and benches are those of 9c1bda6 with the datasheet's own bench added. A first set of the same runs on 9c1bda6 and 759d26d printed the same figures.
 - (e) `signoff sim signoff/alodac.toml compliance --corner tt` on commit 156f9f9, at 3.3 V, since the tt corner has no 3.0 V case. Its circuits and benches are those of 9c1bda6.
 - Every other typical figure is from the sign-off run of commit 3afa25f at tt. A blank typical field means the row is stated at one corner only, and that corner's figure is in the worst column.
 - Full scale includes the share of the reference lost in the simulated source's 10 MOhm (about 0.7% at tt), since the 4/51 replica ratio is not trimmed to the source.
@@ -100,7 +101,7 @@ A full-scale step settles to within ±0.5 LSB in 126 ns in the 1.0 mA range and 
 
 ![Full-scale step](datasheet_settle.png)
 
-Full-scale steps 0 to 255 (solid) and 255 to 0 (dotted) in both ranges, with the error in LSB of each range against the ±0.5 LSB band and the 250 ns limit. From `signoff sim signoff/alodac.toml settle --corner tt` on commit 9c1bda6, extracted array.
+Full-scale steps 0 to 255 (solid) and 255 to 0 (dotted) in both ranges, with the error in LSB of each range against the ±0.5 LSB band and the 250 ns limit. From `signoff sim signoff/alodac.toml settle --corner tt` on commit 5192386, extracted array.
 
 ### Range change
 
@@ -108,7 +109,7 @@ RANGE is a static pin. After an edge on RANGE the range cascodes' gate line VCAS
 
 ![RANGE change](datasheet_range.png)
 
-RANGE falls at 3 us and rises at 6 us with code 255 held. The top trace is the RANGE pin, the bottom trace the IOUTP current. From `signoff sim signoff/alodac.toml range_change --corner tt` on commit 759d26d, extracted array.
+RANGE falls at 3 us and rises at 6 us with code 255 held. The top trace is the RANGE pin, the bottom trace the IOUTP current. From `signoff sim signoff/alodac.toml range_change --corner tt` on commit 5192386, extracted array.
 
 ### Glitch
 
@@ -118,7 +119,7 @@ The glitch area of the 127 to 128 code change is 23.9 pVs at tt (12.6 pVs back f
 
 ![INL and DNL](datasheet_linearity.png)
 
-Endpoint INL and DNL against code in both ranges, one mismatch sample (sample 1). The codes are built from the 19 cell currents that the transistor bench solves at code 0, in the same way as the sign-off's linearity measurement. The 200 uA range shows the larger error in LSB, because each of its units is one finger instead of five, so its relative mismatch is about √5 times larger. From `signoff sim signoff/alodac.toml linearity --corner tt --samples 2` on commit 9c1bda6, extracted array.
+Endpoint INL and DNL against code in both ranges, one mismatch sample (sample 1). The codes are built from the 19 cell currents that the transistor bench solves at code 0, in the same way as the sign-off's linearity measurement. The 200 uA range shows the larger error in LSB, because each of its units is one finger instead of five, so its relative mismatch is about √5 times larger. From `signoff sim signoff/alodac.toml linearity --corner tt --samples 2` on commit 5192386, extracted array.
 
 ## Integration
 
