@@ -67,6 +67,10 @@ vmn ioutn loadn 0
 rln loadn 0 1.8k
 cln loadn 0 10p
 
+* Every operating point of the whole core ends in gmin stepping, because a direct
+* Newton solve from zero never converges on it, so the direct try is skipped.
+.option noopiter
+
 .control
 set num_threads=1
 set wr_singlescale

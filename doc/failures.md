@@ -86,6 +86,14 @@ The entries below were met while the crossing bench was moved onto the whole ana
 
 **Linearity bench slower with the new driver.** A linearity run at tt took 3.1 CPU-min with the schematic array and 3.6 with the extracted one, against 1.1 to 1.4 on the first cut, and every operating point now starts dynamic gmin stepping. A nodeset of 0.5 V on the drivers' on-level nodes did not remove the stepping. Fix: none yet, listed in the pending list with the CI run's time.
 
+## CI time
+
+These entries record the attempts on the CI run's CPU time. Plain ngspice runs are on one thread, on decks written by `signoff sim` at tt for commit 9c1bda6 (linearity) and 39b28ce (function, whose circuits are unchanged since apart from comments).
+
+**Whole-core operating points need gmin stepping whatever their start.** A direct Newton solve of the whole core did not converge in 1000 iterations. Nodesets did not help on the whole core, although they do on its parts: the reference, bias and range switch with the array fall from 193 to 59 iterations with their nodes set, and one driver alone from 219 to 22 with its CELL node and on level set. A `.dc` sweep over the eight range and code points still gmin stepped at every point (161 s). Source stepping and the pseudo-transient operating point took more iterations (1877 and 916 against 677 for the first point). Fix: the linearity bench skips the direct try (`noopiter`), which took a run from 193 s to 164 s with the same eight output files, bit for bit. The cost that remains is about 600 to 850 iterations a point at about 23 ms each, nearly all of it in evaluating the array's devices.
+
+**Function bench with trapezoidal integration.** At reltol 1e-3 with trapezoidal integration the whole 25.5 us ran in 849 s against about 1700 s at reltol 1e-4 with gear, but 20 periods were 11 to 31 LSB off their line (a driver left part way between its outputs from 4.5 us on), so the looser integration changed what the latches did. At reltol 1e-3 with gear the run stopped again on a timestep too small at rst_n, this time at 14.75 us. Not taken: the bench stays at reltol 1e-4 with gear.
+
 ## Logic and flow
 
 **Every check after the first unknown counted as failed.** The logic bench's first run counted 3038 failures in 3038 checks, each reported as "unknown" while T and B printed as known values. Icarus 13 keeps the first answer of `$isunknown` inside an automatic task, and the first check saw the register before reset. Fix: both benches find X and Z by comparison (`^{t, b} === 1'bx`, and each bit against 0 and 1), and a deliberate slip in each of the decoder's compare, its B path and its reset was caught by the benches afterwards (Icarus runs on scratch copies, not kept).
