@@ -16,7 +16,7 @@ cref iref 0 5p
 
 * CODE AND RANGE
 * All 19 driver inputs follow one source, each through its own 1 kOhm.
-vcode codes 0 pwl(0 0 3u 0 3.001u {dvdd} 3.5u {dvdd} 3.501u 0 8u 0 8.001u {dvdd} 8.5u {dvdd} 8.501u 0)
+vcode codes 0 pwl(0 0 3u 0 3.001u {dvdd} 3.5u {dvdd} 3.501u 0 6.5u 0 6.501u {dvdd} 7u {dvdd} 7.001u 0)
 rt0 codes t0 1k
 rt1 codes t1 1k
 rt2 codes t2 1k
@@ -53,7 +53,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(t0) v(range) v(loadp)
-tran 2n 9u
+tran 2n 7.5u
 wrdata settle.txt v(t0) v(range) v(loadp)
 .endc
 .end
