@@ -92,7 +92,9 @@ These entries record the attempts on the CI run's CPU time. Plain ngspice runs a
 
 **Whole-core operating points need gmin stepping whatever their start.** A direct Newton solve of the whole core did not converge in 1000 iterations. Nodesets did not help on the whole core, although they do on its parts: the reference, bias and range switch with the array fall from 193 to 59 iterations with their nodes set, and one driver alone from 219 to 22 with its CELL node and on level set. A `.dc` sweep over the eight range and code points still gmin stepped at every point (161 s). Source stepping and the pseudo-transient operating point took more iterations (1877 and 916 against 677 for the first point). Fix: the linearity bench skips the direct try (`noopiter`), which took a run from 193 s to 164 s with the same eight output files, bit for bit. The cost that remains is about 600 to 850 iterations a point at about 23 ms each, nearly all of it in evaluating the array's devices.
 
-**Function bench with trapezoidal integration.** At reltol 1e-3 with trapezoidal integration the whole 25.5 us ran in 849 s against about 1700 s at reltol 1e-4 with gear, but 20 periods were 11 to 31 LSB off their line (a driver left part way between its outputs from 4.5 us on), so the looser integration changed what the latches did. At reltol 1e-3 with gear the run stopped again on a timestep too small at rst_n, this time at 14.75 us. Not taken: the bench stays at reltol 1e-4 with gear.
+**Function bench with trapezoidal integration.** At reltol 1e-3 with trapezoidal integration the whole 25.5 us ran in 849 s against about 1700 s at reltol 1e-4 with gear (472 s for the first 7 us), but 20 periods were 11 to 31 LSB off their line (a driver left part way between its outputs from 4.5 us on), so the looser integration changed what the latches did. At reltol 1e-3 with gear the run stopped again on a timestep too small at rst_n, this time at 14.75 us. Not taken: the bench stays at reltol 1e-4 with gear.
+
+**Function bench with a 20 ns step ceiling.** At reltol 1e-4 with gear, a 20 ns ceiling in place of the 5 ns print step ran the whole 25.5 us in 1335 s against about 1700 s (472 s for the first 7 us at 5 ns), with every figure the same as or within 10 ns of before (code_errors 0, full scales 993.23 and 198.64 uA, recoveries 0.703 and 1.201 us). Taken. The function bench still takes more than twice the 12 CPU-min a corner that the plan's ledger gave it, since about 10,000 time points of the whole circuit cost about 130 ms each.
 
 ## Logic and flow
 
