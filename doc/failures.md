@@ -94,7 +94,7 @@ These entries record the attempts on the CI run's CPU time. Plain ngspice runs a
 
 **Function bench with trapezoidal integration.** At reltol 1e-3 with trapezoidal integration the whole 25.5 us ran in 849 s against about 1700 s at reltol 1e-4 with gear (472 s for the first 7 us), but 20 periods were 11 to 31 LSB off their line (a driver left part way between its outputs from 4.5 us on), so the looser integration changed what the latches did. At reltol 1e-3 with gear the run stopped again on a timestep too small at rst_n, this time at 14.75 us. Not taken: the bench stays at reltol 1e-4 with gear.
 
-**Function bench with a 20 ns step ceiling.** At reltol 1e-4 with gear, a 20 ns ceiling in place of the 5 ns print step ran the whole 25.5 us in 1335 s against about 1700 s (472 s for the first 7 us at 5 ns), with every figure the same as or within 10 ns of before (code_errors 0, full scales 993.23 and 198.64 uA, recoveries 0.703 and 1.201 us). Taken. The function bench still takes more than twice the 12 CPU-min a corner that the plan's ledger gave it, since about 10,000 time points of the whole circuit cost about 130 ms each.
+**Function bench with a 20 ns step ceiling.** At reltol 1e-4 with gear, a 20 ns ceiling in place of the 5 ns print step ran the whole 25.5 us in 1335 s against about 1700 s (472 s for the first 7 us at 5 ns), with code_errors 0 and full scales of 993.23 and 198.64 uA, as in the CI run of 3afa25f, and recoveries of 0.703 and 1.201 us, against 0.71 and 1.20 us from the datasheet's range-change deck at tt (no 5 ns run of the whole function deck at tt was kept to compare with). Taken. The function bench still takes more than twice the 12 CPU-min a corner that the plan's ledger gave it, since about 10,000 time points of the whole circuit cost about 130 ms each.
 
 ## Logic and flow
 
