@@ -1,0 +1,285 @@
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+from .linearity import CELLS, CODES, code_currents, endpoint_linearity, sum_error, worst
+from .wrdata import MeasurementError, emit, read
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SWITCH_DECK = os.path.join(ROOT, "benches", "model_switch.sp")
+CELLS_DECK = os.path.join(ROOT, "benches", "model_cells.sp")
+CORE_DECK = os.path.join(ROOT, "benches", "model_core.sp")
+MODEL_SOURCES = [os.path.join(ROOT, "rtl", "alodac_model.sv"), os.path.join(ROOT, "benches", "model_tb.sv")]
+OSDI = ["psp103", "psp103_nqs", "r3_cmc", "mosvar"]
+
+RANGES = {"hi": 1, "lo": 0}
+CHECK_CODE = 255
+SUM_TOLERANCE_LSB = 0.1
+
+# The block and the whole core share every bias device, so in one mismatch sample
+# they agree to solver precision (under 1 ppm and 1 uV at tt). Another sample moves
+# the replica current by the NMOS mirror's mismatch (about 0.1%) and VBP by about 1 mV.
+REPLICA_TOLERANCE = 2e-5    # relative
+VBP_TOLERANCE_V = 20e-6
+
+
+# DECKS
+
+def render(template, values):
+    """The deck text with every $NAME placeholder replaced; a placeholder left over fails."""
+    with open(template) as handle:
+        text = handle.read()
+    for name in sorted(values, key=len, reverse=True):
+        text = text.replace("$" + name, str(values[name]))
+    left = sorted(set(re.findall(r"\$[A-Z][A-Z_]*", text)))
+    if left:
+        raise MeasurementError(f"{os.path.basename(template)}: no value for {', '.join(left)}")
+    return text
+
+
+def spiceinit(folder):
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        for name in OSDI:
+            handle.write(f"osdi '{pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/{name}.osdi'\n")
+
+
+def ngspice(folder, name, template, values):
+    """Write a deck into the run folder and run it there; a failed run fails."""
+    deck = os.path.join(folder, name + ".sp")
+    with open(deck, "w") as handle:
+        handle.write(render(template, values))
+    spiceinit(folder)
+    with open(os.path.join(folder, name + ".log"), "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise MeasurementError(f"ngspice {name}.sp exited with {result.returncode}, see {name}.log")
+
+
+def base_values(folder):
+    values = {"ROOT": ROOT}
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = os.environ.get(key) or os.path.join(folder, {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}[key])
+        if not os.path.isfile(path):
+            raise MeasurementError(f"{key}: no file {path}")
+        values[key] = os.path.abspath(path)
+    return values
+
+
+# SWITCH LEVELS AND CELLS
+
+def switch_levels(folder):
+    """Cell-node voltage at 0 V and at full-scale out, and the output span, for each range."""
+    levels = {}
+    for tag in RANGES:
+        data = read(os.path.join(folder, f"model_switch_{tag}.txt"), ["v-sweep", "vcell"], min_rows=2)
+        span = float(data["v-sweep"][-1] - data["v-sweep"][0])
+        if not span > 0:
+            raise MeasurementError(f"switch {tag}: output span {span:.4g} V is not positive")
+        levels[tag] = (float(data["vcell"][0]), float(data["vcell"][-1]), span)
+    return levels
+
+
+def cell_values(levels):
+    values = {}
+    for tag, (zero, full, span) in levels.items():
+        step = full - zero
+        if abs(step) < 1e-6:
+            step = 1e-6     # a sweep needs a step; the slope is then nearly zero anyway
+            full = zero + step
+        values[f"VCELL_ZERO_{tag.upper()}"] = f"{zero:.6f}"
+        values[f"VCELL_FULL_{tag.upper()}"] = f"{full:.6f}"
+        values[f"VCELL_STEP_{tag.upper()}"] = f"{step:.6f}"
+    return values
+
+
+def lambdas(zero, full, span):
+    """Relative slope a volt of output from the currents at the two held cell voltages."""
+    zero = np.asarray(zero, dtype=float)
+    full = np.asarray(full, dtype=float)
+    if zero.shape != (CELLS,) or full.shape != (CELLS,):
+        raise MeasurementError(f"{zero.size} and {full.size} cell currents, {CELLS} needed")
+    if not np.all(zero > 0):
+        raise MeasurementError("a cell current is not positive")
+    return (full - zero) / (zero * span)
+
+
+def characterisation(folder, levels):
+    """Per range, the cell currents at 0 V out and their lambdas."""
+    names = [f"cell{k}" for k in range(CELLS)]
+    table = {}
+    for tag in RANGES:
+        data = read(os.path.join(folder, f"model_cells_{tag}.txt"), names, min_rows=2)
+        zero = np.array([data[name][0] for name in names])
+        full = np.array([data[name][-1] for name in names])
+        table[tag] = (zero, lambdas(zero, full, levels[tag][2]))
+    return table
+
+
+def write_cells(path, table):
+    with open(path, "w") as handle:
+        handle.write("# range cell current_a lambda_per_v\n")
+        for tag, (current, slope) in table.items():
+            for k in range(CELLS):
+                handle.write(f"{RANGES[tag]} {k} {current[k]:.9e} {slope[k]:.6e}\n")
+
+
+def read_cells(path):
+    """The characterisation file back as {tag: (current, lambda)}; anything garbled or missing fails."""
+    if not os.path.isfile(path):
+        raise MeasurementError(f"{path}: no such file")
+    current = np.full((2, CELLS), np.nan)
+    slope = np.full((2, CELLS), np.nan)
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            if not line.strip() or line.startswith("#"):
+                continue
+            fields = line.split()
+            try:
+                range_bit, cell = int(fields[0]), int(fields[1])
+                amps, per_volt = float(fields[2]), float(fields[3])
+            except (ValueError, IndexError):
+                raise MeasurementError(f"{path}:{number}: not 'range cell current lambda'") from None
+            if len(fields) != 4 or range_bit not in (0, 1) or not 0 <= cell < CELLS:
+                raise MeasurementError(f"{path}:{number}: not 'range cell current lambda'")
+            if not amps > 0 or not np.isfinite(per_volt):
+                raise MeasurementError(f"{path}:{number}: no usable current or lambda")
+            current[range_bit, cell] = amps
+            slope[range_bit, cell] = per_volt
+    if np.isnan(current).any():
+        raise MeasurementError(f"{path}: a cell of a range is missing")
+    return {tag: (current[bit], slope[bit]) for tag, bit in RANGES.items()}
+
+
+# MODEL
+
+def run_model(folder):
+    """IOUTP of every code from the model in Icarus, per range; alodac_cells.txt must be in the folder."""
+    binary = os.path.join(folder, "alodac_model.vvp")
+    result = subprocess.run(["iverilog", "-g2012", "-o", binary] + MODEL_SOURCES, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise MeasurementError(f"iverilog failed: {result.stderr.strip()}")
+    result = subprocess.run(["vvp", "-n", binary], cwd=folder, capture_output=True, text=True)
+    with open(os.path.join(folder, "model.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise MeasurementError(f"the model run failed: {(result.stdout + result.stderr).strip()[-300:]}")
+    return parse_model(result.stdout)
+
+
+def parse_model(text):
+    """Model lines 'range code ioutp ioutn voutp' to {tag: IOUTP of codes 0..255}."""
+    current = np.full((2, CODES), np.nan)
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) != 5 or not fields[0].isdigit():
+            continue
+        range_bit, code = int(fields[0]), int(fields[1])
+        if range_bit not in (0, 1) or not 0 <= code < CODES:
+            raise MeasurementError(f"model line out of range: {line.strip()}")
+        try:
+            current[range_bit, code] = float(fields[2])
+        except ValueError:
+            raise MeasurementError(f"model line not a number: {line.strip()}") from None
+    if not np.isfinite(current).all():
+        raise MeasurementError("the model did not print every code of both ranges")
+    return {tag: current[bit] for tag, bit in RANGES.items()}
+
+
+# TRANSISTORS
+
+def transistor_codes(folder):
+    """IOUTP of every code of the whole core per range, built from its cells as the linearity bench does."""
+    names = [f"cell{k}" for k in range(CELLS)]
+    codes = {}
+    for tag in RANGES:
+        data = read(os.path.join(folder, f"model_core_{tag}.txt"), names + ["ip"], min_rows=1)
+        cells = np.array([data[name][0] for name in names])
+        checks = {0: float(data["ip"][0])}
+        checks[CHECK_CODE] = float(read(os.path.join(folder, f"model_core_{tag}_{CHECK_CODE}.txt"), ["ip"], min_rows=1)["ip"][0])
+        current = code_currents(cells, offset=checks[0])
+        lsb = (current[-1] - current[0]) / (CODES - 1)
+        error = sum_error(current, checks, lsb)
+        if error > SUM_TOLERANCE_LSB:
+            raise MeasurementError(f"{tag}: whole-core code {CHECK_CODE} differs from the sum of its cells by {error:.3f} LSB")
+        codes[tag] = current
+    return codes
+
+
+# SAME SAMPLE
+
+def bias(folder, deck, tag):
+    data = read(os.path.join(folder, f"model_bias_{deck}_{tag}.txt"), ["replica", "vbp"], min_rows=1)
+    return float(data["replica"][0]), float(data["vbp"][0])
+
+
+def sample_difference(block, core):
+    """Relative replica-current and absolute VBP difference between the two decks."""
+    (replica_block, vbp_block), (replica_core, vbp_core) = block, core
+    if not replica_block > 0 or not replica_core > 0:
+        raise MeasurementError("a replica current is not positive")
+    return abs(replica_block - replica_core) / replica_core, abs(vbp_block - vbp_core)
+
+
+def same_sample(differences):
+    """Refuse a run whose block and whole core are not one mismatch sample."""
+    for tag, (replica, vbp) in differences.items():
+        if replica > REPLICA_TOLERANCE or vbp > VBP_TOLERANCE_V:
+            raise MeasurementError(
+                f"{tag}: block and whole core are not one mismatch sample (replica current {replica * 1e6:.1f} ppm, "
+                f"VBP {vbp * 1e6:.1f} uV apart, tolerance {REPLICA_TOLERANCE * 1e6:.0f} ppm and {VBP_TOLERANCE_V * 1e6:.0f} uV)")
+
+
+# FIGURES
+
+def inl_error(model, transistors):
+    """Largest code-by-code |INL_model - INL_transistor| in LSB."""
+    inl_model = endpoint_linearity(model)[0]
+    inl_transistors = endpoint_linearity(transistors)[0]
+    return worst(inl_model - inl_transistors)
+
+
+def characterise(folder, values):
+    """Switch levels and block characterisation of one sample; writes alodac_cells.txt."""
+    ngspice(folder, "model_switch", SWITCH_DECK, values)
+    levels = switch_levels(folder)
+    ngspice(folder, "model_cells", CELLS_DECK, {**values, **cell_values(levels)})
+    table = characterisation(folder, levels)
+    write_cells(os.path.join(folder, "alodac_cells.txt"), table)
+    return levels
+
+
+def measure(folder):
+    values = base_values(folder)
+    levels = characterise(folder, values)
+    model = run_model(folder)
+    ngspice(folder, "model_core", CORE_DECK, {**values, "CHECK_CODES": CHECK_CODE})
+
+    differences = {tag: sample_difference(bias(folder, "cells", tag), bias(folder, "core", tag)) for tag in RANGES}
+    for tag, (replica, vbp) in differences.items():
+        emit(f"replica_diff_{tag}_ppm", replica * 1e6)
+        emit(f"vbp_diff_{tag}_uv", vbp * 1e6)
+        emit(f"cell_swing_{tag}_mv", (levels[tag][1] - levels[tag][0]) * 1e3)
+    same_sample(differences)
+
+    transistors = transistor_codes(folder)
+    for tag in RANGES:
+        emit(f"inl_error_{tag}_lsb", inl_error(model[tag], transistors[tag]))
+
+
+def main():
+    try:
+        folder = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else None)
+        if not folder:
+            raise MeasurementError("no run folder: set SIGNOFF_DIR or give one")
+        measure(os.path.abspath(folder))
+    except MeasurementError as error:
+        print(f"measurement failed: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
