@@ -16,7 +16,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(error PYTHON_EXE must name a Python with 
 # The sign-off runs the measurement scripts with the first python3 on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all decoder layout picture rules decks generated test check sim crossings va clean
+.PHONY: all decoder layout picture rules decks generated test check sim crossings yield va clean
 
 # MAIN JOB
 all: $(VENV) decoder
@@ -80,6 +80,12 @@ sim: $(VENV) decoder
 # temperature and supply that the ranges allow, two runs at a time.
 crossings: | $(VENV)
 	$(PYTHON) scripts/crossings.py --log build/crossings --note doc/crossings.md
+
+# MODEL YIELD
+# Outside CI: 200 mismatch samples of the block at each corner through the model.
+JOBS ?= 4
+yield: $(LAYOUT) | $(VENV)
+	$(PYTHON) scripts/model_yield.py --jobs $(JOBS) --note doc/yield.md
 
 va:
 	for corner in tt slow_cold fast_hot; do signoff sim $(CONFIG) kit_va --corner $$corner || exit 1; done
