@@ -123,7 +123,7 @@ A second review read the plan for the drawn array, the matched driver, the model
      - Model and transistors in different mismatch samples.
      - medium
      - Same instance names and order in both decks, and a bench that refuses a mismatch between the two replica currents.
-     - Not built yet (pending ``model``).
+     - Built. Both decks hold the reference, bias, range switch, mesh and array as instance xdut in alodac_core's order, and the model bench refuses a run whose replica currents differ by more than 20 ppm or whose VBP differ by more than 20 uV in either range. In the model bench at tt (``signoff sim`` of the bench, 4 samples, commit 0eefe9b) the two decks agreed exactly, and the model and transistor INL differed by at most 6.0e-5 LSB (1.0 mA) and 1.7e-5 LSB (200 uA). A scratch run of sample 2 at tt with the range switch expanded ahead of the reference in the block deck (not kept) read 4141 ppm and 536 uV and was refused.
    * - DR-16
      - The logic bench can't read the model bench's characterisation.
      - low
@@ -172,6 +172,14 @@ Plan figures are the plan's estimates. Measured figures are the wall time of eac
      - 3
      - part of about 10
      - 4.0
+   * - model: switch levels, block characterisation, model in Icarus, whole-core INL
+     - 3 corners x 4 samples
+     - about 18
+     - about 25 estimated from 2.05 CPU-min for one run at tt alone (the bench's command on sample 2, /usr/bin/time, commit 0eefe9b); the whole-core deck, four operating points with gmin stepping, took 1.7 of it in a scratch run
+   * - model fault on model_one_sample
+     - 1
+     - part of about 10
+     - 2.6 (``signoff sim`` of the model bench at tt on a patched copy, /usr/bin/time)
    * - whole make check
      -
      - about 180

@@ -33,8 +33,9 @@ def corner_netlists(corner, work):
     netlist = os.path.join(folder, "cells.spice")
     if os.path.isfile(header) and os.path.isfile(netlist):
         return header, netlist
-    result = subprocess.run(["signoff", "sim", CONFIG, "model", "--corner", corner, "--samples", "1"])
-    run = os.path.join("build", "signoff", "alodac.sim.model", "spec", "model", f"{corner}_sample_1")
+    out = os.path.join(folder, "signoff")
+    result = subprocess.run(["signoff", "sim", CONFIG, "model", "--corner", corner, "--samples", "1", "-j", "1", "--out", out])
+    run = os.path.join(out, "spec", "model", f"{corner}_sample_1")
     if result.returncode != 0 or not os.path.isfile(os.path.join(run, "cells.spice")):
         raise MeasurementError(f"{corner}: the model bench left no netlist in {run}")
     os.makedirs(folder, exist_ok=True)
@@ -64,7 +65,7 @@ def run_sample(job):
             return json.load(handle)
 
     os.makedirs(folder, exist_ok=True)
-    start = time.process_time()
+    before = os.times()
     result = {"corner": corner, "seed": seed}
     try:
         seeded_header(header, seed, os.path.join(folder, "header.spice"))
@@ -78,8 +79,8 @@ def run_sample(job):
             result[f"dnl_{tag}"] = worst(dnl)
     except MeasurementError as error:
         result["error"] = str(error)
-    children = os.times()
-    result["cpu_s"] = children.children_user + children.children_system + time.process_time() - start
+    after = os.times()
+    result["cpu_s"] = sum(after[i] - before[i] for i in range(4))     # own and children's user and system
 
     with open(record, "w") as handle:
         json.dump(result, handle)

@@ -81,3 +81,13 @@ The entries below were met while the crossing bench was moved onto the whole ana
 **Glitch areas grew on the extracted array.** The driver met its skew budget and brought 127 to 128 down to 9.1 pVs and the worst of the ten transitions to 34.8 pVs on the schematic array (signoff sim glitch, tt, commit c5cb23f). With the array extracted, each CELL net carries 0.1 to 0.8 pF of track, and the same bench read 23.9 and 50.4 pVs (CI run of commit 3afa25f), against the 5 and 50 pVs stretch rows. Fix: none yet. A higher on level, which holds the switch on the high output in saturation, is the next step, now that the crossing bench judges the latches rather than a gate threshold.
 
 **Linearity bench slower with the new driver.** A linearity run at tt took 3.1 CPU-min with the schematic array and 3.6 with the extracted one, against 1.1 to 1.4 on the first cut, and every operating point now starts dynamic gmin stepping. A nodeset of 0.5 V on the drivers' on-level nodes did not remove the stepping. Fix: none yet, listed in the pending list with the CI run's time.
+
+## Model
+
+**The model bench's decks found no transistor model.** A command bench gets the kit header and the cell netlist but no `.spiceinit`, so ngspice ignored the PSP cards ("Unknown model type psp103va") and stopped on the first MOS instance. Fix: the model script writes a `.spiceinit` that loads the kit's OSDI files into its run folder before each deck.
+
+**Icarus could not pass a string parameter down.** A testbench parameter handed to the model's `CELLS` parameter stopped elaboration with "Unable to bind variable" (Icarus 13, also in a two-module scratch file). Fix: the testbench keeps the model's default file name, and the script writes `alodac_cells.txt` into the folder where the model runs.
+
+**Fewer whole-core operating points by sweeping the code.** A `.dc` sweep of the code from 0 to 255 in one step, meant to reuse the code-0 solution, needed gmin stepping again and was still stepping in the 200 uA range after more than three minutes, against 100 s for the four separate operating points (scratch decks at tt, not kept). Nodesets for every driver latch at code 0 made one operating point slower, 59 s against 27 s. Fix: none taken, the bench keeps four whole-core operating points (code 0 and code 255 in each range).
+
+**A project row can't hold one mismatch sample.** The sign-off refuses `samples = 1` ("needs samples, 2 or more"). Fix: the row that the model fault aims at, model_one_sample, reads the same figure in a run without mismatch at tt.
