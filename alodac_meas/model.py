@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -84,15 +85,20 @@ def switch_levels(folder):
 
 
 def cell_values(levels):
+    """Sweep limits of the held cell voltage for the block deck.
+
+    The step is cut a little short of the span, so that rounding never leaves the
+    second point beyond the stop and ngspice with a single point.
+    """
     values = {}
     for tag, (zero, full, span) in levels.items():
-        step = full - zero
-        if abs(step) < 1e-6:
-            step = 1e-6     # a sweep needs a step; the slope is then nearly zero anyway
-            full = zero + step
+        zero, full = round(zero, 6), round(full, 6)
+        if abs(full - zero) < 1e-6:
+            full = zero + 1e-6     # a sweep needs a step; the slope is then nearly zero anyway
+        step = math.trunc((full - zero) * (1 - 1e-6) * 1e9) / 1e9
         values[f"VCELL_ZERO_{tag.upper()}"] = f"{zero:.6f}"
         values[f"VCELL_FULL_{tag.upper()}"] = f"{full:.6f}"
-        values[f"VCELL_STEP_{tag.upper()}"] = f"{step:.6f}"
+        values[f"VCELL_STEP_{tag.upper()}"] = f"{step:.9f}"
     return values
 
 

@@ -56,6 +56,15 @@ def test_lambda_refuses_a_missing_cell():
         model.lambdas(np.full(18, 1e-5), np.full(18, 1e-5), 1.8)
 
 
+@pytest.mark.parametrize("zero, full", [(1.800001, 1.935000), (1.935000, 1.800001), (1.7944880, 1.7960233), (1.9, 1.9)])
+def test_sweep_step_stays_within_the_span(zero, full):
+    values = model.cell_values({"hi": (zero, full, 1.8)})
+    start, stop, step = (float(values[f"VCELL_{name}_HI"]) for name in ("ZERO", "FULL", "STEP"))
+    assert start == pytest.approx(zero, abs=1e-6)
+    assert step != 0 and np.sign(step) == np.sign(stop - start)
+    assert abs(step) <= abs(stop - start) and abs(step) > 0.99 * abs(stop - start)
+
+
 # SAME SAMPLE
 
 def test_same_sample_passes_equal_bias():
