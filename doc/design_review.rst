@@ -179,7 +179,7 @@ Plan figures are the plan's estimates. Measured figures are the wall time of eac
    * - model fault on model_one_sample
      - 1
      - part of about 10
-     - 2.6 (``signoff sim`` of the model bench at tt on a patched copy, /usr/bin/time)
+     - 2.6 (``signoff sim`` of the model bench at tt on a patched copy of commit 99dc0c1, /usr/bin/time)
    * - whole make check
      -
      - about 180

@@ -42,7 +42,7 @@ Each analog block is one hand-written SPICE subcircuit under `circuits/` on sg13
 
 ## Tools
 
-The project needs these on PATH: ngspice 45, Yosys with read_slang, Magic, Netgen, KLayout, the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), Python 3 with venv, and `signoff`, the project's sign-off tool. PYTHON_EXE must name a Python with the klayout module (the machine's KLayout Python), which runs the kit's PCells for the layout script. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (`signoff/pending`).
+The project needs these on PATH: ngspice 45, Icarus Verilog 13 (`iverilog`, `vvp`), Yosys with read_slang, Magic, Netgen, KLayout, the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), Python 3 with venv, and `signoff`, the project's sign-off tool. PYTHON_EXE must name a Python with the klayout module (the machine's KLayout Python), which runs the kit's PCells for the layout script. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (`signoff/pending`).
 
 | Command | What it does | Time on 8 cores |
 |---|---|---|
@@ -55,13 +55,14 @@ The project needs these on PATH: ngspice 45, Yosys with read_slang, Magic, Netge
 | `make decks` | rewrites the committed generated files (array schematic, mesh, function deck) | 3 s |
 | `make sim BENCH=ratio CORNER=slow_cold` | one bench at one corner | 1 minute (ratio) to 28 minutes (function at tt) |
 | `make crossings` | ratio, compliance and crossing at the crossings of process, temperature and both supplies, written to doc/crossings.md | two runs at a time; 22 minutes with `scripts/crossings.py --jobs 3` on commit ecf17df, the target itself not timed |
+| `make yield` | 200 mismatch samples of the array block at each corner through the model, INL and DNL written to doc/yield.md (`JOBS=4` runs at a time) | about 25 CPU-s a sample; the 600 samples not run yet |
 | `make va` | the kit's V'_A at the three corners | not timed |
 
 Nothing is printed while a simulation runs, so `make` and `make check` stay quiet for most of their time. CI runs `.ci/run`, which installs what is missing and calls `make check`.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run (`.ci/run`, which calls `make check`) of commit 3afa25f on 2026-12-25, unless its row names another run. In that run the array is its extracted netlist (capacitance only) with the supply mesh beside it, and the reference, bias, range switch, drivers and decoder are schematics, so the sign-off reports every row "on the schematic". Linearity is the worst of 8 mismatch samples at each corner, and a row with three corners gives the worst of them. Rows for the model, the logic bench and the flow are not built yet and stand in `signoff/pending`.
+Every figure below comes from the clean-clone CI run (`.ci/run`, which calls `make check`) of commit 3afa25f on 2026-12-25, unless its row names another run. In that run the array is its extracted netlist (capacitance only) with the supply mesh beside it, and the reference, bias, range switch, drivers and decoder are schematics, so the sign-off reports every row "on the schematic". Linearity is the worst of 8 mismatch samples at each corner, and a row with three corners gives the worst of them. The model rows come from `signoff sim` of the model bench, named in their rows. Rows for the logic bench and the flow are not built yet and stand in `signoff/pending`.
 
 | Row | Limit | Figure | Corner | View |
 |---|---|---|---|---|
@@ -105,9 +106,25 @@ The array core is drawn by `scripts/layout_array.py`, a short klayout.db script 
 
 Extraction is capacitance only, so the supply resistance that the straps and the feed add is kept outside the drawn cell as `circuits/alodac_array_mesh.sp`, which every bench includes. A user of the macro joins the sixteen AVDD pieces at the level above with a feed of at most the resistance in that file (TopMetal2 bars along the top and bottom edges, fed at both ends). The ratio bench prints the drop from the AVDD pin to the worst column piece, and the row mesh_drop fails a run without the mesh.
 
+## Model
+
+`rtl/alodac_model.sv` is a real-number model of the cells and their switches. Each cell k adds I_k (1 + λ_k V) to the output that its switch selects, with I_k and λ_k of each range read from a characterisation file of lines `range cell current_a lambda_per_v`.
+
+The model bench (`alodac_meas/model.py`, a command bench) makes that file and checks the model against the transistors in the same corner and mismatch sample. It runs three decks through the sign-off's kit header and cell netlist:
+
+- `benches/model_switch.sp`: one driver carrying a unary cell's current, with its output at 0 V and at full scale into 1.8 kOhm, gives the cell-node voltage at both ends of each range.
+- `benches/model_cells.sp`: the reference, bias, range switch, mesh and array, with every cell node held at those two voltages in turn, gives I_k at 0 V out and λ_k as the slope against the output voltage through the switch.
+- `benches/model_core.sp`: the whole analog core with its 19 drivers and the 1.8 kOhm, 10 pF loads, read as the linearity bench reads it (cell currents at code 0, code 255 solved whole as a check of their sum).
+
+The model runs in Icarus over the 256 codes of both ranges (`benches/model_tb.sv`, output voltages solved against 1.8 kOhm), and the bench prints the largest code-by-code difference of endpoint INL between model and transistors in each range. The block deck and the whole core instantiate the biasing blocks and the array as xdut in the order of `alodac_core`, because the kit draws mismatch in expansion order. A run whose replica currents differ by more than 20 ppm, or whose VBP differs by more than 20 uV, between the two decks is refused.
+
+The planted fault `tests/faults/switch_on_neighbour_cell.patch` feeds the switch pair of T5 from the cell node of T4. The block characterisation can't see it, and the row model_one_sample catches it (10.6 LSB against 0.2 LSB, `signoff sim` of the model bench at tt on a patched copy of commit 99dc0c1).
+
+`make yield` runs the switch and block decks and the model alone for 200 mismatch samples at each corner and writes the INL and DNL distributions to `doc/yield.md`.
+
 ## Not built yet
 
-The real-number model, the logic bench and flow, the model-moving circuit fault, the logic fault and the datasheet are still to come, and each stands in `signoff/pending` with every other open item.
+The logic bench and flow, the logic fault and the datasheet are still to come, and each stands in `signoff/pending` with every other open item.
 
 ## Documents
 

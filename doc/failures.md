@@ -91,3 +91,5 @@ The entries below were met while the crossing bench was moved onto the whole ana
 **Fewer whole-core operating points by sweeping the code.** A `.dc` sweep of the code from 0 to 255 in one step, meant to reuse the code-0 solution, needed gmin stepping again and was still stepping in the 200 uA range after more than three minutes, against 100 s for the four separate operating points (scratch decks at tt, not kept). Nodesets for every driver latch at code 0 made one operating point slower, 59 s against 27 s. Fix: none taken, the bench keeps four whole-core operating points (code 0 and code 255 in each range).
 
 **A project row can't hold one mismatch sample.** The sign-off refuses `samples = 1` ("needs samples, 2 or more"). Fix: the row that the model fault aims at, model_one_sample, reads the same figure in a run without mismatch at tt.
+
+**The block sweep kept one point at fast_hot.** The held cell voltage is swept in one step from its value at 0 V out to its value at full-scale out, each written with six decimals. In the run without mismatch at fast_hot (cell node swing 135 mV) the rounded step came out longer than the rounded span, ngspice solved only the first point, and the script refused the run ("1 rows, at least 2 needed", signoff sim model, fast_hot, commit 219b0d3). Fix: the step is cut 1 ppm short of the rounded span and written with nine decimals, with a test in both directions.
