@@ -50,6 +50,7 @@ def spiceinit(folder):
 
 def ngspice(folder, name, template, values):
     """Write a deck into the run folder and run it there; a failed run fails."""
+    folder = os.path.abspath(folder)
     deck = os.path.join(folder, name + ".sp")
     with open(deck, "w") as handle:
         handle.write(render(template, values))
@@ -164,6 +165,7 @@ def read_cells(path):
 
 def run_model(folder):
     """IOUTP of every code from the model in Icarus, per range; alodac_cells.txt must be in the folder."""
+    folder = os.path.abspath(folder)
     binary = os.path.join(folder, "alodac_model.vvp")
     result = subprocess.run(["iverilog", "-g2012", "-o", binary] + MODEL_SOURCES, capture_output=True, text=True)
     if result.returncode != 0:

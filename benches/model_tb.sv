@@ -1,4 +1,4 @@
-// Drives the real-number model over every code of both ranges into 1.8 kOhm loads, with alodac_cells.txt in the working folder.
+// Every code of both ranges through the model into 1.8 kOhm loads.
 module alodac_model_tb #(
     parameter real LOAD = 1800.0,        // ohms on each output
     parameter real SETTLED = 1e-12       // volts between two passes
@@ -14,6 +14,8 @@ module alodac_model_tb #(
         .VOUTP(VOUTP), .VOUTN(VOUTN), .IOUTP(IOUTP), .IOUTN(IOUTN)
     );
 
+    // The model reads alodac_cells.txt from the working folder, because Icarus
+    // can't hand it a file name from a parameter here.
     initial begin : sweep
         real nextp, nextn;
         int pass;

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Linearity yield of the real-number model over many mismatch samples, written to doc/yield.md."""
 import argparse
 import json
 import os
@@ -24,8 +23,8 @@ DNL_LIMIT = 0.5
 
 # NETLISTS
 # The sign-off writes the kit header and the listed cells (the extracted array) for a
-# run; one model-bench sample at each corner leaves them, and each yield sample
-# takes that header with its own seed.
+# run. The model bench is run at each corner with two samples, the fewest that the
+# sign-off takes, and each yield sample takes the first one's header with its own seed.
 
 def corner_netlists(corner, work):
     folder = os.path.join(work, corner)
@@ -34,10 +33,11 @@ def corner_netlists(corner, work):
     if os.path.isfile(header) and os.path.isfile(netlist):
         return header, netlist
     out = os.path.join(folder, "signoff")
-    result = subprocess.run(["signoff", "sim", CONFIG, "model", "--corner", corner, "--samples", "1", "-j", "1", "--out", out])
+    result = subprocess.run(["signoff", "sim", CONFIG, "model", "--corner", corner, "--samples", "2", "-j", "2", "--out", out])
     run = os.path.join(out, "spec", "model", f"{corner}_sample_1")
-    if result.returncode != 0 or not os.path.isfile(os.path.join(run, "cells.spice")):
-        raise MeasurementError(f"{corner}: the model bench left no netlist in {run}")
+    # A missed model row still leaves the netlists, and the yield goes on; signoff has printed the row.
+    if not os.path.isfile(os.path.join(run, "cells.spice")):
+        raise MeasurementError(f"{corner}: the model bench left no netlist in {run} (signoff exited with {result.returncode})")
     os.makedirs(folder, exist_ok=True)
     shutil.copy(os.path.join(run, "header.spice"), header)
     shutil.copy(os.path.join(run, "cells.spice"), netlist)
@@ -58,11 +58,13 @@ def seeded_header(header, seed, path):
 
 def run_sample(job):
     corner, seed, header, netlist, work = job
-    folder = os.path.join(work, corner, f"sample_{seed}")
+    folder = os.path.abspath(os.path.join(work, corner, f"sample_{seed}"))
     record = os.path.join(folder, "result.json")
     if os.path.isfile(record):
         with open(record) as handle:
-            return json.load(handle)
+            kept = json.load(handle)
+        if "error" not in kept:
+            return kept
 
     os.makedirs(folder, exist_ok=True)
     before = os.times()
@@ -146,7 +148,7 @@ def write_note(path, results, corners, samples, first_seed, commit, elapsed, job
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="linearity yield of the model over mismatch samples")
     parser.add_argument("--corners", nargs="+", default=["tt", "slow_cold", "fast_hot"])
     parser.add_argument("--samples", type=int, default=200)
     parser.add_argument("--first-seed", type=int, default=1)

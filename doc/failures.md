@@ -93,3 +93,5 @@ The entries below were met while the crossing bench was moved onto the whole ana
 **A project row can't hold one mismatch sample.** The sign-off refuses `samples = 1` ("needs samples, 2 or more"). Fix: the row that the model fault aims at, model_one_sample, reads the same figure in a run without mismatch at tt.
 
 **The block sweep kept one point at fast_hot.** The held cell voltage is swept in one step from its value at 0 V out to its value at full-scale out, each written with six decimals. In the run without mismatch at fast_hot (cell node swing 135 mV) the rounded step came out longer than the rounded span, ngspice solved only the first point, and the script refused the run ("1 rows, at least 2 needed", signoff sim model, fast_hot, commit 219b0d3). Fix: the step is cut 1 ppm short of the rounded span and written with nine decimals, with a test in both directions.
+
+**The yield script's first samples all failed.** Run from the project root with a relative run folder, the model script handed ngspice a relative deck path while starting it inside that folder, so every deck was missing ("model_switch.sp: No such file", `scripts/model_yield.py --corners tt --samples 4`). The bench itself was not hit, because the sign-off gives an absolute run folder. Fix: the script makes the run folder absolute before it starts ngspice or the model, and the yield script retries a sample whose record holds an error.
