@@ -14,6 +14,11 @@ xmesh AVDD WELL AVDD0 AVDD1 AVDD2 AVDD3 AVDD4 AVDD5 AVDD6 AVDD7 AVDD8 AVDD9 AVDD
 xarray AVDD0 AVDD1 AVDD2 AVDD3 AVDD4 AVDD5 AVDD6 AVDD7 AVDD8 AVDD9 AVDD10 AVDD11 AVDD12 AVDD13 AVDD14 AVDD15 WELL VBP VCASC VCASR CELL0 CELL1 CELL2 CELL3 CELL4 CELL5 CELL6 CELL7 CELL8 CELL9 CELL10 CELL11 CELL12 CELL13 CELL14 CELL15 CELL16 CELL17 CELL18 alodac_array
 .ends alodac_cells
 
+* SOLVER
+* Every operating point here ends in gmin stepping, so the plain Newton attempt
+* ahead of it is skipped (about 5 s of each).
+.option noopiter
+
 * SUPPLIES AND REFERENCE
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}

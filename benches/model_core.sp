@@ -4,6 +4,11 @@ Alodac model comparison: the 19 cell currents of the whole core in both ranges, 
 .include $ROOT/circuits/alodac_array_mesh.sp
 .include $ROOT/circuits/alodac_core.sp
 
+* SOLVER
+* Every operating point here ends in gmin stepping, so the plain Newton attempt
+* ahead of it is skipped (about 5 s of each).
+.option noopiter
+
 * SUPPLIES AND REFERENCE
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
