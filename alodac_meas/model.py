@@ -20,9 +20,9 @@ RANGES = {"hi": 1, "lo": 0}
 CHECK_CODE = 255
 SUM_TOLERANCE_LSB = 0.1
 
-# The block and the whole core share every bias device, so in one mismatch sample
-# they agree to solver precision (under 1 ppm and 1 uV at tt). Another sample moves
-# the replica current by the NMOS mirror's mismatch (about 0.1%) and VBP by about 1 mV.
+# In one mismatch sample the block and the whole core agree to within 0.01 uV, and
+# a switch fed from the wrong cell moves VBP by under 2 uV through the mesh. A block
+# deck expanded in another order read 4141 ppm and 536 uV apart at tt.
 REPLICA_TOLERANCE = 2e-5    # relative
 VBP_TOLERANCE_V = 20e-6
 
