@@ -179,7 +179,7 @@ Plan figures are the plan's estimates. Measured figures are the wall time of eac
    * - model fault on model_one_sample
      - 1
      - part of about 10
-     - 2.6 (``signoff sim`` of the model bench at tt on a patched copy of commit 99dc0c1, /usr/bin/time)
+     - 2.2 (``signoff sim`` of the model bench at tt on a patched copy of commit 1f5f97e, /usr/bin/time; 2.6 on commit 99dc0c1)
    * - whole make check
      -
      - about 180

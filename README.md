@@ -121,7 +121,7 @@ The model bench (`alodac_meas/model.py`, a command bench) makes that file and ch
 
 The model runs in Icarus over the 256 codes of both ranges (`benches/model_tb.sv`, output voltages solved against 1.8 kOhm), and the bench prints the largest code-by-code difference of endpoint INL between model and transistors in each range. The block deck and the whole core instantiate the biasing blocks and the array as xdut in the order of `alodac_core`, because the kit draws mismatch in expansion order. A run whose replica currents differ by more than 20 ppm, or whose VBP differs by more than 20 uV, between the two decks is refused.
 
-The planted fault `tests/faults/switch_on_neighbour_cell.patch` feeds the switch pair of T5 from the cell node of T4. The block characterisation can't see it, and the row model_one_sample catches it (10.6 LSB against 0.2 LSB, `signoff sim` of the model bench at tt on a patched copy of commit 99dc0c1).
+The planted fault `tests/faults/switch_on_neighbour_cell.patch` feeds the switch pair of T5 from the cell node of T4. The block characterisation can't see it, and the row model_one_sample catches it (10.6 LSB against 0.2 LSB, `signoff sim` of the model bench at tt on patched copies of commits 99dc0c1 and 1f5f97e).
 
 `make yield` runs the switch and block decks and the model alone for 200 mismatch samples at each corner and writes the INL and DNL distributions to `doc/yield.md`.
 
