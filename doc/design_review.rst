@@ -175,7 +175,7 @@ Plan figures are the plan's estimates. Measured figures are the wall time of eac
    * - model: switch levels, block characterisation, model in Icarus, whole-core INL
      - 3 corners x 4 samples
      - about 18
-     - about 20 estimated: 1.69 for one run at tt alone (the bench's command without mismatch, /usr/bin/time, commit 521020f, which skips the plain Newton attempt ahead of gmin stepping), and 8.2 for ``signoff sim`` of the bench at tt, 4 samples and one run without mismatch, one at a time, on the same commit; before that commit 2.05 at tt, and 2.0 and 1.9 a run at slow_cold and fast_hot (``signoff sim`` of the bench, two runs at a time, commits 0eefe9b and 3746839). The whole-core deck, four operating points with gmin stepping, takes most of a run
+     - 18.6 estimated from ``signoff sim`` of the bench on the final decks, 4 samples and one run without mismatch at each corner: 8.2 at tt (one at a time, commit 521020f), 7.5 at slow_cold and 7.4 at fast_hot (two at a time, commit 1f5f97e), about 1.5 to 1.6 a run. The command alone took 1.69 at tt. Before commit 521020f skipped the plain Newton attempt ahead of gmin stepping, a run took 2.0 to 2.05. The whole-core deck, four operating points with gmin stepping, takes most of a run
    * - model fault on model_one_sample
      - 1
      - part of about 10

@@ -92,9 +92,9 @@ Every figure below comes from the clean-clone CI run (`.ci/run`, which calls `ma
 | range_recovery_to_hi | at most 2 us | 1.34 us | fast_hot | extracted array |
 | crossing_flips | 0 missed flips | 0 | every corner, AVDD crossed | extracted array |
 | glitch_worst_stretch | at most 50 pVs | 50.4 pVs at 254 to 255, not met | tt | extracted array |
-| model_hi | at most 0.2 LSB | 0.00036 LSB (tt 0.00006, slow_cold 0.00004) | fast_hot, sample 1; `signoff sim` of the model bench, 4 samples at each corner, commits 0eefe9b (tt, slow_cold) and 3746839 (fast_hot) | extracted array |
+| model_hi | at most 0.2 LSB | 0.00036 LSB (tt 0.00006, slow_cold 0.00004) | fast_hot, sample 1; `signoff sim` of the model bench, 4 samples at each corner, tt on commit 521020f, slow_cold and fast_hot on 1f5f97e | extracted array |
 | model_lo | at most 0.2 LSB | 0.0016 LSB (tt 0.00002, slow_cold 0.00002) | fast_hot, sample 2; same runs | extracted array |
-| model_one_sample | at most 0.2 LSB | 0.00006 LSB | tt, no mismatch; `signoff sim` of the model bench, commit 99dc0c1 | extracted array |
+| model_one_sample | at most 0.2 LSB | 0.00006 LSB | tt, no mismatch; `signoff sim` of the model bench, commit 521020f | extracted array |
 | wide_metal_spacing, LU.b (own script, make rules) | 0 violations | 0 and 0 | layout | drawn array |
 
 The glitch bench at tt measured 11.2 ps of skew between the T7 and B0..B3 pair crossings (budget 20 ps). Its areas grew from 9.1 pVs (127 to 128) and 34.8 pVs (worst) on the schematic array to 23.9 and 50.4 pVs on the extracted one, where each CELL net carries 0.1 to 0.8 pF of track. Both glitch rows are stretch goals and gate nothing. The crossing runs of every block at the crossings of process, temperature and both supplies are in `doc/crossings.md`. The rows crossing_flips, saturation_margin, rail_doubled, mesh_drop, iref_pin, range_recovery_to_lo and _to_hi and glitch_worst_stretch are the project's own, each holding a fix from the design review.
