@@ -123,7 +123,7 @@ A second review read the plan for the drawn array, the matched driver, the model
      - Model and transistors in different mismatch samples.
      - medium
      - Same instance names and order in both decks, and a bench that refuses a mismatch between the two replica currents.
-     - Not built yet (pending ``model``).
+     - Built. Both decks hold the reference, bias, range switch, mesh and array as instance xdut in alodac_core's order, and the model bench refuses a run whose replica currents differ by more than 20 ppm or whose VBP differ by more than 20 uV in either range. In the model bench at tt (``signoff sim`` of the bench, 4 samples, commit 0eefe9b) the two decks agreed exactly, and the model and transistor INL differed by at most 6.0e-5 LSB (1.0 mA) and 1.7e-5 LSB (200 uA). A scratch run of sample 2 at tt with the range switch expanded ahead of the reference in the block deck (not kept) read 4141 ppm and 536 uV and was refused.
    * - DR-16
      - The logic bench can't read the model bench's characterisation.
      - low
@@ -176,6 +176,14 @@ Plan figures are the plan's estimates. Measured figures are the wall time of eac
      - 1 each
      - about 7
      - 3.5 (logic bench and reset test 0.02, flow 3.5 on one core, mostly the detailed router; ``signoff sim`` of each at commit 8dac570, timed by /usr/bin/time, not yet part of a CI run). The logic fault reruns the logic bench once, about 1 CPU-s.
+   * - model: switch levels, block characterisation, model in Icarus, whole-core INL
+     - 3 corners x 4 samples
+     - about 18
+     - 18.6 estimated from ``signoff sim`` of the bench on the final decks, 4 samples and one run without mismatch at each corner: 8.2 at tt (one at a time, commit 521020f), 7.5 at slow_cold and 7.4 at fast_hot (two at a time, commit 1f5f97e), about 1.5 to 1.6 a run. The command alone took 1.69 at tt. Before commit 521020f skipped the plain Newton attempt ahead of gmin stepping, a run took 2.0 to 2.05. The whole-core deck, four operating points with gmin stepping, takes most of a run
+   * - model fault on model_one_sample
+     - 1
+     - part of about 10
+     - 2.2 (``signoff sim`` of the model bench at tt on a patched copy of commit 1f5f97e, /usr/bin/time; 2.6 on commit 99dc0c1)
    * - whole make check
      -
      - about 180

@@ -107,3 +107,17 @@ These entries record the attempts on the CI run's CPU time. Plain ngspice runs a
 **Slack read from the wrong path.** The first slack script took the first path of `find_timing_paths -group_path_count 1` at each corner and read 398.6 ns of setup slack at slow, which is an input path. `report_checks` at the same corner showed 3.96 ns on the output path T[7]. Fix: the script writes `report_checks` with five paths a group at each corner, and `alodac_meas.flow` takes the least slack in each report.
 
 **The flow used every core.** The first flow run took 2.7 minutes and 7.5 CPU-min (scripts/flow_decoder.sh by hand, timed by the shell), since the stock flow runs OpenROAD on every core and the detailed router spent most of it. Fix: the script sets NUM_CORES to 1, which gave 3.6 CPU-min (3.6 minutes wall) for the same figures (scripts/flow_decoder.sh run by hand on commit 8dac570, timed by the shell).
+
+## Model
+
+**The model bench's decks found no transistor model.** A command bench gets the kit header and the cell netlist but no `.spiceinit`, so ngspice ignored the PSP cards ("Unknown model type psp103va") and stopped on the first MOS instance. Fix: the model script writes a `.spiceinit` that loads the kit's OSDI files into its run folder before each deck.
+
+**Icarus could not pass a string parameter down.** A testbench parameter handed to the model's `CELLS` parameter stopped elaboration with "Unable to bind variable" (Icarus 13, also in a two-module scratch file). Fix: the testbench keeps the model's default file name, and the script writes `alodac_cells.txt` into the folder where the model runs.
+
+**Fewer whole-core operating points by sweeping the code.** A `.dc` sweep of the code from 0 to 255 in one step, meant to reuse the code-0 solution, needed gmin stepping again and was still stepping in the 200 uA range after more than three minutes, against 100 s for the four separate operating points (scratch decks at tt, not kept). Nodesets for every driver latch at code 0 made one operating point slower, 59 s against 27 s. Fix: none taken, the bench keeps four whole-core operating points (code 0 and code 255 in each range).
+
+**A project row can't hold one mismatch sample.** The sign-off refuses `samples = 1` ("needs samples, 2 or more"). Fix: the row that the model fault aims at, model_one_sample, reads the same figure in a run without mismatch at tt.
+
+**The block sweep kept one point at fast_hot.** The held cell voltage is swept in one step from its value at 0 V out to its value at full-scale out, each written with six decimals. In the run without mismatch at fast_hot (cell node swing 135 mV) the rounded step came out longer than the rounded span, ngspice solved only the first point, and the script refused the run ("1 rows, at least 2 needed", signoff sim model, fast_hot, commit 219b0d3). Fix: the step is cut 1 ppm short of the rounded span and written with nine decimals, with a test in both directions.
+
+**The yield script's first samples all failed.** Run from the project root with a relative run folder, the model script handed ngspice a relative deck path while starting it inside that folder, so every deck was missing ("model_switch.sp: No such file", `scripts/model_yield.py --corners tt --samples 4`). The bench itself was not hit, because the sign-off gives an absolute run folder. Fix: the script makes the run folder absolute before it starts ngspice or the model, and the yield script retries a sample whose record holds an error.
