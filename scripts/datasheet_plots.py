@@ -56,6 +56,13 @@ def footer(figure, text):
 
 
 # SUPPLY MESH
+def plain_axis(axis, xlabel, xlim):
+    axis.set_xlim(*xlim)
+    axis.set_xlabel(xlabel)
+    axis.grid(alpha=0.3)
+    axis.tick_params(labelsize=8)
+
+
 def mesh_resistors(path):
     """Resistors of the mesh netlist as (name, node, node, ohms) at rail=1; the well tie is left out."""
     resistors = []
@@ -107,12 +114,9 @@ def plot_linearity(folder, label, path):
     for axis, name, limit in ((axis_inl, "INL (LSB)", 1.0), (axis_dnl, "DNL (LSB)", 0.5)):
         axis.axhline(limit, color="#888888", lw=0.6, ls="--")
         axis.axhline(-limit, color="#888888", lw=0.6, ls="--")
-        axis.set_xlim(0, 255)
+        plain_axis(axis, "code", (0, 255))
         axis.set_xticks([0, 64, 128, 192, 255])
-        axis.set_xlabel("code")
         axis.set_ylabel(name)
-        axis.grid(alpha=0.3)
-        axis.tick_params(labelsize=8)
     axis_inl.legend(fontsize=7, loc="lower left", reverse=True)
     footer(figure, label)
     figure.tight_layout(rect=(0, 0.05, 1, 1))
@@ -145,10 +149,7 @@ def plot_settle(folder, label, path):
         axis_error.axhline(limit, color="#888888", lw=0.6, ls="--")
     for axis in (axis_step, axis_error):
         axis.axvline(250, color="#888888", lw=0.6, ls="--")
-        axis.set_xlim(-50, 500)
-        axis.set_xlabel("time after the code edge (ns)")
-        axis.grid(alpha=0.3)
-        axis.tick_params(labelsize=8)
+        plain_axis(axis, "time after the code edge (ns)", (-50, 500))
     axis_error.legend(fontsize=6, loc="upper right")
     footer(figure, label)
     figure.tight_layout(rect=(0, 0.05, 1, 1))
