@@ -56,6 +56,17 @@ def footer(figure, text):
 
 
 # SUPPLY MESH
+def finish(figure, label, path):
+    footer(figure, label)
+    figure.tight_layout(rect=(0, 0.05, 1, 1))
+    return save(figure, path)
+
+
+def waveform(folder, name):
+    data = read(str(Path(folder) / name), ["time", "v(t0)", "v(range)", "v(loadp)"], min_rows=100)
+    return data["time"], data["v(t0)"], data["v(range)"], data["v(loadp)"]
+
+
 def plain_axis(axis, xlabel, xlim):
     axis.set_xlim(*xlim)
     axis.set_xlabel(xlabel)
@@ -118,15 +129,12 @@ def plot_linearity(folder, label, path):
         axis.set_xticks([0, 64, 128, 192, 255])
         axis.set_ylabel(name)
     axis_inl.legend(fontsize=7, loc="lower left", reverse=True)
-    footer(figure, label)
-    figure.tight_layout(rect=(0, 0.05, 1, 1))
-    return save(figure, path), worst
+    return finish(figure, label, path), worst
 
 
 # FULL-SCALE STEP
 def plot_settle(folder, label, path):
-    data = read(str(Path(folder) / "settle.txt"), ["time", "v(t0)", "v(range)", "v(loadp)"], min_rows=100)
-    time, code, range_pin, output = data["time"], data["v(t0)"], data["v(range)"], data["v(loadp)"]
+    time, code, range_pin, output = waveform(folder, "settle.txt")
     results = settle.settle_times(time, code, range_pin, output)
 
     figure, (axis_step, axis_error) = plt.subplots(1, 2, figsize=SIZE_INCHES)
@@ -151,15 +159,12 @@ def plot_settle(folder, label, path):
         axis.axvline(250, color="#888888", lw=0.6, ls="--")
         plain_axis(axis, "time after the code edge (ns)", (-50, 500))
     axis_error.legend(fontsize=6, loc="upper right")
-    footer(figure, label)
-    figure.tight_layout(rect=(0, 0.05, 1, 1))
-    return save(figure, path), results
+    return finish(figure, label, path), results
 
 
 # RANGE CHANGE
 def plot_range_change(folder, label, path):
-    data = read(str(Path(folder) / "range_change.txt"), ["time", "v(t0)", "v(range)", "v(loadp)"], min_rows=100)
-    time, code, range_pin, output = data["time"], data["v(t0)"], data["v(range)"], data["v(loadp)"]
+    time, code, range_pin, output = waveform(folder, "range_change.txt")
     results, levels = range_change.recovery_times(time, code, range_pin, output)
 
     # undershoot after RANGE falls and overshoot after it rises
@@ -183,9 +188,7 @@ def plot_range_change(folder, label, path):
     for axis in (axis_pin, axis_out):
         axis.grid(alpha=0.3)
         axis.tick_params(labelsize=8)
-    footer(figure, label)
-    figure.tight_layout(rect=(0, 0.05, 1, 1))
-    return save(figure, path), results, levels, extremes
+    return finish(figure, label, path), results, levels, extremes
 
 
 def main():
