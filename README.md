@@ -59,7 +59,7 @@ The project needs these on PATH: ngspice 45, Yosys with read_slang, Icarus Veril
 | `make decks` | rewrites the committed generated files (array schematic, mesh, function deck) | 3 s |
 | `make sim BENCH=ratio CORNER=slow_cold` | one bench at one corner | 1 minute (ratio) to 28 minutes (function at tt) |
 | `make crossings` | ratio, compliance and crossing at the crossings of process, temperature and both supplies, written to doc/crossings.md | two runs at a time; 22 minutes with `scripts/crossings.py --jobs 3` on commit ecf17df, the target itself not timed |
-| `make yield` | 200 mismatch samples of the array block at each corner through the model, INL and DNL written to doc/yield.md (`JOBS=4` runs at a time) | 20 CPU-s a sample (4 samples at tt, 2 jobs, 0.7 minutes); the 600 samples not run yet |
+| `make yield` | 200 mismatch samples of the array block at each corner through the model, INL and DNL written to doc/yield.md (`JOBS=4` runs at a time) | 41 minutes wall and 259 CPU-min for the 600 samples with JOBS=8, about 24 CPU-s a sample (/usr/bin/time, commit def065b) |
 | `make va` | the kit's V'_A at the three corners | not timed |
 
 Nothing is printed while a simulation runs, so `make` and `make check` stay quiet for most of their time. CI runs `.ci/run`, which installs what is missing and calls `make check`.
