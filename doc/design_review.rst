@@ -78,7 +78,7 @@ Every figure in the first table is from the schematic of the first cut. Unless a
 Review of the drawn array, the driver and the crossing runs
 -----------------------------------------------------------
 
-A second review read the plan for the drawn array, the matched driver, the model and the logic against the first circuit, by reading and hand arithmetic, and DR-17 came from the first circuit's waveforms. The model and logic findings (DR-15, DR-16) belong to parts not built yet. Unless a row says otherwise, its result comes from the clean-clone CI run (``.ci/run``, ``make check``) of commit 3afa25f on 2026-12-25, with the array simulated as its extracted netlist.
+A second review read the plan for the drawn array, the matched driver, the model and the logic against the first circuit, by reading and hand arithmetic, and DR-17 came from the first circuit's waveforms. The model and logic findings (DR-15, DR-16) were built later, and their rows name their runs. Unless a row says otherwise, its result comes from the clean-clone CI run (``.ci/run``, ``make check``) of commit 3afa25f on 2026-12-25, with the array simulated as its extracted netlist.
 
 .. list-table::
    :header-rows: 1
@@ -123,12 +123,12 @@ A second review read the plan for the drawn array, the matched driver, the model
      - Model and transistors in different mismatch samples.
      - medium
      - Same instance names and order in both decks, and a bench that refuses a mismatch between the two replica currents.
-     - Built. Both decks hold the reference, bias, range switch, mesh and array as instance xdut in alodac_core's order, and the model bench refuses a run whose replica currents differ by more than 20 ppm or whose VBP differ by more than 20 uV in either range. In the model bench at tt (``signoff sim`` of the bench, 4 samples, commit 0eefe9b) the two decks agreed exactly, and the model and transistor INL differed by at most 6.0e-5 LSB (1.0 mA) and 1.7e-5 LSB (200 uA). A scratch run of sample 2 at tt with the range switch expanded ahead of the reference in the block deck (not kept) read 4141 ppm and 536 uV and was refused.
+     - Built. Both decks hold the reference, bias, range switch, mesh and array as instance xdut in alodac_core's order, and the model bench refuses a run whose replica currents differ by more than 20 ppm or whose VBP differ by more than 20 uV in either range. In the model bench at tt (``signoff sim`` of the bench, 4 samples, commit 0eefe9b) the two decks agreed exactly, and the model and transistor INL differed by at most 6.0e-5 LSB (1.0 mA) and 1.7e-5 LSB (200 uA). A scratch run of sample 2 at tt with the range switch expanded ahead of the reference in the block deck (not kept) read 4141 ppm and 536 uV and was refused. In the CI run of commit ffde7e9, rows model_hi and model_lo read at most 0.00036 and 0.0016 LSB over 4 samples at each corner (fast_hot), and the model-moving fault switch_on_neighbour_cell was caught by row model_one_sample at 10.6 LSB.
    * - DR-16
      - The logic bench can't read the model bench's characterisation.
      - low
      - The logic bench reads a characterisation committed under tests/cases.
-     - Built. The bench reads tests/cases/alodac_cells_tt.txt, written from sample 1 of a linearity run at tt on the extracted array (commit 9c1bda6), and row logic_bench reads 0 failed checks of 3038 (``signoff sim`` of the logic bench, commit 25e4c54).
+     - Built. The bench reads tests/cases/alodac_cells_tt.txt, written from sample 1 of a linearity run at tt on the extracted array (commit 9c1bda6), and row logic_bench reads 0 failed checks of 3038 (``signoff sim`` of the logic bench, commit 25e4c54). The CI run of commit ffde7e9 read 0 as well, and the logic fault thermometer_at_least was caught there with 5352 failed checks.
    * - DR-17
      - Code 0 to 1 at tt: the cell node swings between the outputs' voltages (CELL15 from 1.80 to 1.26 V) and dumps about 0.3 pC on IOUTP whatever the cell's weight.
      - medium, dynamic
@@ -138,7 +138,7 @@ A second review read the plan for the drawn array, the matched driver, the model
 CPU ledger
 ----------
 
-Plan figures are the plan's estimates. Measured figures are the wall time of each run in the clean-clone CI run of commit 3afa25f (from each run's files, one thread a run on 8 cores), whose total CPU time /usr/bin/time measured.
+Plan figures are the plan's estimates. Measured figures are the wall time of each run in the clean-clone CI run of commit ffde7e9 on 2026-12-26 (from each run's files, one thread a run on 8 cores), whose total CPU time /usr/bin/time measured. The figures of the CI run of commit 3afa25f, before the model, the logic and flow, and the cuts below, are given in brackets.
 
 .. list-table::
    :header-rows: 1
@@ -151,42 +151,38 @@ Plan figures are the plan's estimates. Measured figures are the wall time of eac
    * - linearity, both ranges a run
      - 3 corners x 8 samples
      - about 45 extracted
-     - 92.4 (3.9 a run; a run at tt alone took 3.6 on the extracted array and 3.1 with the schematic array, so most of the rise from the first cut's 36.4 comes with the new driver, whose operating points need gmin stepping)
+     - 67.9, 2.8 a run (92.4). Every whole-core operating point needs gmin stepping since the driver got its diode on level, and the bench now skips the direct Newton try, which never converges.
    * - function
      - 3
      - about 36 extracted
-     - 96.7 (32 a corner; 28.4 at tt alone with ``signoff sim``)
+     - 78.6, 26.2 a corner (96.7). The deck now has a 20 ns step ceiling.
    * - ratio, drift, settle, compliance (3 each), supply, glitch (1 each)
      - 14
      - about 40
-     - 71.1 (ratio 6.5, drift 7.3, settle 29.7, compliance 5.4, supply 6.7, glitch 15.5)
+     - 56.7: ratio 5.8, drift 6.3, settle 22.1, compliance 4.7, supply 5.5, glitch 12.3 (71.1). The settle bench steps the 200 uA range 2.5 us after the RANGE edge instead of 4 us.
    * - crossing on the whole core
      - 3
      - about 15
-     - 17.4
+     - 15.1 (17.4)
    * - drawn array: DRC, LVS, extraction, ratio at three corners, layout fault, own rule script
      - 1
      - about 8
-     - 8.6 (DRC, LVS and extraction about 0.6 each, ratio 6.2, layout fault on LVS about 0.5)
-   * - circuit fault on ratio
-     - 3
-     - part of about 10
-     - 4.0
+     - about 6: DRC 0.4, LVS 0.4, extraction 0.4, ratio 4.6, layout fault 0.3 (8.6)
+   * - model: switch levels, block characterisation, model in Icarus, whole-core INL
+     - 3 corners x 4 samples, and one run without mismatch at tt
+     - about 18
+     - 25.6 for 13 runs, about 2.0 a run. The whole-core deck, four operating points with gmin stepping, takes most of a run.
    * - logic bench with reset test, and the decoder's flow
      - 1 each
      - about 7
-     - 3.5 (logic bench and reset test 0.02, flow 3.5 on one core, mostly the detailed router; ``signoff sim`` of each at commit 8dac570, timed by /usr/bin/time, not yet part of a CI run). The logic fault reruns the logic bench once, about 1 CPU-s.
-   * - model: switch levels, block characterisation, model in Icarus, whole-core INL
-     - 3 corners x 4 samples
-     - about 18
-     - 18.6 estimated from ``signoff sim`` of the bench on the final decks, 4 samples and one run without mismatch at each corner: 8.2 at tt (one at a time, commit 521020f), 7.5 at slow_cold and 7.4 at fast_hot (two at a time, commit 1f5f97e), about 1.5 to 1.6 a run. The command alone took 1.69 at tt. Before commit 521020f skipped the plain Newton attempt ahead of gmin stepping, a run took 2.0 to 2.05. The whole-core deck, four operating points with gmin stepping, takes most of a run
-   * - model fault on model_one_sample
-     - 1
-     - part of about 10
-     - 2.2 (``signoff sim`` of the model bench at tt on a patched copy of commit 1f5f97e, /usr/bin/time; 2.6 on commit 99dc0c1)
+     - 4.2 (logic bench and reset test under 0.1, flow 4.2 on one core, mostly the detailed router)
+   * - faults: circuit fault on ratio, model fault on model_one_sample, logic fault on logic_bench
+     - 3, 1 and 1 runs
+     - about 10
+     - 5.3: ratio 3.7, model 1.6, logic under 0.1 (4.0 for the circuit fault alone)
    * - whole make check
      -
      - about 180
-     - 290 CPU-min, 54 minutes wall on 8 cores
+     - 261 CPU-min, 44 minutes wall on 8 cores (290 CPU-min and 54 minutes)
 
-The run misses its 180 CPU-min budget by 110 CPU-min and its 30 minute aim by 24 minutes, and stands in the pending list. The function bench sets the wall time: the sign-off started it 18 minutes into the run, and each corner took 32 minutes. Its cost is the whole circuit's switching at every clock edge, not the extraction. A 4 us cut of the deck took 272 s with the extracted array, 256 s with the array's capacitors removed and 247 s with the schematic array, and a looser reltol stopped on a timestep too small (doc/failures.md). The linearity bench more than doubled with the new driver, whose operating points now go through gmin stepping at every code.
+The run misses its 180 CPU-min budget by 81 CPU-min and its 30 minute aim by 14 minutes, and stands in the pending list. The function bench sets the wall time, since each corner takes about 26 minutes. Its cost is the whole circuit's switching at every clock edge, about 10,000 time points at about 130 ms each, and not the extraction: a 4 us cut of the deck took 272 s with the extracted array, 256 s with the array's capacitors removed and 247 s with the schematic array. Looser integration either stopped on a timestep too small or changed what the latches did (the failure notes, CI time), so the bench stays at reltol 1e-4 with gear. The function, linearity and model benches alone take 172 CPU-min, so the budget can't be met with the benches that the specification asks for while each whole-core operating point needs gmin stepping.

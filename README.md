@@ -49,7 +49,7 @@ The project needs these on PATH: ngspice 45, Yosys with read_slang, Icarus Veril
 | Command | What it does | Time on 8 cores |
 |---|---|---|
 | `make` | the whole circuit at tt, through the decoder: both full scales, the codes missed and the range recovery | 28 minutes (the function bench at tt, one thread, `signoff sim` on 2026-12-25) |
-| `make check` | the measurement tests, the own layout rule script, and `signoff run` on `signoff/alodac_array.toml` and `signoff/alodac.toml` | 54 minutes wall, 290 CPU-min |
+| `make check` | the measurement tests, the own layout rule script, and `signoff run` on `signoff/alodac_array.toml` and `signoff/alodac.toml` | 44 minutes wall, 261 CPU-min (clean-clone CI run of commit ffde7e9) |
 | `make test` | the pytest cases of the measurement, layout rule and crossing scripts | 30 s |
 | `make logic` | the decoder's self-checking bench and reset test in Icarus | 1 s |
 | `make flow` | the decoder through the stock OpenROAD flow, with its slack and router figures | 3.4 minutes, 3.5 CPU-min (signoff sim of the flow bench, commit 8dac570) |
@@ -66,7 +66,7 @@ Nothing is printed while a simulation runs, so `make` and `make check` stay quie
 
 ## Results
 
-Every figure below comes from the clean-clone CI run (`.ci/run`, which calls `make check`) of commit 3afa25f on 2026-12-25, unless its row names another run. In that run the array is its extracted netlist (capacitance only) with the supply mesh beside it, and the reference, bias, range switch, drivers and decoder are schematics, so the sign-off reports every row "on the schematic". Linearity is the worst of 8 mismatch samples at each corner, and a row with three corners gives the worst of them. The model rows come from `signoff sim` of the model bench, named in their rows. The logic rows come from `signoff sim` of the logic bench on commit 25e4c54, and the flow rows from `signoff sim` of the flow bench on commit 8dac570 (the flow's files are unchanged since). They are the last rows of the table.
+Every figure below comes from the clean-clone CI run (`.ci/run`, which calls `make check`) of commit ffde7e9 on 2026-12-26, unless its row names another run. Both configurations gave SIGNOFF PASS in that run. In that run the array is its extracted netlist (capacitance only) with the supply mesh beside it, and the reference, bias, range switch, drivers and decoder are schematics, so the sign-off reports every row "on the schematic". Linearity is the worst of 8 mismatch samples at each corner, and a row with three corners gives the worst of them. The model rows are 4 mismatch samples at each corner, and the logic and flow rows have no corner.
 
 | Row | Limit | Figure | Corner | View |
 |---|---|---|---|---|
@@ -96,9 +96,9 @@ Every figure below comes from the clean-clone CI run (`.ci/run`, which calls `ma
 | range_recovery_to_hi | at most 2 us | 1.34 us | fast_hot | extracted array |
 | crossing_flips | 0 missed flips | 0 | every corner, AVDD crossed | extracted array |
 | glitch_worst_stretch | at most 50 pVs | 50.4 pVs at 254 to 255, not met | tt | extracted array |
-| model_hi | at most 0.2 LSB | 0.00036 LSB (tt 0.00006, slow_cold 0.00004) | fast_hot, sample 1; `signoff sim` of the model bench, 4 samples at each corner, tt on commit 521020f, slow_cold and fast_hot on 1f5f97e | extracted array |
-| model_lo | at most 0.2 LSB | 0.0016 LSB (tt 0.00002, slow_cold 0.00002) | fast_hot, sample 2; same runs | extracted array |
-| model_one_sample | at most 0.2 LSB | 0.00006 LSB | tt, no mismatch; `signoff sim` of the model bench, commit 521020f | extracted array |
+| model_hi | at most 0.2 LSB | 0.00036 LSB | fast_hot, sample 1 | model against the extracted array |
+| model_lo | at most 0.2 LSB | 0.0016 LSB | fast_hot, sample 2 | model against the extracted array |
+| model_one_sample | at most 0.2 LSB | 0.00006 LSB | tt, no mismatch | model against the extracted array |
 | wide_metal_spacing, LU.b (own script, make rules) | 0 violations | 0 and 0 | layout | drawn array |
 | logic_bench | 0 failed checks | 0 of 3038 | none (RTL) | model, tests/cases characterisation |
 | logic_reset | 0 unknown outputs | 0 | none (RTL) | RTL |
@@ -108,7 +108,7 @@ Every figure below comes from the clean-clone CI run (`.ci/run`, which calls `ma
 
 The glitch bench at tt measured 11.2 ps of skew between the T7 and B0..B3 pair crossings (budget 20 ps). Its areas grew from 9.1 pVs (127 to 128) and 34.8 pVs (worst) on the schematic array to 23.9 and 50.4 pVs on the extracted one, where each CELL net carries 0.1 to 0.8 pF of track. Both glitch rows are stretch goals and gate nothing. The crossing runs of every block at the crossings of process, temperature and both supplies are in `doc/crossings.md`. The rows crossing_flips, saturation_margin, rail_doubled, mesh_drop, iref_pin, range_recovery_to_lo and _to_hi and glitch_worst_stretch are the project's own, each holding a fix from the design review.
 
-The CI run took 54 minutes on 8 cores and 290 CPU-min (/usr/bin/time), over the 180 CPU-min that a 2-core machine needs to finish within 120 minutes. The CPU ledger in `doc/design_review.rst` gives each bench's share.
+The CI run took 44 minutes on 8 cores and 261 CPU-min (/usr/bin/time), over the 180 CPU-min that a 2-core machine needs to finish within 120 minutes. The function and linearity benches alone took 147 CPU-min of it. The CPU ledger in `doc/design_review.rst` gives each bench's share, and the attempts to cut it are in `doc/failures.md` (CI time). In the faults check of the same run, the circuit fault range_fingers_on_vcasc was caught by the ratio row (1.667 at every corner), the model-moving fault switch_on_neighbour_cell by model_one_sample (10.6 LSB) and the logic fault thermometer_at_least by logic_bench (5352 failed checks).
 
 ## Drawn array
 

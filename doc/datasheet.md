@@ -44,7 +44,7 @@ The corners used below are tt (typical process, 3.3 V, 27 C, DVDD 1.2 V), slow_c
 
 ## Electrical characteristics
 
-The worst figures come from the clean-clone CI sign-off run of commit 3afa25f (`make check`), which ran every binding row at tt, slow_cold and fast_hot, with 8 fixed-seed mismatch samples at each corner for linearity. The typical figures come from single-bench runs at tt (`signoff sim signoff/alodac.toml BENCH --corner tt`) named in the table. In every run the array is its extracted netlist (capacitance only) with the drawn supply mesh beside it, while the reference, bias, range switch, drivers and decoder are schematics with estimated wire loads. The sign-off prints such figures as "on the schematic", because not every block is drawn. No figure comes from the model yet.
+The worst figures come from the clean-clone CI sign-off run of commit ffde7e9 (`make check`, SIGNOFF PASS), which ran every binding row at tt, slow_cold and fast_hot, with 8 fixed-seed mismatch samples at each corner for linearity and 4 for the model. The typical figures come from single-bench runs at tt (`signoff sim signoff/alodac.toml BENCH --corner tt`) named in the table. In every run the array is its extracted netlist (capacitance only) with the drawn supply mesh beside it, while the reference, bias, range switch, drivers and decoder are schematics with estimated wire loads. The sign-off prints such figures as "on the schematic", because not every block is drawn. The model rows compare the real-number model with the transistors in the same corner and sample.
 
 | Parameter | Condition | Limit | Typical (tt) | Worst | Where worst | View |
 |---|---|---|---|---|---|---|
@@ -64,9 +64,11 @@ The worst figures come from the clean-clone CI sign-off run of commit 3afa25f (`
 | Settling, 200 uA range | as above | at most 250 ns | 116.7 ns (c) | 117.0 ns | slow_cold | extracted array |
 | Supply current | AVDD and DVDD less all steered current, code 128, 2 MS/s | at most 200 uA | 84.9 uA | | tt only | extracted array |
 | Codes missed | function bench sequence, both ranges | 0 | 0 | 0 | every corner | extracted array |
-| Model INL against transistors | code by code, 4 samples a corner | within 0.2 LSB | not yet measured | not yet measured | | model |
+| Model INL against transistors, 1.0 mA range | code by code, 4 samples a corner | within 0.2 LSB | 0.00006 LSB | 0.00036 LSB | fast_hot, sample 1 | model against the extracted array |
+| Model INL against transistors, 200 uA range | as above | within 0.2 LSB | 0.00002 LSB | 0.0016 LSB | fast_hot, sample 2 | model against the extracted array |
 | Glitch area, 127 to 128, stretch goal | 1.0 mA range | below 5 pVs | 23.9 pVs, missed | | tt only | extracted array |
-| Decoder bench, reset test, setup and hold slack, routing | logic and flow | 0 failures, 0 unknowns, slack at least 0, 0 violations | not yet measured | not yet measured | | logic |
+| Decoder bench, reset test | Icarus, around the model | 0 failed checks, 0 unknown outputs | 0 of 3038, 0 | | no corner | RTL and model |
+| Setup and hold slack, routing | kit's OpenROAD flow, slow and fast Liberty, 5% derate | slack at least 0, 0 violations | 3.96 ns setup (slow), 0.08 ns hold (fast), 0 violations | | no corner | routed decoder |
 
 Rows of the project's own, each holding a fix from the design review:
 
@@ -89,7 +91,7 @@ Notes:
 - (d) `signoff sim signoff/alodac.toml range_change --corner tt` on commit 5192386, a short bench of the datasheet's own (code 255 held, RANGE falls and rises). The worst figures come from the function bench, which judges recovery the same way (last exit from ±0.5 LSB of the settled level) against its own sequence.
 - The runs (a), (c) and (d) are those of `make -j2 plots` on commit 5192386, whose circuits and benches are those of 9c1bda6 with the datasheet's own bench added. A first set of the same runs on 9c1bda6 and 759d26d printed the same figures.
 - (e) `signoff sim signoff/alodac.toml compliance --corner tt` on commit 156f9f9, at 3.3 V, since the tt corner has no 3.0 V case. Its circuits and benches are those of 9c1bda6.
-- Every other typical figure is from the sign-off run of commit 3afa25f at tt. A blank typical field means the row is stated at one corner only, and that corner's figure is in the worst column.
+- Every other typical figure is from the sign-off run of commit ffde7e9 at tt. A blank typical field means the row is stated at one corner only, and that corner's figure is in the worst column.
 - Full scale includes the share of the reference lost in the simulated source's 10 MOhm (about 0.7% at tt), since the 4/51 replica ratio is not trimmed to the source.
 - Supply current is AVDD and DVDD current less all the current steered to IOUTP and IOUTN, at code 128 in the 1.0 mA range with the clock running. The steered current adds 1.0 mA or 200 uA to AVDD whatever the code, because every cell always flows to one of the two outputs.
 
@@ -113,13 +115,15 @@ RANGE falls at 3 us and rises at 6 us with code 255 held. The top trace is the R
 
 ### Glitch
 
-The glitch area of the 127 to 128 code change is 23.9 pVs at tt (12.6 pVs back from 128 to 127), against the stretch goal of 5 pVs, which is missed. The switch pairs that turn on and off at that edge cross within 11.2 ps of each other (budget 20 ps), so what remains is gate and cell-node charge. Over the ten code changes that the glitch bench measures (0 to 1, 15 to 16, 127 to 128, 239 to 240 and 254 to 255, both ways), the worst is 50.4 pVs at 254 to 255, where the switch on the high output is short of saturation at 1.8 V out. These figures are from the sign-off run of commit 3afa25f at tt on the extracted array, where each CELL net carries 0.1 to 0.8 pF of track. On the schematic array the same bench gave 9.1 pVs and 34.8 pVs (commit c5cb23f).
+The glitch area of the 127 to 128 code change is 23.9 pVs at tt (12.6 pVs back from 128 to 127), against the stretch goal of 5 pVs, which is missed. The switch pairs that turn on and off at that edge cross within 11.2 ps of each other (budget 20 ps), so what remains is gate and cell-node charge. Over the ten code changes that the glitch bench measures (0 to 1, 15 to 16, 127 to 128, 239 to 240 and 254 to 255, both ways), the worst is 50.4 pVs at 254 to 255, where the switch on the high output is short of saturation at 1.8 V out. These figures are from the sign-off runs of commits 3afa25f and ffde7e9 at tt on the extracted array, which read the same, where each CELL net carries 0.1 to 0.8 pF of track. On the schematic array the same bench gave 9.1 pVs and 34.8 pVs (commit c5cb23f).
 
 ### Linearity
 
 ![INL and DNL](datasheet_linearity.png)
 
 Endpoint INL and DNL against code in both ranges, one mismatch sample (sample 1). The codes are built from the 19 cell currents that the transistor bench solves at code 0, in the same way as the sign-off's linearity measurement. The 200 uA range shows the larger error in LSB, because each of its units is one finger instead of five, so its relative mismatch is about √5 times larger. From `signoff sim signoff/alodac.toml linearity --corner tt --samples 2` on commit 5192386, extracted array.
+
+Over many mismatch samples, `make yield` runs the array block with its bias chain through the real-number model for 200 samples at each corner (doc/yield.md, commit def065b). No sample of the 600 was over a limit. The worst INL was 0.164 LSB in the 1.0 mA range and 0.338 LSB in the 200 uA range, and the worst DNL 0.109 and 0.241 LSB, all at slow_cold. The mean plus three sigma of INL in the 200 uA range was 0.339 LSB at slow_cold. These figures are from the model, whose agreement with the transistors is held by the rows model_hi and model_lo.
 
 ## Integration
 
@@ -151,7 +155,7 @@ IREF takes a 10 uA current that the source drives into the pin. The pin sits at 
 
 D[7:0], CLK, RST_N and RANGE are DVDD inputs. The decoder turns D[7:4] into the thermometer code T[14:0] and passes D[3:0] as B[3:0], and a 19-bit register takes both on the rising CLK edge, so the output follows a code one clock edge after it was set up. RST_N low clears the register at once, so the DAC starts at code 0 (all cells on IOUTN).
 
-At 2 MS/s the clock period is 500 ns. The benches that drive the logic change D[7:0] at the falling CLK edge, 250 ns before the rising edge that takes it, and hold it 250 ns after, with 1 ns edges through 1 kOhm. That is the interface that was simulated. The register's setup and hold slack from the kit's OpenROAD flow is not yet measured, so no tighter timing is stated.
+At 2 MS/s the clock period is 500 ns. The benches that drive the logic change D[7:0] at the falling CLK edge, 250 ns before the rising edge that takes it, and hold it 250 ns after, with 1 ns edges through 1 kOhm. That is the interface that was simulated. The decoder has also been through the kit's OpenROAD flow, timed with the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty and a 5% derate, with D[7:0] and RST_N arriving up to 100 ns after the rising CLK edge and T and B needed 5 ns after it. The worst setup slack is 3.96 ns at the slow corner and the worst hold slack 0.08 ns at the fast corner, and the routed block has no violation (`signoff sim signoff/alodac.toml flow --corner tt`, commit 8dac570). The worst hold path runs from D[1] into its register through a delay cell that the flow inserted, with the constraint that D may change at the rising edge itself (0 ns least input delay), so the 250 ns hold of the simulated interface leaves a wide margin.
 
 | Signal | Simulated timing at 2 MS/s |
 |---|---|
@@ -167,7 +171,7 @@ The supplies in every bench ramp from zero over 1 us, with IREF ramping beside t
 
 ![Drawn array](alodac_array.png)
 
-The array core is drawn by `scripts/layout_array.py` on the kit's pmosHV PCells and measures 429.5 um by 412.9 um. The units sit in a 16 x 16 Latin square, where unary cell k takes the slots with (row + column) mod 16 = k, so every unary cell has one unit in each row and each column. The binary cells lie on the anti-diagonal, the 51-finger replica that sets VBP is a row across the middle, and a ring of dummy fingers closes the array. It passes the kit's DRC and matches its schematic in LVS (CI run of commit 3afa25f). The picture was made by `make picture` on commit 1f232a1.
+The array core is drawn by `scripts/layout_array.py` on the kit's pmosHV PCells and measures 429.5 um by 412.9 um. The units sit in a 16 x 16 Latin square, where unary cell k takes the slots with (row + column) mod 16 = k, so every unary cell has one unit in each row and each column. The binary cells lie on the anti-diagonal, the 51-finger replica that sets VBP is a row across the middle, and a ring of dummy fingers closes the array. It passes the kit's DRC and matches its schematic in LVS (CI runs of commits 3afa25f and ffde7e9). The picture was made by `make picture` on commit 1f232a1.
 
 ## Figures and their runs
 
