@@ -34,7 +34,7 @@ module alodac_logic_tb #(
     always #(PERIOD / 2) clk = ~clk;
 
     // CHARACTERISATION
-    // The bench reads the model's file itself for the LSB and the error bound of each range.
+    // The LSB and the error bound of each range come from the model's own cell table.
     // A code's current can differ from code x LSB by at most the sum of the cells' own errors
     // against their weights, so that sum is the bound. The committed tt characterisation gives
     // 0.337 LSB in the 1.0 mA range and 0.718 LSB in the 200 uA range, against 16 LSB for a
@@ -47,34 +47,16 @@ module alodac_logic_tb #(
         return slot < 15 ? 16 : 1 << (slot - 15);
     endfunction
 
-    task automatic read_cells();
-        int fd, fields, range_bit, slot;
-        real amps, slope;
-        real amps_of [0:1][0:NCELLS-1];
-        string line;
-
-        fd = $fopen(`CELLS_FILE, "r");
-        if (fd == 0) $fatal(1, "alodac_logic_tb: can't open %s", `CELLS_FILE);
-        while (!$feof(fd)) begin
-            line = "";
-            if ($fgets(line, fd) == 0) break;
-            if (line.len() == 0 || line[0] == "#" || line[0] == "\n") continue;
-            fields = $sscanf(line, "%d %d %e %e", range_bit, slot, amps, slope);
-            if (fields != 4 || range_bit < 0 || range_bit > 1 || slot < 0 || slot >= NCELLS)
-                $fatal(1, "alodac_logic_tb: %s has a line that is not 'range cell current lambda'", `CELLS_FILE);
-            amps_of[range_bit][slot] = amps;
-        end
-        $fclose(fd);
-
+    task automatic cell_errors();
         for (int r = 0; r < 2; r++) begin
             full_scale[r] = 0.0;
-            for (int k = 0; k < NCELLS; k++) full_scale[r] += amps_of[r][k];
+            for (int k = 0; k < NCELLS; k++) full_scale[r] += model.current[r * NCELLS + k];
             lsb[r] = full_scale[r] / 255.0;
             if (!(lsb[r] > 0.0)) $fatal(1, "alodac_logic_tb: range %0d has no full scale", r);
             bound[r] = 0.0;
             for (int k = 0; k < NCELLS; k++) begin
                 real error;
-                error = amps_of[r][k] - weight(k) * lsb[r];
+                error = model.current[r * NCELLS + k] - weight(k) * lsb[r];
                 bound[r] += error < 0.0 ? -error : error;
             end
             // float rounding of 19 sums
@@ -162,12 +144,15 @@ module alodac_logic_tb #(
     initial begin
         $timeformat(-9, 0, " ns", 0);
         rst_n = 1'b0;
-        read_cells();
+
+        // the model reads its file at time 0
+        #1;
+        cell_errors();
         $display("LSB %g A and %g A, bound %.3f and %.3f LSB (1.0 mA and 200 uA ranges)",
                  lsb[1], lsb[0], bound[1] / lsb[1], bound[0] / lsb[0]);
 
         // out of reset
-        #(PERIOD / 4);
+        #(PERIOD / 4 - 1);
         check("in reset");
         rst_n = 1'b1;
         #1;
