@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from .linearity import CELLS, CODES, code_currents, endpoint_linearity, sum_error, worst
-from .wrdata import MeasurementError, emit, read
+from .wrdata import MeasurementError, emit, main_wrapper, read
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SWITCH_DECK = os.path.join(ROOT, "benches", "model_switch.sp")
@@ -126,39 +126,14 @@ def characterisation(folder, levels):
     return table
 
 
-def write_cells(path, table):
+def write_cells(path, table, notes=()):
     with open(path, "w") as handle:
+        for note in notes:
+            handle.write(f"# {note}\n")
         handle.write("# range cell current_a lambda_per_v\n")
         for tag, (current, slope) in table.items():
             for k in range(CELLS):
                 handle.write(f"{RANGES[tag]} {k} {current[k]:.9e} {slope[k]:.6e}\n")
-
-
-def read_cells(path):
-    """The characterisation file back as {tag: (current, lambda)}; anything garbled or missing fails."""
-    if not os.path.isfile(path):
-        raise MeasurementError(f"{path}: no such file")
-    current = np.full((2, CELLS), np.nan)
-    slope = np.full((2, CELLS), np.nan)
-    with open(path) as handle:
-        for number, line in enumerate(handle, start=1):
-            if not line.strip() or line.startswith("#"):
-                continue
-            fields = line.split()
-            try:
-                range_bit, cell = int(fields[0]), int(fields[1])
-                amps, per_volt = float(fields[2]), float(fields[3])
-            except (ValueError, IndexError):
-                raise MeasurementError(f"{path}:{number}: not 'range cell current lambda'") from None
-            if len(fields) != 4 or range_bit not in (0, 1) or not 0 <= cell < CELLS:
-                raise MeasurementError(f"{path}:{number}: not 'range cell current lambda'")
-            if not amps > 0 or not np.isfinite(per_volt):
-                raise MeasurementError(f"{path}:{number}: no usable current or lambda")
-            current[range_bit, cell] = amps
-            slope[range_bit, cell] = per_volt
-    if np.isnan(current).any():
-        raise MeasurementError(f"{path}: a cell of a range is missing")
-    return {tag: (current[bit], slope[bit]) for tag, bit in RANGES.items()}
 
 
 # MODEL
@@ -278,16 +253,5 @@ def measure(folder):
         emit(f"inl_error_{tag}_lsb", inl_error(model[tag], transistors[tag]))
 
 
-def main():
-    try:
-        folder = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else None)
-        if not folder:
-            raise MeasurementError("no run folder: set SIGNOFF_DIR or give one")
-        measure(os.path.abspath(folder))
-    except MeasurementError as error:
-        print(f"measurement failed: {error}", file=sys.stderr)
-        sys.exit(1)
-
-
 if __name__ == "__main__":
-    main()
+    main_wrapper(lambda folder: measure(os.path.abspath(folder)))

@@ -128,7 +128,7 @@ A second review read the plan for the drawn array, the matched driver, the model
      - The logic bench can't read the model bench's characterisation.
      - low
      - The logic bench reads a characterisation committed under tests/cases.
-     - Built. The bench reads tests/cases/alodac_cells_tt.txt, written from sample 1 of a linearity run at tt on the extracted array (commit 9c1bda6), and row logic_bench reads 0 failed checks of 3038 (``signoff sim`` of the logic bench, commit 25e4c54). The CI run of commit ffde7e9 read 0 as well, and the logic fault thermometer_at_least was caught there with 5352 failed checks.
+     - Built. The bench reads tests/cases/alodac_cells_tt.txt, written from sample 1 of a linearity run at tt on the extracted array (commit 4bcc478), and row logic_bench reads 0 failed checks of 3038 (``signoff sim`` of the logic bench, commit 25e4c54). The CI run of commit ffde7e9 read 0 as well, and the logic fault thermometer_at_least was caught there with 5352 failed checks.
    * - DR-17
      - Code 0 to 1 at tt: the cell node swings between the outputs' voltages (CELL15 from 1.80 to 1.26 V) and dumps about 0.3 pC on IOUTP whatever the cell's weight.
      - medium, dynamic

@@ -25,14 +25,14 @@ def test_ranges_and_cells_keep_their_places(tmp_path):
     hi = [64e-6 + k * 1e-9 for k in range(15)] + [4e-6, 8e-6, 16e-6, 32e-6]
     lo = [12.8e-6 - k * 1e-9 for k in range(15)] + [0.8e-6, 1.6e-6, 3.2e-6, 6.4e-6]
     write_run(tmp_path, hi, lo)
-    rows = gen.cell_rows(tmp_path)
-    assert len(rows) == 38
-    assert rows[0] == (1, 0, pytest.approx(64e-6), 0.0)
-    assert rows[14][2] == pytest.approx(64.014e-6)
-    assert rows[18] == (1, 18, pytest.approx(32e-6), 0.0)
-    assert rows[19] == (0, 0, pytest.approx(12.8e-6), 0.0)
-    assert rows[33][2] == pytest.approx(12.786e-6)
-    assert rows[37] == (0, 18, pytest.approx(6.4e-6), 0.0)
+    table = gen.cell_table(tmp_path)
+    assert table["hi"][0][0] == pytest.approx(64e-6)
+    assert table["hi"][0][14] == pytest.approx(64.014e-6)
+    assert table["hi"][0][18] == pytest.approx(32e-6)
+    assert table["lo"][0][0] == pytest.approx(12.8e-6)
+    assert table["lo"][0][14] == pytest.approx(12.786e-6)
+    assert table["lo"][0][18] == pytest.approx(6.4e-6)
+    assert not table["hi"][1].any() and not table["lo"][1].any()
 
 
 def test_written_file_names_its_run(tmp_path):
@@ -44,28 +44,29 @@ def test_written_file_names_its_run(tmp_path):
     lines = out.read_text().splitlines()
     assert lines[0] == "# linearity, tt, sample 1"
     data = [line.split() for line in lines if not line.startswith("#")]
-    assert data[0] == ["1", "0", "6.400000e-05", "0.000e+00"]
-    assert data[-1] == ["0", "18", "6.400000e-06", "0.000e+00"]
+    assert len(data) == 38
+    assert data[0][:2] == ["1", "0"] and float(data[0][2]) == pytest.approx(64e-6) and float(data[0][3]) == 0
+    assert data[-1][:2] == ["0", "18"] and float(data[-1][2]) == pytest.approx(6.4e-6)
 
 
 def test_missing_run_fails(tmp_path):
     with pytest.raises(MeasurementError, match="no such file"):
-        gen.cell_rows(tmp_path)
+        gen.cell_table(tmp_path)
 
 
 def test_garbled_run_fails(tmp_path):
     (tmp_path / "linearity_cells_hi.txt").write_text((CASES / "linearity_cells_garbled.txt").read_text())
     with pytest.raises(MeasurementError, match="not a number"):
-        gen.cell_rows(tmp_path)
+        gen.cell_table(tmp_path)
 
 
 def test_negative_current_fails(tmp_path):
     hi = [64e-6] * 15 + [4e-6, 8e-6, 16e-6, -32e-6]
     write_run(tmp_path, hi, hi)
     with pytest.raises(MeasurementError, match="cell 18"):
-        gen.cell_rows(tmp_path)
+        gen.cell_table(tmp_path)
 
 
 def test_unnamed_run_fails(tmp_path):
     with pytest.raises(MeasurementError, match="named"):
-        gen.write(tmp_path / "cells.txt", [(1, 0, 1e-6, 0.0)], "  ")
+        gen.write(tmp_path / "cells.txt", {"hi": (np.ones(19), np.zeros(19))}, "  ")

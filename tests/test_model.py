@@ -1,4 +1,5 @@
 import os
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -88,20 +89,22 @@ def test_sample_difference_known_values():
 
 # CHARACTERISATION FILE
 
-def test_cells_round_trip(tmp_path):
-    table = model.read_cells(os.path.join(CASES, "model_cells_ideal.txt"))
-    assert table["hi"][0][0] == pytest.approx(16 * LSB)
-    assert table["lo"][0][15] == pytest.approx(LSB / 5)
-    path = tmp_path / "cells.txt"
-    model.write_cells(path, table)
-    again = model.read_cells(path)
-    assert np.allclose(again["hi"][0], table["hi"][0]) and np.allclose(again["lo"][1], table["lo"][1])
+def test_model_reads_what_the_bench_writes(tmp_path):
+    current = WEIGHTS * LSB
+    slope = np.full(19, 0.01)
+    model.write_cells(tmp_path / "alodac_cells.txt", {"hi": (current, slope), "lo": (current / 5, slope)})
+    codes = model.run_model(tmp_path)
+    # I = I0 (1 + lambda R I) solved for I
+    assert codes["hi"][255] == pytest.approx(255 * LSB / (1 - 0.01 * 1800 * 255 * LSB), rel=1e-6)
+    assert codes["lo"][1] == pytest.approx(LSB / 5 / (1 - 0.01 * 1800 * LSB / 5), rel=1e-6)
 
 
-@pytest.mark.parametrize("name", ["model_cells_missing.txt", "model_cells_garbled.txt", "no_such_file.txt"])
-def test_bad_characterisation_fails(name):
-    with pytest.raises(MeasurementError):
-        model.read_cells(os.path.join(CASES, name))
+@pytest.mark.parametrize("name", ["model_cells_missing.txt", "model_cells_garbled.txt", None])
+def test_model_refuses_a_bad_characterisation(tmp_path, name):
+    if name:
+        (tmp_path / "alodac_cells.txt").write_text((Path(CASES) / name).read_text())
+    with pytest.raises(MeasurementError, match="model run failed"):
+        model.run_model(tmp_path)
 
 
 # MODEL LOG

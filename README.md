@@ -122,7 +122,7 @@ Extraction is capacitance only, so the supply resistance that the straps and the
 
 The decoder has two benches of its own besides the transistor runs of the function bench. `tb/alodac_logic_tb.sv` drives `rtl/alodac_decoder.sv` into the real-number model `rtl/alodac_model.sv` in Icarus. It clocks every code in both ranges, every ordered pair of the codes 0, 1, 15, 16, 127, 128, 239, 240, 254 and 255, and 2000 seeded random codes with resets and RANGE changes in mid-stream. At each step it compares T and B with the thermometer code of the registered input, and the model's IOUTP with code x LSB. The allowed error in each range is the sum of the cells' own errors against their weights, so it is taken from the characterisation itself (0.337 LSB in the 1.0 mA range, 0.718 LSB in the 200 uA range). Failed checks are counted and printed as one figure. `tb/alodac_reset_tb.sv` asserts RST_N with no clock edge, over clock edges, with unknown data and with an unknown clock, and counts the outputs that are X or Z.
 
-The characterisation is `tests/cases/alodac_cells_tt.txt`. It is written by `scripts/gen_logic_cells.py` from sample 1 of `signoff sim signoff/alodac.toml linearity --corner tt --samples 2` on the extracted array (commit 9c1bda6), and it is never taken from the model bench's run. The linearity bench does not measure the cells' output-voltage slope, so lambda is written as 0 and the bench holds both outputs at 0 V. The compliance rows bound what this leaves out, since full scale moves by at most 0.00004% as IOUTP sweeps 0 to 1.8 V.
+The characterisation is `tests/cases/alodac_cells_tt.txt`. It is written by `scripts/gen_logic_cells.py` from sample 1 of `signoff sim signoff/alodac.toml linearity --corner tt --samples 2` on the extracted array (commit 4bcc478; the currents agree within 4e-7 with those of the first run on commit 9c1bda6), and it is never taken from the model bench's run. The linearity bench does not measure the cells' output-voltage slope, so lambda is written as 0 and the bench holds both outputs at 0 V. The compliance rows bound what this leaves out, since full scale moves by at most 0.00004% as IOUTP sweeps 0 to 1.8 V.
 
 `scripts/flow_decoder.sh` takes the decoder through the stock OpenROAD flow with `flow/config.mk` and `flow/constraint.sdc`. The flow times the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty together, with a 5% derate on a 500 ns clock. The script then times the final database again at each corner with the flow's extracted parasitics, and reads the detailed router's last violation count. A missing report or count fails the run.
 
