@@ -183,6 +183,6 @@ Plan figures are the plan's estimates. Measured figures are the wall time of eac
    * - whole make check
      -
      - about 180
-     - 261 CPU-min, 44 minutes wall on 8 cores (290 CPU-min and 54 minutes)
+     - 261 CPU-min, 44 minutes wall on 8 cores (290 CPU-min and 54 minutes). The clean-clone CI run of commit 629fece, with the same benches, took 272 CPU-min and 45 minutes
 
 The run misses its 180 CPU-min budget by 81 CPU-min and its 30 minute aim by 14 minutes, and stands in the pending list. The function bench sets the wall time, since each corner takes about 26 minutes. Its cost is the whole circuit's switching at every clock edge, about 10,000 time points at about 130 ms each, and not the extraction: a 4 us cut of the deck took 272 s with the extracted array, 256 s with the array's capacitors removed and 247 s with the schematic array. Looser integration either stopped on a timestep too small or changed what the latches did (the failure notes, CI time), so the bench stays at reltol 1e-4 with gear. The function, linearity and model benches alone take 172 CPU-min, so the budget can't be met with the benches that the specification asks for while each whole-core operating point needs gmin stepping.

@@ -108,7 +108,7 @@ Every figure below comes from the clean-clone CI run (`.ci/run`, which calls `ma
 
 The glitch bench at tt measured 11.2 ps of skew between the T7 and B0..B3 pair crossings (budget 20 ps). Its areas grew from 9.1 pVs (127 to 128) and 34.8 pVs (worst) on the schematic array to 23.9 and 50.4 pVs on the extracted one, where each CELL net carries 0.1 to 0.8 pF of track. Both glitch rows are stretch goals and gate nothing. The crossing runs of every block at the crossings of process, temperature and both supplies are in `doc/crossings.md`. The rows crossing_flips, saturation_margin, rail_doubled, mesh_drop, iref_pin, range_recovery_to_lo and _to_hi and glitch_worst_stretch are the project's own, each holding a fix from the design review.
 
-The CI run took 44 minutes on 8 cores and 261 CPU-min (/usr/bin/time), over the 180 CPU-min that a 2-core machine needs to finish within 120 minutes. The function and linearity benches alone took 147 CPU-min of it. The CPU ledger in `doc/design_review.rst` gives each bench's share, and the attempts to cut it are in `doc/failures.md` (CI time). In the faults check of the same run, the circuit fault range_fingers_on_vcasc was caught by the ratio row (1.667 at every corner), the model-moving fault switch_on_neighbour_cell by model_one_sample (10.6 LSB) and the logic fault thermometer_at_least by logic_bench (5352 failed checks).
+The CI run took 44 minutes on 8 cores and 261 CPU-min (/usr/bin/time). A second clean-clone CI run, of commit 629fece, printed the same figures and SIGNOFF PASS on both configurations in 45 minutes and 272 CPU-min. Both are over the 180 CPU-min that a 2-core machine needs to finish within 120 minutes. In the first, the function and linearity benches alone took 147 CPU-min. The CPU ledger in `doc/design_review.rst` gives each bench's share, and the attempts to cut it are in `doc/failures.md` (CI time). In the faults check of the same run, the circuit fault range_fingers_on_vcasc was caught by the ratio row (1.667 at every corner), the model-moving fault switch_on_neighbour_cell by model_one_sample (10.6 LSB) and the logic fault thermometer_at_least by logic_bench (5352 failed checks).
 
 ## Drawn array
 
