@@ -3,11 +3,11 @@ import os
 import numpy as np
 
 from .edges import crossings, last_outside, value_at
-from .sequence import CLOCK_PERIOD_S, RANGE_WAIT_PERIODS, function_sequence
+from .sequence import function_sequence
 from .wrdata import MeasurementError, emit, main_wrapper, read
 
 LOAD_OHM = 1800.0
-SAMPLE_BEFORE_S = 2e-9      # a code is read just before the next rising clock edge
+SAMPLE_BEFORE_S = 2e-9      # a code is read just before the next clock or RANGE edge
 STEADY_S = 50e-9            # and must not have moved by a quarter LSB in the 50 ns before
 BITS = [f"v(d{bit})" for bit in range(8)]
 RATIO_WINDOW = (4.5, 5.5)   # full-scale ratio that shows both ranges were reached
@@ -28,7 +28,7 @@ def sample_codes(time, clock, bits, range_pin):
     return samples
 
 
-def judge(time, clock, bits, range_pin, output, expected=None, wait=RANGE_WAIT_PERIODS * CLOCK_PERIOD_S):
+def judge(time, clock, bits, range_pin, output, expected=None):
     """Full scales, recovery times and the count of codes off their endpoint line."""
     samples = sample_codes(time, clock, bits, range_pin)
     if len(samples) < 2:
@@ -42,19 +42,23 @@ def judge(time, clock, bits, range_pin, output, expected=None, wait=RANGE_WAIT_P
     half = 0.5 * np.max(clock)
     range_edges = [when for when, _ in crossings(time, range_pin, half) if when > samples[0][0]]
 
-    # settled value of each period, read before the next edge
+    # settled value of each period, read before the next clock edge or before a RANGE edge inside it
     periods = []
-    for (start, level, code), (stop, _, _) in zip(samples, samples[1:]):
+    for (start, level, code), (next_start, _, _) in zip(samples, samples[1:]):
+        inside = [edge for edge in range_edges if start < edge < next_start]
+        if len(inside) > 1:
+            raise MeasurementError(f"two RANGE edges between the clock edges at {start * 1e6:.2f} and {next_start * 1e6:.2f} us")
+        stop = inside[0] if inside else next_start
         settled = value_at(time, output, stop - SAMPLE_BEFORE_S) / LOAD_OHM
         earlier = value_at(time, output, stop - SAMPLE_BEFORE_S - STEADY_S) / LOAD_OHM
-        # a period is not judged while the bench waits out a RANGE edge
-        waiting = any(start - wait < edge < stop for edge in range_edges)
-        periods.append({"start": start, "stop": stop, "level": level, "code": code, "current": settled,
-                        "moved": abs(settled - earlier), "waiting": waiting})
+        periods.append({"start": start, "stop": stop, "next": next_start, "level": level, "code": code,
+                        "current": settled, "moved": abs(settled - earlier), "range_edge": inside[0] if inside else None})
+    if sum(1 for p in periods if p["range_edge"] is not None) != len(range_edges):
+        raise MeasurementError("a RANGE edge lies outside the clocked periods")
 
     lines = {}
     for level in (0, 1):
-        judged = [p for p in periods if p["level"] == level and not p["waiting"]]
+        judged = [p for p in periods if p["level"] == level]
         zero = [p["current"] for p in judged if p["code"] == 0]
         full = [p["current"] for p in judged if p["code"] == 255]
         if not zero or not full:
@@ -71,26 +75,27 @@ def judge(time, clock, bits, range_pin, output, expected=None, wait=RANGE_WAIT_P
     errors = 0
     worst = 0.0
     for p in periods:
-        if p["waiting"]:
-            continue
         low, _, lsb = lines[p["level"]]
         error = (p["current"] - low) / lsb - p["code"]
         worst = max(worst, abs(error))
         if abs(error) > 0.5 or p["moved"] > 0.25 * lsb or (range_missed and p["level"] == 0):
             errors += 1
 
+    # recovery at the held code, judged against the settled value of the first period after the wait
     recovery = {}
-    for edge in range_edges:
+    for number, p in enumerate(periods):
+        edge = p["range_edge"]
+        if edge is None:
+            continue
+        after = periods[number + 1] if number + 1 < len(periods) else None
         level = 1 if value_at(time, range_pin, edge + 1e-9) > half else 0
-        held = [p["code"] for p in periods if p["waiting"] and p["start"] > edge]
-        after = [p for p in periods if not p["waiting"] and p["start"] > edge]
-        if not after or len(set(held + [after[0]["code"]])) > 1:
-            raise MeasurementError(f"the code moved during the wait after the RANGE edge at {edge * 1e6:.2f} us")
-        # recovery is judged against the first settled period after the wait
-        final = after[0]["current"] * LOAD_OHM
+        if after is None or after["code"] != p["code"] or after["level"] != level:
+            raise MeasurementError(f"the code moved across the RANGE edge at {edge * 1e6:.2f} us")
+        final = after["current"] * LOAD_OHM
         lsb_volts = lines[level][2] * LOAD_OHM
-        seconds = last_outside(time, output, edge, after[0]["stop"] - SAMPLE_BEFORE_S, final, 0.5 * lsb_volts)
-        if seconds > wait:
+        seconds = last_outside(time, output, edge, after["stop"] - SAMPLE_BEFORE_S, final, 0.5 * lsb_volts)
+        # codes count again once the clock restarts, so the output must have recovered by then
+        if seconds > p["next"] - edge:
             errors += 1
         recovery.setdefault(level, []).append(seconds)
     if set(recovery) != {0, 1}:
@@ -103,7 +108,7 @@ def judge(time, clock, bits, range_pin, output, expected=None, wait=RANGE_WAIT_P
         "worst_code_lsb": worst,
         "recovery_to_lo_us": max(recovery[0]) * 1e6,
         "recovery_to_hi_us": max(recovery[1]) * 1e6,
-        "codes_judged": sum(1 for p in periods if not p["waiting"]),
+        "codes_judged": len(periods),
     }
 
 

@@ -19,11 +19,16 @@ CROSSINGS = [
 ]
 DVDD = [1.08, 1.32]
 
-# BLOCKS AND THEIR SHORTEST BENCH
+# BENCHES
+# Every transient of the whole circuit, and each block's shortest bench, longest first.
 BENCHES = {
+    "function": "whole circuit through the decoder, both ranges and both RANGE edges",
+    "settle": "whole core, full-scale steps in both ranges",
+    "glitch": "whole circuit through the decoder, ten code changes",
+    "supply": "whole circuit through the decoder, code 128",
+    "crossing": "drivers and range switch on the whole core",
     "ratio": "reference, bias, array, range switch (DC)",
     "compliance": "array headroom",
-    "crossing": "drivers and range switch on the whole core",
 }
 
 
@@ -104,13 +109,14 @@ def note(results, commit):
     lines = [
         "# Crossing runs",
         "",
-        "Each block's shortest bench was run once at the crossings of process, temperature and supply that "
-        "the specification's ranges allow, outside CI. The crossing bench sets AVDD to 6.6 V "
+        "Every transient of the whole circuit and each block's shortest bench were run once at the crossings "
+        "of process, temperature and supply that the specification's ranges allow, outside CI. A run that "
+        "stops before its end prints no figures and is listed as a failure. The crossing bench sets AVDD to 6.6 V "
         f"less the corner's supply, so its runs ask for the crossed value. Run by `make crossings` at commit "
         f"{commit}. The array is its extracted netlist in every run. The sign-off calls a figure "
         "'on the schematic' because the reference, bias, range switch and drivers are not drawn.",
         "",
-        "| Bench | Blocks |",
+        "| Bench | What it runs |",
         "|---|---|",
     ]
     lines += [f"| {bench} | {blocks} |" for bench, blocks in BENCHES.items()]
@@ -176,8 +182,8 @@ def main():
             commit += " with uncommitted changes"
         (log / "commit.txt").write_text(commit + "\n")
 
-        # longest benches first, so that the two slots finish together
-        order = sorted(range(len(chosen)), key=lambda number: chosen[number]["bench"] != "crossing")
+        # longest benches first, so that the slots finish together
+        order = sorted(range(len(chosen)), key=lambda number: list(BENCHES).index(chosen[number]["bench"]))
         with ThreadPoolExecutor(max_workers=options.jobs) as pool:
             done = dict(zip(order, pool.map(lambda number: simulate(chosen[number], log), order)))
         results = [done[number] for number in range(len(chosen))]

@@ -3,29 +3,46 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from alodac_meas.sequence import CLOCK_PERIOD_S, FIRST_EDGE_S, function_sequence  # noqa: E402
+from alodac_meas.sequence import CLOCK_PERIOD_S, function_sequence, schedule  # noqa: E402
 
 EDGE_S = 1e-9
+LEAD_S = 5e-9    # a corner this far ahead of every edge, so that no long step lands on an edge
 
 
-def pwl(levels, first_change, start=0):
-    """PWL points for a logic level that may change at each falling clock edge."""
+def level(value):
+    return "{dvdd}" if value else "0"
+
+
+def pwl(changes, start=0):
+    """PWL points of a logic level from its (time, level) changes, each a 1 ns edge."""
     # a level that starts high rises with the supply ramp
     points = [(0.0, "0"), (1e-6, "{dvdd}")] if start else [(0.0, "0")]
     current = start
-    for index, level in enumerate(levels):
-        if level != current:
-            when = first_change + index * CLOCK_PERIOD_S
-            points.append((when, "{dvdd}" if current else "0"))
-            points.append((when + EDGE_S, "{dvdd}" if level else "0"))
-            current = level
+    for when, value in changes:
+        if value != current:
+            if when - LEAD_S > points[-1][0]:
+                points.append((when - LEAD_S, level(current)))
+            points.append((when, level(current)))
+            points.append((when + EDGE_S, level(value)))
+            current = value
     return " ".join(f"{when * 1e9:.3f}n {value}" for when, value in points)
+
+
+def clock_changes(edges):
+    """Rising edge at each given time, falling half a period later."""
+    changes = []
+    for when in edges:
+        changes += [(when, 1), (when + CLOCK_PERIOD_S / 2, 0)]
+    return changes
 
 
 def main(out):
     periods = function_sequence()
-    stop = FIRST_EDGE_S + len(periods) * CLOCK_PERIOD_S + 20e-9
-    first_change = FIRST_EDGE_S - CLOCK_PERIOD_S / 2
+    edges, range_edges, closing = schedule(periods)
+    stop = closing + 20e-9
+
+    # data change with the falling clock edge, half a period before the edge that takes them
+    data_times = [when - CLOCK_PERIOD_S / 2 for when in edges]
 
     lines = [
         "Alodac function: whole circuit from a supply ramp through reset, codes and RANGE edges",
@@ -51,15 +68,15 @@ def main(out):
         "* every input through 1 kOhm with 1 ns edges",
         "vrst rsts 0 pwl(0 0 1.6u 0 1.601u {dvdd})",
         "rrst rsts rst_n 1k",
-        f"vclk clks 0 pulse(0 {{dvdd}} {FIRST_EDGE_S * 1e9:.3f}n 1n 1n {CLOCK_PERIOD_S * 1e9 / 2 - 1:.3f}n {CLOCK_PERIOD_S * 1e9:.3f}n)",
+        "* the clock stops with the code held while the bench waits out a RANGE edge",
+        f"vclk clks 0 pwl({pwl(clock_changes(edges + [closing]))})",
         "rclk clks clk 1k",
+        f"vrange ranges 0 pwl({pwl(range_edges, start=periods[0][0])})",
+        "rrange ranges range 1k",
     ]
-    range_levels = [level for level, _ in periods]
-    lines.append(f"vrange ranges 0 pwl({pwl(range_levels, first_change, start=range_levels[0])})")
-    lines.append("rrange ranges range 1k")
     for bit in range(8):
-        levels = [(code >> bit) & 1 for _, code in periods]
-        lines.append(f"vd{bit} d{bit}s 0 pwl({pwl(levels, first_change)})")
+        changes = [(when, (code >> bit) & 1) for when, (_, code) in zip(data_times, periods)]
+        lines.append(f"vd{bit} d{bit}s 0 pwl({pwl(changes)})")
         lines.append(f"rd{bit} d{bit}s d{bit} 1k")
     lines += [
         "",

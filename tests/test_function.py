@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from alodac_meas import function
-from alodac_meas.sequence import CLOCK_PERIOD_S, FIRST_EDGE_S, RANGE_WAIT_PERIODS, function_sequence
+from alodac_meas.sequence import CLOCK_PERIOD_S, RANGE_WAIT_S, function_sequence, schedule
 from alodac_meas.wrdata import MeasurementError
 from helpers import write_table
 
@@ -16,29 +16,27 @@ def run(code_map=None, tau_to_lo=200e-9, tau_to_hi=150e-9, fs_lo=200e-6, periods
     """A record of the function bench: clock, data, RANGE and a first-order output."""
     periods = periods or function_sequence()
     code_map = code_map or (lambda level, code: code)
-    stop = FIRST_EDGE_S + len(periods) * CLOCK_PERIOD_S + 20e-9
-    time = np.arange(0, stop, STEP)
-    clock = np.where(((time - FIRST_EDGE_S) % CLOCK_PERIOD_S < CLOCK_PERIOD_S / 2) & (time >= FIRST_EDGE_S), DVDD, 0.0)
+    edges, range_edges, closing = schedule(periods)
+    time = np.arange(0, closing + 20e-9, STEP)
+    clock = np.zeros_like(time)
+    for when in edges + [closing]:
+        clock = np.where((time >= when) & (time < when + CLOCK_PERIOD_S / 2), DVDD, clock)
     bits = [np.zeros_like(time) for _ in range(8)]
     # RANGE starts with the supply ramp over the first microsecond, as in the bench
     range_pin = (DVDD if periods[0][0] else 0.0) * np.clip(time / 1e-6, 0.0, 1.0)
-    codes = np.zeros_like(time)
     lsb = np.full_like(time, 1e-3 / 255 if periods[0][0] else fs_lo / 255)
     tau = np.full_like(time, TAU)
-    previous_level = periods[0][0]
-    for index, (level, code) in enumerate(periods):
-        change = FIRST_EDGE_S + index * CLOCK_PERIOD_S - CLOCK_PERIOD_S / 2
-        edge = change + CLOCK_PERIOD_S / 2
+    for when, level in range_edges:
+        range_pin = np.where(time >= when, DVDD * level, range_pin)
+        window = (time >= when) & (time < when + RANGE_WAIT_S)
+        tau = np.where(window, tau_to_hi if level else tau_to_lo, tau)
+        if not range_stuck:
+            lsb = np.where(time >= when, 1e-3 / 255 if level else fs_lo / 255, lsb)
+    codes = np.zeros_like(time)
+    for when, (level, code) in zip(edges, periods):
         for bit in range(8):
-            bits[bit] = np.where(time >= change, DVDD * ((code >> bit) & 1), bits[bit])
-        if level != previous_level:
-            range_pin = np.where(time >= change, DVDD * level, range_pin)
-            window = (time >= change) & (time < change + RANGE_WAIT_PERIODS * CLOCK_PERIOD_S)
-            tau = np.where(window, tau_to_hi if level else tau_to_lo, tau)
-            if not range_stuck:
-                lsb = np.where(time >= change, 1e-3 / 255 if level else fs_lo / 255, lsb)
-            previous_level = level
-        codes = np.where(time >= edge + 5e-9, code_map(level, code), codes)
+            bits[bit] = np.where(time >= when - CLOCK_PERIOD_S / 2, DVDD * ((code >> bit) & 1), bits[bit])
+        codes = np.where(time >= when + 5e-9, code_map(level, code), codes)
     target = codes * lsb * LOAD
     output = np.zeros_like(time)
     for n in range(1, time.size):
@@ -76,15 +74,22 @@ def test_recoveries_keep_their_direction_when_swapped():
 
 
 def test_one_code_a_step_off_is_counted():
-    result = judge(run(code_map=lambda level, code: code + 1 if (level, code) == (0, 96) else code))
+    result = judge(run(code_map=lambda level, code: code + 1 if (level, code) == (0, 83) else code))
     assert result["code_errors"] == 1
     assert result["worst_code_lsb"] == pytest.approx(1.0, abs=0.01)
 
 
 def test_stuck_data_bit_is_counted():
-    result = judge(run(code_map=lambda level, code: code & ~8))
-    # code 72 in both ranges, and 255 moves the endpoint line in every other code
+    result = judge(run(code_map=lambda level, code: code & ~1))
+    # B0 is one LSB, so code 83 sits two thirds of an LSB off the line that 255 moved, in each range
+    assert result["code_errors"] == 2
+
+
+def test_swapped_binary_cells_are_counted():
+    swapped = {83: 83 - 2 + 4, 165: 165 - 4 + 2}
+    result = judge(run(code_map=lambda level, code: swapped.get(code, code)))
     assert result["code_errors"] >= 4
+    assert result["worst_code_lsb"] == pytest.approx(2.0, abs=0.05)
 
 
 def test_range_that_never_changes_is_counted():
@@ -96,12 +101,12 @@ def test_range_that_never_changes_is_counted():
 def test_recovery_longer_than_the_wait_is_counted():
     result = judge(run(tau_to_lo=600e-9))
     assert result["code_errors"] >= 1
-    assert result["recovery_to_lo_us"] > RANGE_WAIT_PERIODS * CLOCK_PERIOD_S * 1e6
+    assert result["recovery_to_lo_us"] > RANGE_WAIT_S * 1e6
 
 
 def test_record_cut_short_fails(clean):
     time, clock, bits, range_pin, output = clean
-    keep = time < 15e-6
+    keep = time < 9e-6
     with pytest.raises(MeasurementError):
         judge((time[keep], clock[keep], [bit[keep] for bit in bits], range_pin[keep], output[keep]))
 
