@@ -55,10 +55,13 @@ picture: scripts/layout_array.py scripts/array_placement.py
 # GENERATED SOURCES
 # The array, its mesh and the function deck are committed. generated writes fresh copies
 # under build/ for the sign-off to compare, and decks copies them over the committed ones.
+# It also writes the core with an ammeter on every cell, which the linearity bench includes
+# and which is never committed.
 generated: $(LAYOUT) | $(VENV)
 	mkdir -p build/generated
 	$(PYTHON) scripts/gen_array.py build/generated/alodac_array.sp
 	$(PYTHON) scripts/gen_function_deck.py build/generated/function.sp
+	$(PYTHON) -m alodac_meas.probed circuits/alodac_core.sp build/generated/alodac_core_probed.sp
 
 decks: generated
 	cp build/generated/alodac_array.sp circuits/alodac_array.sp
@@ -79,7 +82,7 @@ rules: $(LAYOUT)
 	$(KLAYOUT_PYTHON) scripts/layout_rules.py $(LAYOUT) alodac_array
 
 # ONE BENCH AT ONE CORNER
-sim: $(VENV) decoder
+sim: $(VENV) decoder generated
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # CROSSINGS AND SWEEPS
@@ -102,7 +105,7 @@ va:
 # The linearity bench takes two samples, the fewest that signoff sim runs, and sample 1 is plotted.
 PLOT_RUNS := build/datasheet/linearity.commit build/datasheet/settle.commit build/datasheet/range_change.commit
 
-build/datasheet/%.commit: $(LAYOUT) | $(VENV)
+build/datasheet/%.commit: $(LAYOUT) | $(VENV) generated
 	mkdir -p build/datasheet
 	git describe --always --dirty --abbrev=7 > $@.started
 	signoff sim $(CONFIG) $* --corner tt $(if $(filter linearity,$*),--samples 2) -j 1 --out build/datasheet/$* > build/datasheet/$*.log

@@ -6,19 +6,19 @@ import sys
 
 import numpy as np
 
-from .linearity import CELLS, CODES, code_currents, endpoint_linearity, sum_error, worst
+from . import probed
+from .linearity import CELLS, CHECK_CODES, CODES, built_codes, endpoint_linearity, worst
 from .wrdata import MeasurementError, emit, main_wrapper, read
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SWITCH_DECK = os.path.join(ROOT, "benches", "model_switch.sp")
 CELLS_DECK = os.path.join(ROOT, "benches", "model_cells.sp")
 CORE_DECK = os.path.join(ROOT, "benches", "model_core.sp")
+CORE = os.path.join(ROOT, "circuits", "alodac_core.sp")
 MODEL_SOURCES = [os.path.join(ROOT, "rtl", "alodac_model.sv"), os.path.join(ROOT, "benches", "model_tb.sv")]
 OSDI = ["psp103", "psp103_nqs", "r3_cmc", "mosvar"]
 
 RANGES = {"hi": 1, "lo": 0}
-CHECK_CODE = 255
-SUM_TOLERANCE_LSB = 0.1
 
 # In one mismatch sample the block and the whole core agree to within 0.01 uV, and
 # a switch fed from the wrong cell moves VBP by under 2 uV through the mesh. A block
@@ -176,19 +176,10 @@ def parse_model(text):
 
 def transistor_codes(folder):
     """IOUTP of every code of the whole core per range, built from its cells as the linearity bench does."""
-    names = [f"cell{k}" for k in range(CELLS)]
     codes = {}
     for tag in RANGES:
-        data = read(os.path.join(folder, f"model_core_{tag}.txt"), names + ["ip"], min_rows=1)
-        cells = np.array([data[name][0] for name in names])
-        checks = {0: float(data["ip"][0])}
-        checks[CHECK_CODE] = float(read(os.path.join(folder, f"model_core_{tag}_{CHECK_CODE}.txt"), ["ip"], min_rows=1)["ip"][0])
-        current = code_currents(cells, offset=checks[0])
-        lsb = (current[-1] - current[0]) / (CODES - 1)
-        error = sum_error(current, checks, lsb)
-        if error > SUM_TOLERANCE_LSB:
-            raise MeasurementError(f"{tag}: whole-core code {CHECK_CODE} differs from the sum of its cells by {error:.3f} LSB")
-        codes[tag] = current
+        checks = {code: os.path.join(folder, f"model_core_{tag}_{code}.txt") for code in CHECK_CODES[tag]}
+        codes[tag], _ = built_codes(os.path.join(folder, f"model_core_{tag}.txt"), checks, tag)
     return codes
 
 
@@ -239,7 +230,11 @@ def measure(folder):
     values = base_values(folder)
     levels = characterise(folder, values)
     model = run_model(folder)
-    ngspice(folder, "model_core", CORE_DECK, {**values, "CHECK_CODES": CHECK_CODE})
+
+    # The whole core is rewritten from alodac_core for every run, so that a slip there reaches this deck.
+    core = os.path.join(folder, "alodac_core_probed.sp")
+    probed.write(CORE, core)
+    ngspice(folder, "model_core", CORE_DECK, {**values, "PROBED_CORE": core})
 
     differences = {tag: sample_difference(bias(folder, "cells", tag), bias(folder, "core", tag)) for tag in RANGES}
     for tag, (replica, vbp) in differences.items():

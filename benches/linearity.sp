@@ -1,11 +1,11 @@
-Alodac linearity: the 19 cell currents of both ranges, with whole-circuit codes that check their sum
+Alodac linearity: the 19 cell currents of both ranges, with a whole-circuit code that checks their sum
 .include circuits/alodac_array.sp
 .include circuits/alodac_array_mesh.sp
 .include circuits/alodac_ref.sp
 .include circuits/alodac_bias.sp
 .include circuits/alodac_range.sp
 .include circuits/alodac_driver.sp
-.include circuits/alodac_core.sp
+.include build/generated/alodac_core_probed.sp
 
 * SUPPLIES AND REFERENCE
 vavdd avdd 0 {vdd}
@@ -59,7 +59,8 @@ rb2 b2s b2 1k
 rb3 b3s b3 1k
 
 * DUT AND LOADS
-xdut avdd dvdd 0 iref range t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 ioutp ioutn alodac_core
+* alodac_core with a 0 V source in series with each driver's CELL port (make generated)
+xdut avdd dvdd 0 iref range t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 ioutp ioutn alodac_core_probed
 vmp ioutp loadp 0
 rlp loadp 0 1.8k
 clp loadp 0 10p
@@ -76,29 +77,30 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* BOTH RANGES
-* RANGE starts high and falls after the first pass.
-foreach tag hi lo
-  alter vcode dc=0
-  op
-
-  * every cell flows through its OUTN switch at code 0
-  foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
-    let cell{$k} = @n.xdut.xdrv{$k}.xswn.nsg13_hv_pmos[ids]
-  end
-  let ip = i(vmp)
-  wrdata linearity_cells_{$tag}.txt cell0 cell1 cell2 cell3 cell4 cell5 cell6 cell7 cell8 cell9 cell10 cell11 cell12 cell13 cell14 cell15 cell16 cell17 cell18 ip
-
-  * whole-circuit codes that check the sum of the cells
-  foreach code 127 128 255
-    alter vcode dc=$code
-    op
-    let ip = i(vmp)
-    wrdata linearity_{$tag}_{$code}.txt ip
-  end
-
-  alter vrange dc=0
+* 1.0 MA RANGE
+* cells at code 0, and code 255 solved whole to check their sum
+op
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
+  let cell{$k} = i(v.xdut.vcell{$k})
 end
+let ip = i(vmp)
+wrdata linearity_cells_hi.txt cell0 cell1 cell2 cell3 cell4 cell5 cell6 cell7 cell8 cell9 cell10 cell11 cell12 cell13 cell14 cell15 cell16 cell17 cell18 ip
+
+alter vcode dc=255
+op
+let ip = i(vmp)
+wrdata linearity_hi_255.txt ip
+
+* 200 UA RANGE
+* cells only, since the check of the sum runs in the 1.0 mA range
+alter vcode dc=0
+alter vrange dc=0
+op
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
+  let cell{$k} = i(v.xdut.vcell{$k})
+end
+let ip = i(vmp)
+wrdata linearity_cells_lo.txt cell0 cell1 cell2 cell3 cell4 cell5 cell6 cell7 cell8 cell9 cell10 cell11 cell12 cell13 cell14 cell15 cell16 cell17 cell18 ip
 
 .endc
 .end

@@ -5,9 +5,11 @@ Alodac model characterisation: the array with its bias chain, every cell node he
 
 * BLOCKS
 * The same instance names in the same order as in alodac_core, so that the kit
-* draws the same mismatch here as in the whole core.
+* draws the same mismatch here as in the whole core. vreplica reads the replica
+* current as it does in the whole core's deck.
 .subckt alodac_cells AVDD DVDD VSS IREF RANGE CELL0 CELL1 CELL2 CELL3 CELL4 CELL5 CELL6 CELL7 CELL8 CELL9 CELL10 CELL11 CELL12 CELL13 CELL14 CELL15 CELL16 CELL17 CELL18
-xref AVDD VSS IREF VBP VCASC VCASR0 alodac_ref
+xref AVDD VSS IREF VBP_xref VCASC VCASR0 alodac_ref
+vreplica VBP VBP_xref 0
 xbias AVDD VCASC VCASR0 alodac_bias
 xrange AVDD DVDD VSS RANGE VCASR0 VCASR alodac_range
 xmesh AVDD WELL AVDD0 AVDD1 AVDD2 AVDD3 AVDD4 AVDD5 AVDD6 AVDD7 AVDD8 AVDD9 AVDD10 AVDD11 AVDD12 AVDD13 AVDD14 AVDD15 alodac_array_mesh rail=1
@@ -70,7 +72,7 @@ end
 wrdata model_cells_hi.txt cell0 cell1 cell2 cell3 cell4 cell5 cell6 cell7 cell8 cell9 cell10 cell11 cell12 cell13 cell14 cell15 cell16 cell17 cell18
 
 * bias at the last point, to check the sample against the whole core
-let replica = @n.xdut.xref.xmc1a.nsg13_hv_nmos[ids] + @n.xdut.xref.xmc1b.nsg13_hv_nmos[ids] + @n.xdut.xref.xmc1c.nsg13_hv_nmos[ids] + @n.xdut.xref.xmc1d.nsg13_hv_nmos[ids]
+let replica = i(v.xdut.vreplica)[length(i(v.xdut.vreplica)) - 1]
 let vbp = v(xdut.vbp)[length(v(xdut.vbp)) - 1]
 wrdata model_bias_cells_hi.txt replica vbp
 
@@ -82,7 +84,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
   let cell{$k} = i(vm{$k})
 end
 wrdata model_cells_lo.txt cell0 cell1 cell2 cell3 cell4 cell5 cell6 cell7 cell8 cell9 cell10 cell11 cell12 cell13 cell14 cell15 cell16 cell17 cell18
-let replica = @n.xdut.xref.xmc1a.nsg13_hv_nmos[ids] + @n.xdut.xref.xmc1b.nsg13_hv_nmos[ids] + @n.xdut.xref.xmc1c.nsg13_hv_nmos[ids] + @n.xdut.xref.xmc1d.nsg13_hv_nmos[ids]
+let replica = i(v.xdut.vreplica)[length(i(v.xdut.vreplica)) - 1]
 let vbp = v(xdut.vbp)[length(v(xdut.vbp)) - 1]
 wrdata model_bias_cells_lo.txt replica vbp
 

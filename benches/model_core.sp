@@ -2,7 +2,7 @@ Alodac model comparison: the 19 cell currents of the whole core in both ranges, 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/circuits/alodac_array_mesh.sp
-.include $ROOT/circuits/alodac_core.sp
+.include $PROBED_CORE
 
 * SOLVER
 * Every operating point here ends in gmin stepping, so the plain Newton attempt
@@ -61,7 +61,8 @@ rb2 b2s b2 1k
 rb3 b3s b3 1k
 
 * DUT AND LOADS
-xdut avdd dvdd 0 iref range t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 ioutp ioutn alodac_core
+* alodac_core with a 0 V source in series with each driver's CELL port and one into the reference's IB1
+xdut avdd dvdd 0 iref range t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 ioutp ioutn alodac_core_probed
 vmp ioutp loadp 0
 rlp loadp 0 1.8k
 clp loadp 0 10p
@@ -74,38 +75,45 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* BOTH RANGES
-* RANGE starts high and falls after the first pass.
-foreach tag hi lo
-  alter vcode dc=0
-  op
-
-  * every cell flows through its OUTN switch at code 0
-  foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
-    let cell{$k} = @n.xdut.xdrv{$k}.xswn.nsg13_hv_pmos[ids]
-  end
-  let ip = i(vmp)
-  let replica = @n.xdut.xref.xmc1a.nsg13_hv_nmos[ids] + @n.xdut.xref.xmc1b.nsg13_hv_nmos[ids] + @n.xdut.xref.xmc1c.nsg13_hv_nmos[ids] + @n.xdut.xref.xmc1d.nsg13_hv_nmos[ids]
-  let vbp = v(xdut.vbp)
-  let vcellfirst = v(xdut.cell0)
-  let vcelllast = v(xdut.cell15)
-  let voutn = v(ioutn)
-  wrdata model_core_{$tag}.txt cell0 cell1 cell2 cell3 cell4 cell5 cell6 cell7 cell8 cell9 cell10 cell11 cell12 cell13 cell14 cell15 cell16 cell17 cell18 ip
-  wrdata model_bias_core_{$tag}.txt replica vbp vcellfirst vcelllast voutn
-
-  * a whole-circuit code that checks the sum of the cells
-  foreach code $CHECK_CODES
-    alter vcode dc=$code
-    op
-    let ip = i(vmp)
-    let vcellfirst = v(xdut.cell0)
-    let vcelllast = v(xdut.cell15)
-    let voutp = v(ioutp)
-    wrdata model_core_{$tag}_{$code}.txt ip vcellfirst vcelllast voutp
-  end
-
-  alter vrange dc=0
+* 1.0 MA RANGE
+* cells at code 0, and code 255 solved whole to check their sum
+op
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
+  let cell{$k} = i(v.xdut.vcell{$k})
 end
+let ip = i(vmp)
+let replica = i(v.xdut.vreplica)
+let vbp = v(xdut.vbp)
+let vcellfirst = v(xdut.cell0)
+let vcelllast = v(xdut.cell15)
+let voutn = v(ioutn)
+wrdata model_core_hi.txt cell0 cell1 cell2 cell3 cell4 cell5 cell6 cell7 cell8 cell9 cell10 cell11 cell12 cell13 cell14 cell15 cell16 cell17 cell18 ip
+wrdata model_bias_core_hi.txt replica vbp vcellfirst vcelllast voutn
+
+alter vcode dc=255
+op
+let ip = i(vmp)
+let vcellfirst = v(xdut.cell0)
+let vcelllast = v(xdut.cell15)
+let voutp = v(ioutp)
+wrdata model_core_hi_255.txt ip vcellfirst vcelllast voutp
+
+* 200 UA RANGE
+* cells only, since the check of the sum runs in the 1.0 mA range
+alter vcode dc=0
+alter vrange dc=0
+op
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
+  let cell{$k} = i(v.xdut.vcell{$k})
+end
+let ip = i(vmp)
+let replica = i(v.xdut.vreplica)
+let vbp = v(xdut.vbp)
+let vcellfirst = v(xdut.cell0)
+let vcelllast = v(xdut.cell15)
+let voutn = v(ioutn)
+wrdata model_core_lo.txt cell0 cell1 cell2 cell3 cell4 cell5 cell6 cell7 cell8 cell9 cell10 cell11 cell12 cell13 cell14 cell15 cell16 cell17 cell18 ip
+wrdata model_bias_core_lo.txt replica vbp vcellfirst vcelllast voutn
 
 .endc
 .end

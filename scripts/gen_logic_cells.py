@@ -27,7 +27,7 @@ def cell_table(folder):
 def write(path, table, run):
     if not run.strip():
         raise MeasurementError("the run that made the characterisation must be named")
-    write_cells(path, table, notes=[run.strip(), "cell currents at code 0 through each OUTN switch; lambda not measured, written as 0"])
+    write_cells(path, table, notes=[run.strip(), "cell currents at code 0 into each driver's CELL port; lambda not measured, written as 0"])
 
 
 def main(argv=None):

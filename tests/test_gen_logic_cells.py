@@ -43,6 +43,7 @@ def test_written_file_names_its_run(tmp_path):
     assert gen.main([str(tmp_path), str(out), "--run", "linearity, tt, sample 1"]) == 0
     lines = out.read_text().splitlines()
     assert lines[0] == "# linearity, tt, sample 1"
+    assert "CELL port" in lines[1]
     data = [line.split() for line in lines if not line.startswith("#")]
     assert len(data) == 38
     assert data[0][:2] == ["1", "0"] and float(data[0][2]) == pytest.approx(64e-6) and float(data[0][3]) == 0

@@ -1,13 +1,18 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from alodac_meas import linearity
+from alodac_meas import linearity, probed
 from alodac_meas.linearity import endpoint_linearity, worst
 from alodac_meas.wrdata import MeasurementError
 from helpers import write_table
 
 LSB = 3.92e-6
 CODES = np.arange(256)
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+CORE = (ROOT / "circuits" / "alodac_core.sp").read_text()
 
 
 def test_ideal_ramp_is_linear():
@@ -89,14 +94,16 @@ def test_dead_cell_fails():
         linearity.code_currents(cells)
 
 
-def write_run(folder, cells_hi, cells_lo, checks=None):
+def write_run(folder, cells_hi, cells_lo, full_hi=None, offset=0.0):
     names = [f"cell{k}" for k in range(19)]
     for tag, cells in (("hi", cells_hi), ("lo", cells_lo)):
-        current = linearity.code_currents(cells)
-        write_table(folder / f"linearity_cells_{tag}.txt", names + ["ip"], [[value] for value in cells] + [[0.0]])
-        for code in (127, 128, 255):
-            value = current[code] if checks is None else checks(tag, code, current[code])
-            write_table(folder / f"linearity_{tag}_{code}.txt", ["ip"], [[value]])
+        write_table(folder / f"linearity_cells_{tag}.txt", names + ["ip"], [[value] for value in cells] + [[offset]])
+    full = linearity.code_currents(cells_hi, offset)[255] if full_hi is None else full_hi
+    write_table(folder / "linearity_hi_255.txt", ["ip"], [[full]])
+
+
+def figures(capsys):
+    return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
 
 
 def test_measure_prints_both_ranges(tmp_path, capsys):
@@ -104,19 +111,32 @@ def test_measure_prints_both_ranges(tmp_path, capsys):
     heavy[7] *= 1.02
     write_run(tmp_path, heavy, heavy / 5)
     linearity.measure(str(tmp_path))
-    out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    out = figures(capsys)
     expected = worst(endpoint_linearity(linearity.code_currents(heavy))[0])
-    assert float(out["inl_hi_lsb"]) == pytest.approx(expected, rel=1e-4)
-    assert float(out["inl_lo_lsb"]) == pytest.approx(expected, rel=1e-4)
-    assert float(out["lsb_lo_ua"]) == pytest.approx(3.92 * (1 + 0.02 * 16 / 255) / 5, rel=1e-4)
-    assert float(out["sum_error_hi_lsb"]) == pytest.approx(0, abs=1e-6)
+    assert out["inl_hi_lsb"] == pytest.approx(expected, rel=1e-4)
+    assert out["inl_lo_lsb"] == pytest.approx(expected, rel=1e-4)
+    assert out["lsb_lo_ua"] == pytest.approx(3.92 * (1 + 0.02 * 16 / 255) / 5, rel=1e-4)
+    assert out["sum_error_hi_lsb"] == pytest.approx(0, abs=1e-6)
+    # the 200 uA range has no whole-circuit code, so no check figure either
+    assert set(out) == {"inl_hi_lsb", "dnl_hi_lsb", "lsb_hi_ua", "sum_error_hi_lsb", "inl_lo_lsb", "dnl_lo_lsb", "lsb_lo_ua"}
 
 
-def test_codes_that_disagree_with_their_cells_fail(tmp_path):
-    write_run(tmp_path, UNIT * UNITS, UNIT * UNITS / 5,
-              checks=lambda tag, code, value: value + (0.3 * UNIT / 5 if (tag, code) == ("lo", 128) else 0.0))
-    with pytest.raises(MeasurementError, match="sum of their cells"):
+def test_offset_at_code_0_moves_every_code(tmp_path, capsys):
+    write_run(tmp_path, UNIT * UNITS, UNIT * UNITS / 5, offset=2e-9)
+    current, error = linearity.built_codes(tmp_path / "linearity_cells_hi.txt", {255: tmp_path / "linearity_hi_255.txt"}, "hi")
+    assert current[0] == pytest.approx(2e-9) and current[255] == pytest.approx(255 * UNIT + 2e-9)
+    assert error == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("miss, passes", [(0.06, True), (-0.06, True), (0.12, False), (-0.12, False)])
+def test_check_code_known_miss(tmp_path, capsys, miss, passes):
+    write_run(tmp_path, UNIT * UNITS, UNIT * UNITS / 5, full_hi=(255 + miss) * UNIT)
+    if passes:
         linearity.measure(str(tmp_path))
+        assert figures(capsys)["sum_error_hi_lsb"] == pytest.approx(abs(miss), rel=1e-4)
+    else:
+        with pytest.raises(MeasurementError, match="sum of its cells"):
+            linearity.measure(str(tmp_path))
 
 
 def test_missing_check_code_fails(tmp_path):
@@ -126,9 +146,57 @@ def test_missing_check_code_fails(tmp_path):
         linearity.measure(str(tmp_path))
 
 
+def test_empty_check_code_fails(tmp_path):
+    write_run(tmp_path, UNIT * UNITS, UNIT * UNITS / 5)
+    (tmp_path / "linearity_hi_255.txt").write_text(" ip\n")
+    with pytest.raises(MeasurementError, match="0 rows"):
+        linearity.measure(str(tmp_path))
+
+
 def test_short_cell_file_fails(tmp_path):
     write_run(tmp_path, UNIT * UNITS, UNIT * UNITS / 5)
     write_table(tmp_path / "linearity_cells_lo.txt", [f"cell{k}" for k in range(18)] + ["ip"],
                 [[UNIT]] * 18 + [[0.0]])
     with pytest.raises(MeasurementError, match="no column cell18"):
         linearity.measure(str(tmp_path))
+
+
+def test_garbled_cell_file_fails(tmp_path):
+    write_run(tmp_path, UNIT * UNITS, UNIT * UNITS / 5)
+    (tmp_path / "linearity_cells_hi.txt").write_text((CASES / "linearity_cells_garbled.txt").read_text())
+    with pytest.raises(MeasurementError, match="not a number"):
+        linearity.measure(str(tmp_path))
+
+
+def test_ammeters_read_backwards_fail(tmp_path):
+    write_run(tmp_path, -UNIT * UNITS, -UNIT * UNITS / 5, full_hi=255 * UNIT)
+    with pytest.raises(MeasurementError, match="not positive"):
+        linearity.measure(str(tmp_path))
+
+
+# PROBED CORE
+
+def project(tmp_path, core):
+    (tmp_path / "circuits").mkdir()
+    (tmp_path / "circuits" / "alodac_core.sp").write_text(core)
+    (tmp_path / "build" / "generated").mkdir(parents=True)
+    return tmp_path / "build" / "generated" / "alodac_core_probed.sp"
+
+
+def test_probed_core_made_from_the_present_core_passes(tmp_path):
+    built = project(tmp_path, CORE)
+    built.write_text(probed.probe(CORE))
+    linearity.check_core(str(tmp_path))
+
+
+def test_probed_core_older_than_the_core_fails(tmp_path):
+    built = project(tmp_path, CORE.replace("T5 CELL5", "T5 CELL4"))
+    built.write_text(probed.probe(CORE))
+    with pytest.raises(MeasurementError, match="make generated"):
+        linearity.check_core(str(tmp_path))
+
+
+def test_missing_probed_core_fails(tmp_path):
+    project(tmp_path, CORE)
+    with pytest.raises(MeasurementError, match="no such file"):
+        linearity.check_core(str(tmp_path))

@@ -130,22 +130,30 @@ def test_garbled_model_log_fails():
 
 # TRANSISTOR CODES
 
-def write_core(folder, cells_hi, full_hi, cells_lo, full_lo):
-    for tag, cells, full in (("hi", cells_hi, full_hi), ("lo", cells_lo, full_lo)):
+def write_core(folder, cells_hi, full_hi, cells_lo):
+    for tag, cells in (("hi", cells_hi), ("lo", cells_lo)):
         write_table(folder / f"model_core_{tag}.txt", ["avdd"] + NAMES + ["ip"], [[3.3]] + [[c] for c in cells] + [[1e-10]])
-        write_table(folder / f"model_core_{tag}_255.txt", ["avdd", "ip"], [[3.3], [full]])
+    write_table(folder / "model_core_hi_255.txt", ["avdd", "ip"], [[3.3], [full_hi]])
 
 
 def test_transistor_codes_from_cells(tmp_path):
-    write_core(tmp_path, WEIGHTS * LSB, 255 * LSB, WEIGHTS * LSB / 5, 51 * LSB)
+    write_core(tmp_path, WEIGHTS * LSB, 255 * LSB + 1e-10, WEIGHTS * LSB / 5)
     codes = model.transistor_codes(tmp_path)
     assert codes["hi"][128] == pytest.approx(128 * LSB + 1e-10)
     assert codes["lo"][255] == pytest.approx(51 * LSB + 1e-10)
 
 
-def test_transistor_codes_refuse_a_wrong_sum(tmp_path):
-    write_core(tmp_path, WEIGHTS * LSB, 255 * LSB, WEIGHTS * LSB / 5, 52 * LSB)
+@pytest.mark.parametrize("full", [255.12 * LSB, 254.88 * LSB])
+def test_transistor_codes_refuse_a_wrong_sum(tmp_path, full):
+    write_core(tmp_path, WEIGHTS * LSB, full, WEIGHTS * LSB / 5)
     with pytest.raises(MeasurementError, match="sum of its cells"):
+        model.transistor_codes(tmp_path)
+
+
+def test_transistor_codes_missing_check_fails(tmp_path):
+    write_core(tmp_path, WEIGHTS * LSB, 255 * LSB, WEIGHTS * LSB / 5)
+    (tmp_path / "model_core_hi_255.txt").unlink()
+    with pytest.raises(MeasurementError, match="no such file"):
         model.transistor_codes(tmp_path)
 
 
@@ -162,6 +170,22 @@ def test_render_refuses_a_placeholder_without_value(tmp_path):
     assert "v1 a 0 1.9" in model.render(deck, {"SIGNOFF_HEADER": "h.spice", "VCELL_ZERO_HI": 1.9})
     with pytest.raises(MeasurementError, match="VCELL_ZERO_HI"):
         model.render(deck, {"SIGNOFF_HEADER": "h.spice"})
+
+
+@pytest.mark.parametrize("deck", [model.CORE_DECK, model.CELLS_DECK])
+def test_decks_take_every_value_the_bench_gives(deck):
+    values = {"ROOT": "/root", "SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "c.spice", "PROBED_CORE": "p.sp",
+              **model.cell_values({"hi": (1.9, 1.93, 1.8), "lo": (1.9, 1.901, 0.36)})}
+    text = model.render(deck, values)
+    assert "@" not in text     # no device read inside a block
+    assert "vreplica" in text
+
+
+def test_whole_core_deck_reads_the_probed_core():
+    text = model.render(model.CORE_DECK, {"ROOT": "/root", "SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "c.spice",
+                                          "PROBED_CORE": "/run/alodac_core_probed.sp"})
+    assert ".include /run/alodac_core_probed.sp" in text
+    assert "alodac_core_probed\n" in text and "alodac_core.sp" not in text
 
 
 def test_switch_levels_refuse_an_empty_span(tmp_path):
