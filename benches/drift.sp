@@ -54,33 +54,30 @@ set wr_vecnames
 save i(vmp) v(iref)
 
 * 1.0 mA RANGE
-option temp=-40
-dc vavdd 3.0 3.6 0.3
-let ip = i(vmp)
-wrdata drift_hi_m40.txt ip v(iref)
+* 27 C alone, then -40 and 125 C in one nested sweep, whose rows run through the supplies at
+* its first temperature before its second. A sweep that goes on from its last point needs
+* fewer gmin steps than a new operating point at each temperature. Each nested sweep starts
+* at the temperature that the option names, so the log names what the deck runs at.
 option temp=27
 dc vavdd 3.0 3.6 0.3
 let ip = i(vmp)
 wrdata drift_hi_27.txt ip v(iref)
-option temp=125
-dc vavdd 3.0 3.6 0.3
+option temp=-40
+dc vavdd 3.0 3.6 0.3 temp -40 125 165
 let ip = i(vmp)
-wrdata drift_hi_125.txt ip v(iref)
+wrdata drift_hi_ends.txt ip v(iref)
 
 * 200 uA RANGE
+* the nested sweep runs from hot to cold here
 alter vrange dc=0
-option temp=-40
-dc vavdd 3.0 3.6 0.3
-let ip = i(vmp)
-wrdata drift_lo_m40.txt ip v(iref)
 option temp=27
 dc vavdd 3.0 3.6 0.3
 let ip = i(vmp)
 wrdata drift_lo_27.txt ip v(iref)
 option temp=125
-dc vavdd 3.0 3.6 0.3
+dc vavdd 3.0 3.6 0.3 temp 125 -40 -165
 let ip = i(vmp)
-wrdata drift_lo_125.txt ip v(iref)
+wrdata drift_lo_ends.txt ip v(iref)
 
 .endc
 .end
