@@ -71,9 +71,7 @@ set num_threads=1
 dc vout 0 1.8 0.05
 let iout = i(vout)
 let change = (vecmax(iout) - vecmin(iout)) / abs(iout[0]) * 100
-let level = v(rangesrc)[0]
 set change_hi = "$&change"
-set range_level = "$&level"
 
 * LOW RANGE
 alter vrange dc=0
@@ -87,18 +85,17 @@ echo "fs_change_lo_pct = $&change"
 * INNER NETS, HIGH RANGE, 1.8 V OUT
 * Unit xu1_8 sits in the middle of the mesh on column piece AVDD8 and drives CELL9, and its finger 2
 * is the main finger. Replica finger xr0 is on piece AVDD2. The extracted array is flat, so the
-* unit's inner net m2 is xu1_8_m2.
-alter vrange dc=$range_level
-alter vout dc=1.8
-op
-let gate = v(xdut.vbp)
-let well = v(xdut.well)
-let unit = v(xdut.avdd8)
-let replica = v(xdut.avdd2)
-let drain_main = v(xdut.xarray.xu1_8_m2)
-let drain_replica = v(xdut.xarray.xr0_m)
-let cascode_gate = v(xdut.vcasr)
-let cell = v(xdut.cell9)
+* unit's inner net m2 is xu1_8_m2. The nets are read at the last point of the high-range sweep.
+setplot dc1
+let last = length(v(xdut.vbp)) - 1
+let gate = v(xdut.vbp)[last]
+let well = v(xdut.well)[last]
+let unit = v(xdut.avdd8)[last]
+let replica = v(xdut.avdd2)[last]
+let drain_main = v(xdut.xarray.xu1_8_m2)[last]
+let drain_replica = v(xdut.xarray.xr0_m)[last]
+let cascode_gate = v(xdut.vcasr)[last]
+let cell = v(xdut.cell9)[last]
 let sd_main = unit - drain_main
 let sd_replica = replica - drain_replica
 set gate = "$&gate"
