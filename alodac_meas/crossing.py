@@ -12,6 +12,7 @@ DATA_WAIT_S = 250e-9     # settling time of the specification
 RANGE_WAIT_S = 2e-6      # range-change budget
 AVERAGE_S = 20e-9        # a level is the mean over this window, ending at its judging time
 GUARD_S = 10e-9          # no state is judged closer than this to the next edge
+TOGETHER_S = 2e-9        # data edges closer than this are one change of code
 BAND_LSB = 0.5
 NOMINAL_BAND = 0.1       # held-code current within 10% of code x nominal LSB
 RATIO_WINDOW = (4.5, 5.5)
@@ -36,6 +37,14 @@ def events(data):
         found += [(when, name, direction) for when, direction in crossings(data["time"], data[name], half)]
     if not found:
         raise MeasurementError("neither toggled input ever changed")
+
+    # inputs that move together make one state
+    found.sort()
+    together = [found[0]]
+    for event in found[1:]:
+        if event[0] - together[-1][0] >= TOGETHER_S:
+            together.append(event)
+    found = together
 
     # RANGE rises with DVDD, so only its edges after the first data edge are range changes
     first = min(when for when, _, _ in found)

@@ -10,7 +10,7 @@ WINDOW_S = 250e-9              # area is taken over half a 2 MS/s period
 AVERAGE_S = 20e-9
 
 # the code registered at each rising clock edge of the bench, from code 0 after reset
-CODES = [0, 1, 0, 15, 16, 15, 127, 128, 127, 239, 240, 239, 254, 255, 254]
+CODES = [1, 0, 15, 16, 15, 127, 128, 127, 239, 240, 239, 254, 255, 254]
 MEASURED = [(0, 1), (1, 0), (15, 16), (16, 15), (127, 128), (128, 127), (239, 240), (240, 239), (254, 255), (255, 254)]
 
 # probed drivers: unary cells T0, T7, T14 and the binary cells B0 to B3
@@ -55,6 +55,8 @@ def switch_crossings(time, gates, start, stop):
 
 def area(time, output, edge, crossing, stop):
     """Area in V*s between the output and a single-pole step at the mean switch crossing."""
+    if edge + WINDOW_S > stop:
+        raise MeasurementError(f"clock edge at {edge * 1e9:.1f} ns: next edge or end of record within the {WINDOW_S * 1e9:.0f} ns window")
     before = mean_over(time, output, edge - AVERAGE_S, edge)
     after = mean_over(time, output, stop - AVERAGE_S, stop)
     grid = np.linspace(edge, edge + WINDOW_S, 5001)

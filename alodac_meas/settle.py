@@ -10,22 +10,30 @@ FULL_SCALE_A = {"hi": 1.0e-3, "lo": 0.2e-3}
 FULL_SIZE = 0.9      # least share of the nominal step that counts as a full-scale step
 AVERAGE_S = 10e-9    # window for the levels before an edge and at the end of its period
 PERIOD_S = 500e-9    # 2 MS/s: a step is judged until the next code or for one period
+RECOVERY_S = 2e-6    # range-change budget; no step is judged this soon after a RANGE edge
 
 
 def settle_times(time, code, range_pin, output):
     """Settling time of each full-scale step, by range and direction.
 
     code is a driver input that rises for 0 to 255 and falls for 255 to 0. A step is
-    judged from its input edge to the next edge, the end of the record or one period.
+    judged from its input edge to the next edge, the end of the record or one period, and
+    only once the bias has had the range-change budget to recover from a RANGE edge.
     """
     half = 0.5 * np.max(code)
     edges = crossings(time, code, half)
     if not edges:
         raise MeasurementError("the code input never changed")
 
+    range_edges = [when for when, _ in crossings(time, range_pin, 0.5 * np.max(range_pin))]
     results = {}
     for number, (when, direction) in enumerate(edges):
         stop = min(edges[number + 1][0] if number + 1 < len(edges) else time[-1], when + PERIOD_S)
+        recent = [edge for edge in range_edges if when - RECOVERY_S < edge <= stop]
+        if recent:
+            raise MeasurementError(
+                f"step at {when * 1e9:.1f} ns: RANGE edge at {recent[0] * 1e9:.1f} ns, "
+                f"less than {RECOVERY_S * 1e6:g} us before it or during it")
         tag = "hi" if np.interp(when, time, range_pin) > 0.5 * np.max(range_pin) else "lo"
         before = mean_over(time, output, when - AVERAGE_S, when)
         final = mean_over(time, output, stop - AVERAGE_S, stop)

@@ -40,12 +40,17 @@ rb2 lows b2 1k
 rb3 lows b3 1k
 
 * TOGGLED INPUTS
-* codes 112, 128, 129, 113 and 112 in each range, 300 ns apart, with RANGE falling at 3.7 us and rising at 7.0 us
-vt7 t7s 0 pwl(0 0 2.5u 0 2.501u {dvdd} 3.1u {dvdd} 3.101u 0 5.8u 0 5.801u {dvdd} 6.4u {dvdd} 6.401u 0)
+* T7 and B0 move together, so codes 112, 129 and 112 in each range, 270 ns apart, with RANGE
+* falling at 3.34 us and rising at 5.90 us. Each edge of a level shifter costs about as much as
+* an edge of all 19, so the two inputs share their edges. A data state is judged 250 ns after
+* its edge and a range state 2 us after, each at least 10 ns before the next edge. The first
+* edge waits until 2.8 us, since the state before it sets the held-code line and the output is
+* still settling from the supply ramp until 2.7 to 2.8 us.
+vt7 t7s 0 pwl(0 0 2800n 0 2801n {dvdd} 3070n {dvdd} 3071n 0 5360n 0 5361n {dvdd} 5630n {dvdd} 5631n 0)
 rt7 t7s t7 1k
-vb0 b0s 0 pwl(0 0 2.8u 0 2.801u {dvdd} 3.4u {dvdd} 3.401u 0 6.1u 0 6.101u {dvdd} 6.7u {dvdd} 6.701u 0)
+vb0 b0s 0 pwl(0 0 2800n 0 2801n {dvdd} 3070n {dvdd} 3071n 0 5360n 0 5361n {dvdd} 5630n {dvdd} 5631n 0)
 rb0 b0s b0 1k
-vrange ranges 0 pwl(0 0 1u {dvdd} 3.7u {dvdd} 3.701u 0 7.0u 0 7.001u {dvdd})
+vrange ranges 0 pwl(0 0 1u {dvdd} 3340n {dvdd} 3341n 0 5900n 0 5901n {dvdd})
 rrange ranges range 1k
 
 * DUT AND LOADS
@@ -64,11 +69,13 @@ set wr_vecnames
 
 * OUTPUT, BIAS AND LEVEL-SHIFTER LATCHES
 save v(t7) v(b0) v(range) v(avdd) i(vmp) v(xdut.vcasr) v(xdut.vcasr0) v(xdut.xdrv7.shp) v(xdut.xdrv7.shn) v(xdut.xdrv15.shp) v(xdut.xdrv15.shn) v(xdut.xrange.shift) v(xdut.xrange.shiftb)
-* A 10 ns step limit halves the run against 2 ns and moves no figure by more than 0.002 LSB at tt.
-tran 10n 9.05u
+* Every figure is read from a settled level, so the step ceiling can be 100 ns and the
+* truncation-error tolerance 20 times the estimate instead of 7.
+.option trtol=20
+tran 10n 7.92u 0 100n
 
 let iout = i(vmp)
 wrdata crossing.txt v(t7) v(b0) v(range) v(avdd) iout v(xdut.vcasr) v(xdut.vcasr0) v(xdut.xdrv7.shp) v(xdut.xdrv7.shn) v(xdut.xdrv15.shp) v(xdut.xdrv15.shn) v(xdut.xrange.shift) v(xdut.xrange.shiftb)
-meas tran avdd_v find v(avdd) at=9u
+meas tran avdd_v find v(avdd) at=7.9u
 .endc
 .end

@@ -19,14 +19,14 @@ cref iref 0 5p
 * LOGIC INPUTS
 vrst rsts 0 pwl(0 0 1.6u 0 1.601u {dvdd})
 rrst rsts rst_n 1k
-vclk clks 0 pulse(0 {dvdd} 2000n 1n 1n 249n 500n)
+vclk clks 0 pulse(0 {dvdd} 2500n 1n 1n 249n 500n)
 rclk clks clk 1k
 vrange ranges 0 pwl(0 0 1u {dvdd})
 rrange ranges range 1k
 
 * CODES
-* One code a clock edge from 2.0 us: 0, 1, 0, 15, 16, 15, 127, 128, 127, 239, 240,
-* 239, 254, 255, 254. Data change half a period before each edge.
+* One code a clock edge from 2.5 us: 1, 0, 15, 16, 15, 127, 128, 127, 239, 240, 239,
+* 254, 255, 254, after reset to 0. Data change half a period before each edge.
 vd0 d0s 0 pwl(0 0 2250n 0 2251n {dvdd} 2750n {dvdd} 2751n 0 3250n 0 3251n {dvdd} 3750n {dvdd} 3751n 0 4250n 0 4251n {dvdd} 5250n {dvdd} 5251n 0 5750n 0 5751n {dvdd} 6750n {dvdd} 6751n 0 7250n 0 7251n {dvdd} 7750n {dvdd} 7751n 0 8250n 0 8251n {dvdd} 8750n {dvdd} 8751n 0)
 rd0 d0s d0 1k
 vd1 d1s 0 pwl(0 0 3250n 0 3251n {dvdd} 3750n {dvdd} 3751n 0 4250n 0 4251n {dvdd} 5250n {dvdd} 5251n 0 5750n 0 5751n {dvdd} 6750n {dvdd} 6751n 0 7250n 0 7251n {dvdd})
@@ -44,6 +44,19 @@ rd6 d6s d6 1k
 vd7 d7s 0 pwl(0 0 5250n 0 5251n {dvdd} 5750n {dvdd} 5751n 0 6250n 0 6251n {dvdd})
 rd7 d7s d7 1k
 
+* STEP GUIDE
+* The glitch area follows the output between time points, so with a 50 ns step ceiling alone
+* the areas came out up to 5.5 pVs above those of a 5 ns ceiling. Each PWL corner is a
+* breakpoint, after which ngspice cuts its step, and these corners repeat in every clock
+* period from 5 to 210 ns after the rising edge, closer together while the output moves.
+* With them the first six code changes read within 0.25 pVs of a 1 ns ceiling, where the
+* 5 ns ceiling was up to 1.2 pVs off (scratch decks at tt). The period of the guide starts
+* 100 ns before the edge, because a repeat that wrapped at the clock edge stopped the run on
+* a timestep too small. The node drives nothing.
+vguide guide 0 pwl(0 0 105n 1 107n 0 109n 1 112n 0 115n 1 118n 0 122n 1 127n 0 132n 1 138n 0 145n 1 153n 0 163n 1 174n 0 186n 1 200n 0
++ 216n 1 235n 0 255n 1 280n 0 310n 1 500n 0 r=0 td=2400n)
+rguide guide 0 1meg
+
 * DUT AND LOADS
 xdut avdd dvdd 0 iref range d0 d1 d2 d3 d4 d5 d6 d7 clk rst_n ioutp ioutn alodac
 vmp ioutp loadp 0
@@ -58,7 +71,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(loadp) v(xdut.xcore.cell15) v(xdut.xcore.xdrv0.gp) v(xdut.xcore.xdrv0.gn) v(xdut.xcore.xdrv7.gp) v(xdut.xcore.xdrv7.gn) v(xdut.xcore.xdrv14.gp) v(xdut.xcore.xdrv14.gn) v(xdut.xcore.xdrv15.gp) v(xdut.xcore.xdrv15.gn) v(xdut.xcore.xdrv16.gp) v(xdut.xcore.xdrv16.gn) v(xdut.xcore.xdrv17.gp) v(xdut.xcore.xdrv17.gn) v(xdut.xcore.xdrv18.gp) v(xdut.xcore.xdrv18.gn)
-tran 0.5n 9.3u 0 5n
+tran 0.5n 9.3u 0 50n
 let cell15 = v(xdut.xcore.cell15)
 let gp0 = v(xdut.xcore.xdrv0.gp)
 let gn0 = v(xdut.xcore.xdrv0.gn)

@@ -19,11 +19,11 @@ cref iref 0 5p
 * LOGIC INPUTS
 vrst rsts 0 pwl(0 0 1.6u 0 1.601u {dvdd})
 rrst rsts rst_n 1k
-vclk clks 0 pulse(0 {dvdd} 2000n 1n 1n 249n 500n)
+vclk clks 0 pulse(0 {dvdd} 2500n 1n 1n 249n 500n)
 rclk clks clk 1k
 vrange ranges 0 pwl(0 0 1u {dvdd})
 rrange ranges range 1k
-* code 128 from 1.75 us
+* code 128 from 2.25 us
 vd0 d0s 0 0
 rd0 d0s d0 1k
 vd1 d1s 0 0
@@ -38,7 +38,7 @@ vd5 d5s 0 0
 rd5 d5s d5 1k
 vd6 d6s 0 0
 rd6 d6s d6 1k
-vd7 d7s 0 pwl(0 0 1.75u 0 1.751u {dvdd})
+vd7 d7s 0 pwl(0 0 2.25u 0 2.251u {dvdd})
 rd7 d7s d7 1k
 
 * DUT AND LOADS
@@ -53,8 +53,8 @@ cln loadn 0 10p
 .control
 set num_threads=1
 save i(vavdd) i(vdvdd) i(vmp) i(vmn)
-tran 2n 4u
-* two clock periods, 1 us after the code was taken
+tran 2n 4u 0 50n
+* two clock periods, from 0.5 us after the code was taken
 meas tran iavdd avg i(vavdd) from=3u to=4u
 meas tran idvdd avg i(vdvdd) from=3u to=4u
 meas tran ioutp avg i(vmp) from=3u to=4u

@@ -10,10 +10,10 @@ DVDD = 1.08
 AVDD = 3.6
 FULL = {"hi": 1.0e-3, "lo": 0.2e-3}
 
-# the bench's schedule: T7 and B0 edges in each range, RANGE falls and rises
-T7_EDGES = [(2.5e-6, 1), (3.1e-6, -1), (5.8e-6, 1), (6.4e-6, -1)]
-B0_EDGES = [(2.8e-6, 1), (3.4e-6, -1), (6.1e-6, 1), (6.7e-6, -1)]
-RANGE_EDGES = [(1.0e-6, 1), (3.7e-6, -1), (7.0e-6, 1)]
+# the bench's schedule: T7 and B0 rise and fall together in each range, RANGE falls and rises
+T7_EDGES = [(2.8e-6, 1), (3.07e-6, -1), (5.36e-6, 1), (5.63e-6, -1)]
+B0_EDGES = list(T7_EDGES)
+RANGE_EDGES = [(1.0e-6, 1), (3.34e-6, -1), (5.9e-6, 1)]
 
 
 def logic(time, edges, ramp=False):
@@ -36,10 +36,10 @@ def settle(time, target, tau):
 
 
 def record(t7_weight=16, b0_weight=1, range_tau=200e-9, low_full=FULL["lo"], swapped=False,
-           stuck_latch=None, vcasr_stuck=False, end=9.05e-6):
+           stuck_latch=None, vcasr_stuck=False, end=7.92e-6, b0_edges=None):
     time = np.arange(0, end, 2e-9)
     t7 = logic(time, T7_EDGES)
-    b0 = logic(time, B0_EDGES)
+    b0 = logic(time, b0_edges or B0_EDGES)
     range_pin = logic(time, RANGE_EDGES, ramp=True)
     high = range_pin > DVDD / 2
 
@@ -80,7 +80,7 @@ def written(tmp_path, columns):
 def test_clean_record_gives_known_figures():
     result = judge(record())
     assert result["flip_misses"] == 0
-    assert result["edges"] == 10
+    assert result["edges"] == 6
     assert result["held_hi_ua"] == pytest.approx(112 * 1e3 / 255, rel=1e-3)
     assert result["held_lo_ua"] == pytest.approx(112 * 200 / 255, rel=1e-3)
     assert result["fs_ratio"] == pytest.approx(5.0, rel=1e-3)
@@ -88,17 +88,24 @@ def test_clean_record_gives_known_figures():
 
 
 def test_binary_cell_of_twice_its_weight_is_caught():
-    # codes 129 and 113 in each range read one LSB high
+    # code 129 in each range reads one LSB high
     result = judge(record(b0_weight=2))
-    assert result["level_misses"] == 4
-    assert result["flip_misses"] == 4
+    assert result["level_misses"] == 2
+    assert result["flip_misses"] == 2
     assert result["worst_error_lsb"] == pytest.approx(1.0, abs=0.05)
 
 
 def test_unary_cell_of_half_its_weight_is_caught():
     result = judge(record(t7_weight=8))
-    assert result["level_misses"] == 4
+    assert result["level_misses"] == 2
     assert result["worst_error_lsb"] == pytest.approx(8.0, abs=0.1)
+
+
+def test_inputs_a_little_apart_are_two_states():
+    # B0 40 ns behind T7: its own edges are judged too late for the 250 ns that T7's states need
+    later = [(when + 40e-9, direction) for when, direction in B0_EDGES]
+    with pytest.raises(MeasurementError, match="before it is judged"):
+        judge(record(b0_edges=later))
 
 
 def test_output_moving_against_the_code_is_caught():
@@ -106,11 +113,11 @@ def test_output_moving_against_the_code_is_caught():
 
 
 def test_latch_stuck_after_an_edge_is_caught():
-    # B0's latch holds after its first fall, so both states with B0 high in the low range miss
-    result = judge(record(stuck_latch=("v(b0)", 3.5e-6)))
+    # B0's latch holds after its first fall, so the state with B0 high in the low range misses
+    result = judge(record(stuck_latch=("v(b0)", 3.2e-6)))
     assert result["level_misses"] == 0
-    assert result["latch_misses"] == 4
-    assert result["flip_misses"] == 2
+    assert result["latch_misses"] == 2
+    assert result["flip_misses"] == 1
 
 
 def test_range_latch_stuck_is_caught():
@@ -137,7 +144,7 @@ def test_range_that_never_changes_is_caught():
     assert result["ratio_misses"] == 1
 
 
-@pytest.mark.parametrize("t7_weight, b0_weight", [(15, 1.5), (16.5, 0)])
+@pytest.mark.parametrize("t7_weight, b0_weight", [(15, 1), (17, 1)])
 def test_worst_error_in_either_order(t7_weight, b0_weight):
     result = judge(record(t7_weight=t7_weight, b0_weight=b0_weight))
     assert result["worst_error_lsb"] == pytest.approx(1.0, abs=0.05)
@@ -146,7 +153,7 @@ def test_worst_error_in_either_order(t7_weight, b0_weight):
 def test_figures_are_printed(tmp_path, capsys):
     crossing.measure(written(tmp_path, record(b0_weight=2)))
     out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert int(out["flip_misses"]) == 4
+    assert int(out["flip_misses"]) == 2
     assert float(out["fs_ratio"]) == pytest.approx(5.0, rel=1e-3)
 
 
@@ -175,7 +182,7 @@ def test_garbled_record_fails(tmp_path):
 
 def test_record_cut_short_fails():
     with pytest.raises(MeasurementError, match="before it is judged"):
-        judge(record(end=8.0e-6))
+        judge(record(end=7.85e-6))
 
 
 def test_record_without_range_edges_fails():

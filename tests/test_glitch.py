@@ -131,6 +131,11 @@ def test_switch_turning_the_wrong_way_fails():
         transitions(time, clock, output, gates)
 
 
+def test_clock_edges_closer_than_the_window_fail():
+    with pytest.raises(MeasurementError, match="within the 250 ns window"):
+        transitions(*record(period=200e-9))
+
+
 def test_short_record_fails():
     time, clock, output, gates = record()
     keep = time < FIRST_EDGE + 10 * PERIOD

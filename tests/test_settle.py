@@ -8,19 +8,20 @@ from helpers import write_table
 
 DVDD = 1.2
 FULL = {"hi": 1.8, "lo": 0.36}
+RANGE_FALLS = 1.55e-6
 # code edges: rise and fall in the high range, then rise and fall in the low range
-EDGES = [(0.5e-6, 1, "hi"), (1.0e-6, -1, "hi"), (2.0e-6, 1, "lo"), (2.5e-6, -1, "lo")]
+EDGES = [(0.5e-6, 1, "hi"), (1.0e-6, -1, "hi"), (3.6e-6, 1, "lo"), (4.1e-6, -1, "lo")]
 
 
-def waveform(tau=None, delay=5e-9, stuck=False, swapped=False, low_size=1.0):
+def waveform(tau=None, delay=5e-9, stuck=False, swapped=False, low_size=1.0, edges=EDGES, range_falls=RANGE_FALLS):
     """First-order steps behind each code edge; tau maps (range, direction) to seconds."""
     tau = tau or {}
-    time = np.arange(0, 3.0e-6, 0.2e-9)
+    time = np.arange(0, edges[-1][0] + 0.5e-6, 0.2e-9)
     code = np.zeros_like(time)
-    range_pin = np.where(time < 1.5e-6, DVDD, 0.0)
+    range_pin = np.where(time < range_falls, DVDD, 0.0)
     output = np.zeros_like(time)
     level = 0.0
-    for when, direction, tag in EDGES:
+    for when, direction, tag in edges:
         code = np.where(time >= when, DVDD if direction > 0 else 0.0, code)
         size = FULL[tag] * (low_size if tag == "lo" else 1.0)
         target = size if direction > 0 else 0.0
@@ -83,9 +84,27 @@ def test_missing_file_fails(tmp_path):
         settle.measure(str(tmp_path))
 
 
+def test_step_inside_the_range_recovery_fails():
+    early = [(0.5e-6, 1, "hi"), (1.0e-6, -1, "hi"), (2.6e-6, 1, "lo"), (3.1e-6, -1, "lo")]
+    with pytest.raises(MeasurementError, match=r"step at 2599\.\d ns: RANGE edge at 1549\.\d ns"):
+        settle_times(*waveform(edges=early))
+
+
+def test_range_edge_during_a_step_fails():
+    with pytest.raises(MeasurementError, match=r"step at 999\.\d ns: RANGE edge at 1199\.\d ns"):
+        settle_times(*waveform(range_falls=1.2e-6))
+
+
+def test_step_soon_after_the_supply_ramp_fails():
+    time, code, range_pin, output = waveform()
+    range_pin = np.where(time < 0.2e-6, 0.0, range_pin)
+    with pytest.raises(MeasurementError, match=r"step at 499\.\d ns: RANGE edge at 199\.\d ns"):
+        settle_times(time, code, range_pin, output)
+
+
 def test_record_cut_short_fails(tmp_path):
     time, code, range_pin, output = waveform()
-    keep = time < 1.8e-6
+    keep = time < 2.5e-6
     write_table(tmp_path / "settle.txt", ["time", "v(t0)", "v(range)", "v(loadp)"],
                 [time[keep], code[keep], range_pin[keep], output[keep]])
     with pytest.raises(MeasurementError, match="lo range"):
