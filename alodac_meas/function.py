@@ -3,7 +3,7 @@ import os
 import numpy as np
 
 from .edges import crossings, last_outside, value_at
-from .sequence import function_sequence
+from .sequence import CLOCK_PERIOD_S, function_sequence
 from .wrdata import MeasurementError, emit, main_wrapper, read
 
 LOAD_OHM = 1800.0
@@ -34,9 +34,14 @@ def judge(time, clock, bits, range_pin, output, expected=None):
     if len(samples) < 2:
         raise MeasurementError("fewer than two clock edges")
     if expected is not None:
-        seen = [(level, code) for _, level, code in samples[:-1]]
-        if seen[:len(expected)] != expected:
+        seen = [(level, code) for _, level, code in samples]
+        if seen != expected:
             raise MeasurementError(f"the bench applied {len(seen)} codes that differ from its sequence of {len(expected)}")
+
+    # the last period ends with the record, which must hold all of it
+    end = samples[-1][0] + CLOCK_PERIOD_S
+    if time[-1] < end - 1e-9:
+        raise MeasurementError(f"the record ends {(end - time[-1]) * 1e9:.0f} ns before the last period does")
 
     # RANGE rises with the supply when it starts high, so edges before the first clock are not range changes
     half = 0.5 * np.max(clock)
@@ -44,7 +49,7 @@ def judge(time, clock, bits, range_pin, output, expected=None):
 
     # settled value of each period, read before the next clock edge or before a RANGE edge inside it
     periods = []
-    for (start, level, code), (next_start, _, _) in zip(samples, samples[1:]):
+    for (start, level, code), next_start in zip(samples, [sample[0] for sample in samples[1:]] + [end]):
         inside = [edge for edge in range_edges if start < edge < next_start]
         if len(inside) > 1:
             raise MeasurementError(f"two RANGE edges between the clock edges at {start * 1e6:.2f} and {next_start * 1e6:.2f} us")

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from alodac_meas import function
-from alodac_meas.sequence import CLOCK_PERIOD_S, RANGE_WAIT_S, function_sequence, schedule
+from alodac_meas.sequence import CLOCK_PERIOD_S, CODE_LO, RANGE_WAIT_S, function_sequence, schedule
 from alodac_meas.wrdata import MeasurementError
 from helpers import write_table
 
@@ -16,10 +16,10 @@ def run(code_map=None, tau_to_lo=200e-9, tau_to_hi=150e-9, fs_lo=200e-6, periods
     """A record of the function bench: clock, data, RANGE and a first-order output."""
     periods = periods or function_sequence()
     code_map = code_map or (lambda level, code: code)
-    edges, range_edges, closing = schedule(periods)
-    time = np.arange(0, closing + 20e-9, STEP)
+    edges, range_edges, end = schedule(periods)
+    time = np.arange(0, end + 5e-9, STEP)
     clock = np.zeros_like(time)
-    for when in edges + [closing]:
+    for when in edges:
         clock = np.where((time >= when) & (time < when + CLOCK_PERIOD_S / 2), DVDD, clock)
     bits = [np.zeros_like(time) for _ in range(8)]
     # RANGE starts with the supply ramp over the first microsecond, as in the bench
@@ -74,22 +74,36 @@ def test_recoveries_keep_their_direction_when_swapped():
 
 
 def test_one_code_a_step_off_is_counted():
-    result = judge(run(code_map=lambda level, code: code + 1 if (level, code) == (0, 83) else code))
+    result = judge(run(code_map=lambda level, code: code + 1 if (level, code) == (0, CODE_LO) else code))
     assert result["code_errors"] == 1
     assert result["worst_code_lsb"] == pytest.approx(1.0, abs=0.01)
 
 
-def test_stuck_data_bit_is_counted():
-    result = judge(run(code_map=lambda level, code: code & ~1))
-    # B0 is one LSB, so code 83 sits two thirds of an LSB off the line that 255 moved, in each range
-    assert result["code_errors"] == 2
+def cells(code):
+    """Weights of the cells that a code turns on: 15 unary cells, then B0 to B3."""
+    unary = [16 if code >> 4 > k else 0 for k in range(15)]
+    return unary + [(code >> bit & 1) << bit for bit in range(4)]
 
 
-def test_swapped_binary_cells_are_counted():
-    swapped = {83: 83 - 2 + 4, 165: 165 - 4 + 2}
-    result = judge(run(code_map=lambda level, code: swapped.get(code, code)))
-    assert result["code_errors"] >= 4
-    assert result["worst_code_lsb"] == pytest.approx(2.0, abs=0.05)
+@pytest.mark.parametrize("cell", range(19))
+@pytest.mark.parametrize("stuck", [0, 1])
+def test_any_one_cell_stuck_is_counted(cell, stuck):
+    weight = 16 if cell < 15 else 1 << (cell - 15)
+
+    def code_map(level, code):
+        return code - cells(code)[cell] + stuck * weight
+
+    assert judge(run(code_map=code_map))["code_errors"] >= 1
+
+
+@pytest.mark.parametrize("first, second", [(i, j) for i in range(4) for j in range(i + 1, 4)])
+def test_any_two_binary_cells_swapped_are_counted(first, second):
+    def code_map(level, code):
+        on = [code >> bit & 1 for bit in range(4)]
+        on[first], on[second] = on[second], on[first]
+        return (code & ~15) + sum(state << bit for bit, state in enumerate(on))
+
+    assert judge(run(code_map=code_map))["code_errors"] >= 1
 
 
 def test_range_that_never_changes_is_counted():
