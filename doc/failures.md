@@ -96,6 +96,26 @@ These entries record the attempts on the CI run's CPU time. Plain ngspice runs a
 
 **Function bench with a 20 ns step ceiling.** At reltol 1e-4 with gear, a 20 ns ceiling in place of the 5 ns print step ran the whole 25.5 us in 1335 s against about 1700 s (472 s for the first 7 us at 5 ns), with code_errors 0 and full scales of 993.23 and 198.64 uA, as in the CI run of 3afa25f, and recoveries of 0.703 and 1.201 us, against 0.71 and 1.20 us from the datasheet's range-change deck at tt (no 5 ns run of the whole function deck at tt was kept to compare with). Taken. The function bench still takes more than twice the 12 CPU-min a corner that the plan's ledger gave it, since about 10,000 time points of the whole circuit cost about 130 ms each.
 
+**Function deck stopped at a clock edge with AVDD at 3.6 V.** At slow_cold with AVDD at 3.6 V (and at tt with 3.6 V in the release review's runs) the function deck stopped with "timestep too small" at a clock edge, first at rst_n and, once rst_n and clk carried 50 fF each, at iref. A 4.5 us scratch deck of the same generator (codes 0, 255, 0, 255, 0 in the 1.0 mA range, plain ngspice, one thread) reproduced it at the first full-scale rise at 2.5 us, with the step cut to 2.5e-20 s while every earlier point had converged. More Newton iterations a point (itl4=40) changed nothing. A 5 ns or 10 ns step ceiling ran the deck to its end (1937 and 1636 time points against 1453 for the 20 ns ceiling at tt), and so did the 20 ns ceiling with one PWL corner 5 ns or 1 ns ahead of every rising clock edge (1553 and 1561 points). Fix: the generator puts a corner 5 ns ahead of every edge of every logic input, so no long step lands on an edge. The whole new function deck then ran to its end at slow_cold with 3.6 V (`signoff sim ... function --corner slow_cold --at vdd=3.6` on dd92bb6's deck). The crossing runs hold the case for every whole-circuit transient.
+
+**Function sequence cut.** The sequence of 47 clocked periods (25.5 us) switched each cell once, on in the 1.0 mA range and off in the 200 uA range, and clocked the codes through both 2.5 us RANGE waits. A first cut with four codes in each range (0, 83, 165, 255) and the clock stopped with code 255 held for 2 us after each RANGE edge ran 11 clocked periods in 11.5 us: 2816 time points and 637 s at tt, with 993.23 and 198.64 uA, 0 codes missed and recoveries of 0.702 and 1.201 us, as the 25.5 us deck gave. The clock edges alone cost about 32 time points each and a code change about 140, so every clocked period costs about 250 points. Fix: one code between 0 and 255 in each range (83 and 166), chosen so that any one cell stuck on or off, and any two binary cells swapped, moves a judged code by at least 0.64 LSB (the function script's tests plant each case), the first edge at 2.5 us once the bias has settled, and the last period closed by the end of the record instead of a clock edge: 8 periods in 10.5 us, 2371 points and 383 s at tt with the same full scales and recoveries of 0.702 and 1.201 us (signoff sim function at tt, with other simulations sharing the machine).
+
+**Function deck with a looser truncation tolerance.** With `.option trtol=20` the 8-period deck took 1801 points and 340 s at tt, its settled codes within 0.0001 LSB of the default's and its recoveries 0.698 and 1.201 us. A scratch deck of the same generator (codes 0, 255, 0, 255, 0) ran to its end with it at slow_cold and 3.6 V. Taken for the function and crossing benches, which read only settled levels. The settle and glitch benches read waveforms and keep the default.
+
+**Function deck at reltol 1e-3.** A deck-level `.option reltol=1e-3` halved the function deck at tt (1521 points, 330 s) with settled codes within 0.0002 LSB of the 1e-4 run and recoveries of 0.691 and 1.202 us, but at slow_cold with AVDD at 3.6 V it stopped with "timestep too small" at iref at 0.63 us, on the supply ramp. Not taken: the deck stays at the 1e-4 of every other bench.
+
+**Gmin stepping tuned.** The whole core's first operating point took 793 Newton iterations at tt with the default gmin factor of 10, and 352 to 676 with factors from 1.5 to 1000, but at slow_cold and fast_hot (two points each, code 255 in both ranges) a factor of 3 took 682 and 1169 iterations against 1485 and 772, and a factor of 2 1565 and 962. The count follows no trend, so no factor was taken. A `.dc` sweep of RANGE over 13 points still gmin stepped where the range switch's latch flipped (1100 to 1400 iterations for the sweep). Classic stepping (gminsteps=5) took 2168 iterations.
+
+**Cell and replica currents read inside the blocks.** The linearity and model decks read each cell current as the drain current of the OUTN switch inside its driver, and the replica current from four devices inside the reference. Once either block is drawn, its extracted netlist is flat with renumbered devices, and those reads would stop ngspice. Fix: a generator (`alodac_meas/probed.py`) writes alodac_core with a 0 V source in series with every driver's CELL port and one between VBP and the reference's IB1 port, with every instance, name and order kept for the same mismatch draw. At tt and slow_cold every linearity and model figure stayed within 1.2e-6 LSB. At fast_hot the current into a driver's CELL port is 0.31 to 0.42 nA below its OUTN switch current, so DNL moved by up to 1.6e-3 LSB and the model's INL difference fell from 3.5e-4 to 1.9e-4 LSB (1.0 mA range) and from 1.6e-3 to 3.6e-5 LSB (200 uA range). The new cell currents miss the whole-circuit codes 127, 128 and 255 by less than the old ones did (signoff sim linearity and model, two samples at each corner, before and after).
+
+**Six whole-code checks a linearity run.** Each run solved codes 127, 128 and 255 in both ranges as the whole core, 8 operating points a run with the cells. Fix: one check, code 255 in the 1.0 mA range, which steers every cell through its other switch, so 3 operating points a run: 52 to 88 s of ngspice a run against 138 to 189 s. The 200 uA range has no whole-code check now and prints no sum error. The model bench's whole-core deck went from 4 operating points to the same 3.
+
+**Step ceiling and step guides.** The settle bench's 2 ns print step was also ngspice's step ceiling (4401 time points at tt). A 20 or 50 ns ceiling alone read the 1.0 mA rise 2.3 ns short of a 1 ns ceiling, and trtol=1 with a 50 ns ceiling 0.7 ns short. Fix: a 50 ns ceiling with a PWL source whose corners every 1 to 20 ns after each code edge are breakpoints, which ngspice lands on and cuts its step after: 1484 points and the four settling times within 0.16 ns of the 1 ns ceiling. The glitch bench needs the same guide in every clock period, since a 50 ns ceiling alone read areas up to 5.5 pVs high. A guide whose repeat wrapped exactly at a clock edge stopped the glitch run on a timestep too small, so its period starts 100 ns before the edge. The supply and crossing benches read settled levels and take 50 and 100 ns ceilings with no guide.
+
+**Edges cost Newton iterations, not time points.** After the step ceilings were raised, the four benches above still took about two thirds of their former CPU time, not a third. The supply ramp and the bias start-up to 3 us cost about 1580 iterations in every run, and each level-shifter edge about 460, whether one driver or all 19 switch. Fix: the crossing bench toggles T7 and B0 together, 6 edges in place of 10 (136 s at tt against 259 s), and its script judges inputs that move within 2 ns of each other as one change.
+
+**The sign-off refused a nested temperature sweep.** The drift bench swept -40 and 125 C as the outer variable of one `.dc` a range, which goes on from its last point and needs fewer gmin steps than a new operating point at each temperature (989 against about 1790 iterations a range at tt, the same currents within 2e-7). The log then named only 27 C, and the sign-off stopped the slow_cold and fast_hot runs ("the deck ran at 27 C, not -40 C"). Fix: each nested sweep starts at the temperature its option names, -40 C in the 1.0 mA range and 125 C in the 200 uA range, and the script takes the rows in that order and refuses a run whose cold V(IREF) is not above its hot one.
+
 ## Logic and flow
 
 **Every check after the first unknown counted as failed.** The logic bench's first run counted 3038 failures in 3038 checks, each reported as "unknown" while T and B printed as known values. Icarus 13 keeps the first answer of `$isunknown` inside an automatic task, and the first check saw the register before reset. Fix: both benches find X and Z by comparison (`^{t, b} === 1'bx`, and each bit against 0 and 1), and a deliberate slip in each of the decoder's compare, its B path and its reset was caught by the benches afterwards (Icarus runs on scratch copies, not kept).
