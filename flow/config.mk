@@ -18,7 +18,8 @@ export LIB_FILES = $(TYP_LIB_FILES)
 export HOLD_SLACK_MARGIN = 0.05
 
 # FLOORPLAN
-export CORE_UTILIZATION = 30
+# At 30% the detailed router spent two minutes on its last two violations, at 25% seconds.
+export CORE_UTILIZATION = 25
 export PLACE_DENSITY = 0.6
 
 # CLOCK TREE
