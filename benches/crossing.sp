@@ -69,9 +69,7 @@ set wr_vecnames
 
 * OUTPUT, BIAS AND LEVEL-SHIFTER LATCHES
 save v(t7) v(b0) v(range) v(avdd) i(vmp) v(xdut.vcasr) v(xdut.vcasr0) v(xdut.xdrv7.shp) v(xdut.xdrv7.shn) v(xdut.xdrv15.shp) v(xdut.xdrv15.shn) v(xdut.xrange.shift) v(xdut.xrange.shiftb)
-* Every figure is read from a settled level, so the step ceiling can be 100 ns and the
-* truncation-error tolerance 20 times the estimate instead of 7.
-.option trtol=20
+* Every figure is read from a settled level, so the step ceiling can be 100 ns.
 tran 10n 7.92u 0 100n
 
 let iout = i(vmp)

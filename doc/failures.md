@@ -100,7 +100,7 @@ These entries record the attempts on the CI run's CPU time. Plain ngspice runs a
 
 **Function sequence cut.** The sequence of 47 clocked periods (25.5 us) switched each cell once, on in the 1.0 mA range and off in the 200 uA range, and clocked the codes through both 2.5 us RANGE waits. A first cut with four codes in each range (0, 83, 165, 255) and the clock stopped with code 255 held for 2 us after each RANGE edge ran 11 clocked periods in 11.5 us: 2816 time points and 637 s at tt, with 993.23 and 198.64 uA, 0 codes missed and recoveries of 0.702 and 1.201 us, as the 25.5 us deck gave. The clock edges alone cost about 32 time points each and a code change about 140, so every clocked period costs about 250 points. Fix: one code between 0 and 255 in each range (83 and 166), chosen so that any one cell stuck on or off, and any two binary cells swapped, moves a judged code by at least 0.64 LSB (the function script's tests plant each case), the first edge at 2.5 us once the bias has settled, and the last period closed by the end of the record instead of a clock edge: 8 periods in 10.5 us, 2371 points and 383 s at tt with the same full scales and recoveries of 0.702 and 1.201 us (signoff sim function at tt, with other simulations sharing the machine).
 
-**Function deck with a looser truncation tolerance.** With `.option trtol=20` the 8-period deck took 1801 points and 340 s at tt, its settled codes within 0.0001 LSB of the default's and its recoveries 0.698 and 1.201 us. A scratch deck of the same generator (codes 0, 255, 0, 255, 0) ran to its end with it at slow_cold and 3.6 V. Taken for the function and crossing benches, which read only settled levels. The settle and glitch benches read waveforms and keep the default.
+**Function deck with a looser truncation tolerance.** With `.option trtol=20` the 8-period deck took 1801 points and 340 s at tt, its settled codes within 0.0001 LSB of the default's and its recoveries 0.698 and 1.201 us, and a scratch deck of the same generator ran to its end with it at slow_cold and 3.6 V. In the crossing runs on commit 4bff193, though, three of the eight function runs stopped with "timestep too small": fast_hot at -40 C with DVDD 1.32 V at 6.5 us (iref) and with DVDD 1.08 V at 0.44 us on the supply ramp (iref), and slow_cold at 3.6 V with DVDD 1.32 V at 6.0 us (rst_n), each within a nanosecond of an input edge or on the ramp. Not taken: the function and crossing decks keep the default tolerance, and those crossing runs were made again on the final decks.
 
 **Function deck at reltol 1e-3.** A deck-level `.option reltol=1e-3` halved the function deck at tt (1521 points, 330 s) with settled codes within 0.0002 LSB of the 1e-4 run and recoveries of 0.691 and 1.202 us, but at slow_cold with AVDD at 3.6 V it stopped with "timestep too small" at iref at 0.63 us, on the supply ramp. Not taken: the deck stays at the 1e-4 of every other bench.
 
