@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from . import probed
-from .linearity import CELLS, CHECK_CODES, CODES, built_codes, endpoint_linearity, worst
+from .linearity import CELLS, CODES, built_codes, endpoint_linearity, worst
 from .wrdata import MeasurementError, emit, main_wrapper, read
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -175,12 +175,11 @@ def parse_model(text):
 # TRANSISTORS
 
 def transistor_codes(folder):
-    """IOUTP of every code of the whole core per range, built from its cells as the linearity bench does."""
-    codes = {}
-    for tag in RANGES:
-        checks = {code: os.path.join(folder, f"model_core_{tag}_{code}.txt") for code in CHECK_CODES[tag]}
-        codes[tag], _ = built_codes(os.path.join(folder, f"model_core_{tag}.txt"), checks, tag)
-    return codes
+    """IOUTP of every code of the whole core per range, built from its cells as the linearity bench does.
+
+    The deck solves no whole-circuit code: the linearity bench checks the sum on the same netlist.
+    """
+    return {tag: built_codes(os.path.join(folder, f"model_core_{tag}.txt"), {}, tag)[0] for tag in RANGES}
 
 
 # SAME SAMPLE

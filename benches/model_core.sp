@@ -1,4 +1,4 @@
-Alodac model comparison: the 19 cell currents of the whole core in both ranges, with a whole-circuit code that checks their sum
+Alodac model comparison: the 19 cell currents of the whole core in both ranges
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/circuits/alodac_array_mesh.sp
@@ -76,7 +76,9 @@ set wr_singlescale
 set wr_vecnames
 
 * 1.0 MA RANGE
-* cells at code 0, and code 255 solved whole to check their sum
+* Cells at code 0 only. The linearity bench solves the same netlist, corners and samples and
+* checks the sum of the cells against code 255 solved whole, so this deck takes the fewest
+* operating points that give the cells of both ranges.
 op
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
   let cell{$k} = i(v.xdut.vcell{$k})
@@ -90,17 +92,7 @@ let voutn = v(ioutn)
 wrdata model_core_hi.txt cell0 cell1 cell2 cell3 cell4 cell5 cell6 cell7 cell8 cell9 cell10 cell11 cell12 cell13 cell14 cell15 cell16 cell17 cell18 ip
 wrdata model_bias_core_hi.txt replica vbp vcellfirst vcelllast voutn
 
-alter vcode dc=255
-op
-let ip = i(vmp)
-let vcellfirst = v(xdut.cell0)
-let vcelllast = v(xdut.cell15)
-let voutp = v(ioutp)
-wrdata model_core_hi_255.txt ip vcellfirst vcelllast voutp
-
 * 200 UA RANGE
-* cells only, since the check of the sum runs in the 1.0 mA range
-alter vcode dc=0
 alter vrange dc=0
 op
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18

@@ -130,30 +130,23 @@ def test_garbled_model_log_fails():
 
 # TRANSISTOR CODES
 
-def write_core(folder, cells_hi, full_hi, cells_lo):
+def write_core(folder, cells_hi, cells_lo):
     for tag, cells in (("hi", cells_hi), ("lo", cells_lo)):
         write_table(folder / f"model_core_{tag}.txt", ["avdd"] + NAMES + ["ip"], [[3.3]] + [[c] for c in cells] + [[1e-10]])
-    write_table(folder / "model_core_hi_255.txt", ["avdd", "ip"], [[3.3], [full_hi]])
 
 
 def test_transistor_codes_from_cells(tmp_path):
-    write_core(tmp_path, WEIGHTS * LSB, 255 * LSB + 1e-10, WEIGHTS * LSB / 5)
+    write_core(tmp_path, WEIGHTS * LSB, WEIGHTS * LSB / 5)
     codes = model.transistor_codes(tmp_path)
     assert codes["hi"][128] == pytest.approx(128 * LSB + 1e-10)
     assert codes["lo"][255] == pytest.approx(51 * LSB + 1e-10)
 
 
-@pytest.mark.parametrize("full", [255.12 * LSB, 254.88 * LSB])
-def test_transistor_codes_refuse_a_wrong_sum(tmp_path, full):
-    write_core(tmp_path, WEIGHTS * LSB, full, WEIGHTS * LSB / 5)
-    with pytest.raises(MeasurementError, match="sum of its cells"):
-        model.transistor_codes(tmp_path)
-
-
-def test_transistor_codes_missing_check_fails(tmp_path):
-    write_core(tmp_path, WEIGHTS * LSB, 255 * LSB, WEIGHTS * LSB / 5)
-    (tmp_path / "model_core_hi_255.txt").unlink()
-    with pytest.raises(MeasurementError, match="no such file"):
+def test_transistor_codes_refuse_a_cell_that_is_not_positive(tmp_path):
+    cells = WEIGHTS * LSB
+    cells[4] = 0.0
+    write_core(tmp_path, cells, WEIGHTS * LSB / 5)
+    with pytest.raises(MeasurementError, match="not positive"):
         model.transistor_codes(tmp_path)
 
 
