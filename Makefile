@@ -86,14 +86,14 @@ sim: $(VENV) decoder generated
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # CROSSINGS AND SWEEPS
-# Outside CI: each block's shortest bench once at every crossing of process,
-# temperature and supply that the ranges allow, two runs at a time.
-crossings: | $(VENV)
-	$(PYTHON) scripts/crossings.py --log build/crossings --note doc/crossings.md
+# Outside CI: every transient of the whole circuit and each block's shortest bench once
+# at every crossing of process, temperature and supply that the ranges allow.
+JOBS ?= 4
+crossings: decoder | $(VENV)
+	$(PYTHON) scripts/crossings.py --jobs $(JOBS) --log build/crossings --note doc/crossings.md
 
 # MODEL YIELD
 # Outside CI: 200 mismatch samples of the block at each corner through the model.
-JOBS ?= 4
 yield: $(LAYOUT) | $(VENV)
 	$(PYTHON) scripts/model_yield.py --jobs $(JOBS) --note doc/yield.md
 
