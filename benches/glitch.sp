@@ -50,11 +50,15 @@ rd7 d7s d7 1k
 * breakpoint, after which ngspice cuts its step, and these corners repeat in every clock
 * period from 5 to 210 ns after the rising edge, closer together while the output moves.
 * With them the first six code changes read within 0.25 pVs of a 1 ns ceiling, where the
-* 5 ns ceiling was up to 1.2 pVs off (scratch decks at tt). The period of the guide starts
-* 100 ns before the edge, because a repeat that wrapped at the clock edge stopped the run on
-* a timestep too small. The node drives nothing.
-vguide guide 0 pwl(0 0 105n 1 107n 0 109n 1 112n 0 115n 1 118n 0 122n 1 127n 0 132n 1 138n 0 145n 1 153n 0 163n 1 174n 0 186n 1 200n 0
-+ 216n 1 235n 0 255n 1 280n 0 310n 1 500n 0 r=0 td=2400n)
+* 5 ns ceiling was up to 1.2 pVs off (scratch decks at tt). Corners 0.1 ns apart through both
+* clock edges, the falling one with the data, keep the steps short while the register switches,
+* since longer ones there stopped the run with a timestep too small at some crossings. The
+* period of the guide starts 100 ns before the rising edge, because a repeat that wrapped at
+* the clock edge stopped the run the same way. The node drives nothing.
+vguide guide 0 pwl(0 0 95n 1 100n 0 100.1n 1 100.2n 0 100.3n 1 100.4n 0 100.5n 1 100.6n 0 100.7n 1 100.8n 0 100.9n 1 101n 0 101.2n 1 101.5n 0
++ 102n 1 103n 0 105n 1 107n 0 109n 1 112n 0 115n 1 118n 0 122n 1 127n 0 132n 1 138n 0 145n 1 153n 0
++ 163n 1 174n 0 186n 1 200n 0 216n 1 235n 0 255n 1 280n 0 310n 1 345n 0 350n 1 350.1n 0 350.2n 1 350.3n 0
++ 350.4n 1 350.5n 0 350.6n 1 350.7n 0 350.8n 1 350.9n 0 351n 1 351.2n 0 351.5n 1 352n 0 353n 1 500n 0 r=0 td=1900n)
 rguide guide 0 1meg
 
 * DUT AND LOADS
@@ -71,7 +75,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(loadp) v(xdut.xcore.cell15) v(xdut.xcore.xdrv0.gp) v(xdut.xcore.xdrv0.gn) v(xdut.xcore.xdrv7.gp) v(xdut.xcore.xdrv7.gn) v(xdut.xcore.xdrv14.gp) v(xdut.xcore.xdrv14.gn) v(xdut.xcore.xdrv15.gp) v(xdut.xcore.xdrv15.gn) v(xdut.xcore.xdrv16.gp) v(xdut.xcore.xdrv16.gn) v(xdut.xcore.xdrv17.gp) v(xdut.xcore.xdrv17.gn) v(xdut.xcore.xdrv18.gp) v(xdut.xcore.xdrv18.gn)
-tran 0.5n 9.3u 0 50n
+tran 0.5n 9.3u 0 20n
 let cell15 = v(xdut.xcore.cell15)
 let gp0 = v(xdut.xcore.xdrv0.gp)
 let gn0 = v(xdut.xcore.xdrv0.gn)

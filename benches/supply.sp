@@ -41,6 +41,16 @@ rd6 d6s d6 1k
 vd7 d7s 0 pwl(0 0 2.25u 0 2.251u {dvdd})
 rd7 d7s d7 1k
 
+* STEP GUIDE
+* Each PWL corner is a breakpoint, after which ngspice cuts its step. Corners 0.1 ns apart
+* through both clock edges of every period, the falling one with the data, keep the steps
+* short while the register switches, since longer ones there stopped the whole-circuit decks
+* with a timestep too small at some crossings. The node drives nothing.
+vguide guide 0 pwl(0 0 95n 1 100n 0 100.1n 1 100.2n 0 100.3n 1 100.4n 0 100.5n 1 100.6n 0 100.7n 1 100.8n 0 100.9n 1 101n 0 101.2n 1 101.5n 0
++ 102n 1 103n 0 345n 1 350n 0 350.1n 1 350.2n 0 350.3n 1 350.4n 0 350.5n 1 350.6n 0 350.7n 1 350.8n 0 350.9n 1 351n 0
++ 351.2n 1 351.5n 0 352n 1 353n 0 500n 0 r=0 td=1900n)
+rguide guide 0 1meg
+
 * DUT AND LOADS
 xdut avdd dvdd 0 iref range d0 d1 d2 d3 d4 d5 d6 d7 clk rst_n ioutp ioutn alodac
 vmp ioutp loadp 0
@@ -53,7 +63,7 @@ cln loadn 0 10p
 .control
 set num_threads=1
 save i(vavdd) i(vdvdd) i(vmp) i(vmn)
-tran 2n 4u 0 50n
+tran 2n 4u 0 20n
 * two clock periods, from 0.5 us after the code was taken
 meas tran iavdd avg i(vavdd) from=3u to=4u
 meas tran idvdd avg i(vdvdd) from=3u to=4u

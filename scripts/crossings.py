@@ -72,8 +72,9 @@ def command(run, log):
     return words
 
 
-def simulate(run, log):
+def simulate(run, log, commit):
     words = command(run, log)
+    (log / f"{run['tag']}.commit").write_text(commit + "\n")
     with open(log / f"{run['tag']}.log", "w") as output:
         output.write(" ".join(words) + "\n")
         output.flush()
@@ -91,7 +92,9 @@ def collect(run, log):
     logged = log / f"{run['tag']}.log"
     text = logged.read_text().splitlines() if logged.is_file() else []
     figures = next((line for line in text[1:] if line.startswith(run["bench"] + " ")), None)
-    return {**run, "code": code, "rows": rows, "figures": figures, "words": words}
+    started = log / f"{run['tag']}.commit"
+    commit = started.read_text().strip() if started.is_file() else None
+    return {**run, "code": code, "rows": rows, "figures": figures, "words": words, "commit": commit}
 
 
 def held_corners():
@@ -105,6 +108,11 @@ def held_corners():
     return result
 
 
+def status(row):
+    """The last cell of a table row: met, missed or not measured, and how."""
+    return row.strip().strip("|").split("|")[-1].strip()
+
+
 def note(results, commit):
     lines = [
         "# Crossing runs",
@@ -112,8 +120,9 @@ def note(results, commit):
         "Every transient of the whole circuit and each block's shortest bench were run once at the crossings "
         "of process, temperature and supply that the specification's ranges allow, outside CI. A run that "
         "stops before its end prints no figures and is listed as a failure. The crossing bench sets AVDD to 6.6 V "
-        f"less the corner's supply, so its runs ask for the crossed value. Run by `make crossings` at commit "
-        f"{commit}. The array is its extracted netlist in every run. The sign-off calls a figure "
+        f"less the corner's supply, so its runs ask for the crossed value. Run by `make crossings`, last at commit "
+        f"{commit}, and each run names the commit it started from. The array is its extracted netlist in every run. "
+        "The sign-off calls a figure "
         "'on the schematic' because the reference, bias, range switch and drivers are not drawn.",
         "",
         "| Bench | What it runs |",
@@ -126,13 +135,13 @@ def note(results, commit):
               "analog core are the output bus wires (6 Ohm and 60 fF to each pin), the drivers' MIM feedthrough "
               "capacitors and the array's supply mesh (the kit's Rparasitic), whose drop the ratio runs below print "
               "as mesh_drop_mv against its 0.1 mV row."]
-    lines += ["", "## Runs", "", "| Crossing | AVDD (V) | DVDD (V) | Bench | Command | Exit |",
-              "|---|---|---|---|---|---|"]
+    lines += ["", "## Runs", "", "| Crossing | AVDD (V) | DVDD (V) | Bench | Command | Commit | Exit |",
+              "|---|---|---|---|---|---|---|"]
     for result in results:
         words = " ".join(word for word in result["words"] if not word.startswith("build/") and word != "--out")
         code = "not recorded" if result["code"] is None else result["code"]
         lines.append(f"| {result['crossing']} | {result['avdd']:g} | {result['dvdd']:g} | {result['bench']} | "
-                     f"`{words}` | {code} |")
+                     f"`{words}` | {result.get('commit') or 'not recorded'} | {code} |")
 
     lines += ["", "## Figures", ""]
     for result in results:
@@ -144,14 +153,19 @@ def note(results, commit):
         lines += result["rows"]
 
     lines += ["", "## Failures", ""]
-    failed = [(result, row) for result in results for row in result["rows"] if "missed" in row]
+    failed = [(result, row) for result in results for row in result["rows"] if not status(row).startswith("met")]
     broken = [result for result in results if not result["rows"] or result["figures"] is None]
     fewer = held_corners()
     for result, row in failed:
         cells = [cell.strip() for cell in row.strip("|").split("|")]
-        line = f"- {cells[0]}: {cells[2]} {cells[3]} against {cells[1]}, at {cells[4]}."
-        if cells[0] in fewer and result["corner"] not in fewer[cells[0]]:
-            line += f" The row holds at {', '.join(fewer[cells[0]])} only, so this miss does not bind."
+        if status(row).startswith("not measured"):
+            line = f"- {cells[0]}: not measured in {result['tag']}, whose run stopped before its end."
+        else:
+            line = f"- {cells[0]}: {cells[2]} {cells[3]} against {cells[1]}, at {cells[4]}."
+            if "(stretch)" in status(row):
+                line += " A stretch goal, which gates nothing."
+            elif cells[0] in fewer and result["corner"] not in fewer[cells[0]]:
+                line += f" The row holds at {', '.join(fewer[cells[0]])} only, so this miss does not bind."
         lines.append(line)
     for result in broken:
         lines.append(f"- {result['tag']}: the run printed no figures or rows (exit {result['code']}).")
@@ -174,7 +188,6 @@ def main():
     chosen = [run for run in runs() if not options.only or run["bench"] in options.only.split(",")]
     if options.no_run:
         commit = (log / "commit.txt").read_text().strip()
-        results = [collect(run, log) for run in chosen]
     else:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
                                 check=True).stdout.strip()
@@ -185,9 +198,10 @@ def main():
         # longest benches first, so that the slots finish together
         order = sorted(range(len(chosen)), key=lambda number: list(BENCHES).index(chosen[number]["bench"]))
         with ThreadPoolExecutor(max_workers=options.jobs) as pool:
-            done = dict(zip(order, pool.map(lambda number: simulate(chosen[number], log), order)))
-        results = [done[number] for number in range(len(chosen))]
+            list(pool.map(lambda number: simulate(chosen[number], log, commit), order))
 
+    # the note covers every run logged, runs of earlier invocations with their own commits
+    results = [collect(run, log) for run in runs()]
     text, failed = note(results, commit)
     Path(options.note).write_text(text)
     print(text)

@@ -6,15 +6,32 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from alodac_meas.sequence import CLOCK_PERIOD_S, function_sequence, schedule  # noqa: E402
 
 EDGE_S = 1e-9
-LEAD_S = 5e-9    # a corner this far ahead of every edge, so that no long step lands on an edge
+LEAD_S = 5e-9                           # a corner this far ahead of every edge
+EDGE_CORNERS = 10                       # the edge drawn in 0.1 ns pieces
+AFTER_S = [1.2e-9, 1.5e-9, 2e-9, 3e-9]  # and corners while the register answers
 
 
 def level(value):
     return "{dvdd}" if value else "0"
 
 
+def fraction(share):
+    """A level part way along an edge, as a PWL value."""
+    if share <= 0:
+        return "0"
+    if share >= 1:
+        return "{dvdd}"
+    return f"{{{share:.1f}*dvdd}}"
+
+
 def pwl(changes, start=0):
-    """PWL points of a logic level from its (time, level) changes, each a 1 ns edge."""
+    """PWL points of a logic level from its (time, level) changes, each a 1 ns edge.
+
+    Every PWL corner is a breakpoint, which ngspice lands on and cuts its step after. A 20 ns
+    step landing on an edge, and steps of 0.4 ns through one while the register switched, both
+    stopped the deck with a timestep too small at some crossings, so each edge is approached
+    through a corner 5 ns ahead, drawn in 0.1 ns pieces and followed by corners for 3 ns.
+    """
     # a level that starts high rises with the supply ramp
     points = [(0.0, "0"), (1e-6, "{dvdd}")] if start else [(0.0, "0")]
     current = start
@@ -22,8 +39,10 @@ def pwl(changes, start=0):
         if value != current:
             if when - LEAD_S > points[-1][0]:
                 points.append((when - LEAD_S, level(current)))
-            points.append((when, level(current)))
-            points.append((when + EDGE_S, level(value)))
+            for piece in range(EDGE_CORNERS + 1):
+                share = piece / EDGE_CORNERS
+                points.append((when + share * EDGE_S, fraction(share if value else 1 - share)))
+            points += [(when + after, level(value)) for after in AFTER_S]
             current = value
     return " ".join(f"{when * 1e9:.3f}n {value}" for when, value in points)
 

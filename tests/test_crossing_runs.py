@@ -37,3 +37,30 @@ def test_missing_runs_are_listed_as_failures(tmp_path):
     text, failed = crossings.note(results, "0000000")
     assert failed
     assert "the run printed no figures or rows (exit None)" in text
+
+
+def test_rows_not_measured_are_listed_as_failures(tmp_path):
+    run = crossings.runs()[0]
+    folder = tmp_path / run["tag"] / "spec"
+    folder.mkdir(parents=True)
+    (folder / "table.md").write_text(
+        "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+        "| full scale | at least 980 |  | uA |  |  |  | not measured |\n")
+    (tmp_path / f"{run['tag']}.log").write_text(
+        "signoff sim ...\n" + f"{run['bench']} {run['corner']}: ngspice: Timestep too small\n")
+    (tmp_path / f"{run['tag']}.exit").write_text("1\n")
+    text, failed = crossings.note([crossings.collect(run, tmp_path)], "0000000")
+    assert failed
+    assert f"not measured in {run['tag']}, whose run stopped before its end" in text
+
+
+def test_stretch_misses_are_named_as_such(tmp_path):
+    run = crossings.runs()[0]
+    folder = tmp_path / run["tag"] / "spec"
+    folder.mkdir(parents=True)
+    (folder / "table.md").write_text(
+        "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+        "| stretch goal: area | at most 5 | 23 | pVs | tt | 23 | 23 | missed on the schematic (stretch) |\n")
+    (tmp_path / f"{run['tag']}.log").write_text("signoff sim ...\n" + f"{run['bench']} {run['corner']}: area=23\n")
+    text, _ = crossings.note([crossings.collect(run, tmp_path)], "0000000")
+    assert "A stretch goal, which gates nothing." in text
