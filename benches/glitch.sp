@@ -75,7 +75,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(loadp) v(xdut.xcore.cell15) v(xdut.xcore.xdrv0.gp) v(xdut.xcore.xdrv0.gn) v(xdut.xcore.xdrv7.gp) v(xdut.xcore.xdrv7.gn) v(xdut.xcore.xdrv14.gp) v(xdut.xcore.xdrv14.gn) v(xdut.xcore.xdrv15.gp) v(xdut.xcore.xdrv15.gn) v(xdut.xcore.xdrv16.gp) v(xdut.xcore.xdrv16.gn) v(xdut.xcore.xdrv17.gp) v(xdut.xcore.xdrv17.gn) v(xdut.xcore.xdrv18.gp) v(xdut.xcore.xdrv18.gn)
-tran 0.5n 9.3u 0 20n
+* The 5 ns print step sets the first time step as in the function deck, whose supply ramp
+* runs to its end at every crossing. With a 0.5 or 2 ns print step the ramp stopped with a
+* timestep too small at slow_cold with AVDD at 3.6 V.
+tran 5n 9.3u 0 20n
 let cell15 = v(xdut.xcore.cell15)
 let gp0 = v(xdut.xcore.xdrv0.gp)
 let gn0 = v(xdut.xcore.xdrv0.gn)

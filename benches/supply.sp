@@ -63,7 +63,10 @@ cln loadn 0 10p
 .control
 set num_threads=1
 save i(vavdd) i(vdvdd) i(vmp) i(vmn)
-tran 2n 4u 0 20n
+* The 5 ns print step sets the first time step as in the function deck, whose supply ramp
+* runs to its end at every crossing. With a 0.5 or 2 ns print step the ramp stopped with a
+* timestep too small at slow_cold with AVDD at 3.6 V.
+tran 5n 4u 0 20n
 * two clock periods, from 0.5 us after the code was taken
 meas tran iavdd avg i(vavdd) from=3u to=4u
 meas tran idvdd avg i(vdvdd) from=3u to=4u

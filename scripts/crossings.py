@@ -179,13 +179,13 @@ def main():
     parser.add_argument("--log", default="build/crossings")
     parser.add_argument("--note", default="doc/crossings.md")
     parser.add_argument("--jobs", type=int, default=2)
-    parser.add_argument("--only", help="run only the benches named, with commas between them")
+    parser.add_argument("--only", help="run only the benches or runs (tags) named, with commas between them")
     parser.add_argument("--no-run", action="store_true", help="write the note from the runs already logged")
     options = parser.parse_args()
 
     log = Path(options.log)
     log.mkdir(parents=True, exist_ok=True)
-    chosen = [run for run in runs() if not options.only or run["bench"] in options.only.split(",")]
+    chosen = [run for run in runs() if not options.only or {run["bench"], run["tag"]} & set(options.only.split(","))]
     if options.no_run:
         commit = (log / "commit.txt").read_text().strip()
     else:

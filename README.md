@@ -32,7 +32,7 @@ Each analog block is one hand-written SPICE subcircuit under `circuits/` on sg13
 | alodac_range | AVDD DVDD VSS RANGE VCASR0 VCASR | Level-shifts RANGE. High passes VCASR0 to VCASR, low opens the pass gate and then pulls VCASR to AVDD. |
 | alodac_decoder | CLK RST_N D[7:0] T[14:0] B[3:0] | T[k] = (D[7:4] > k), B = D[3:0], registered on the rising CLK edge, cleared by RST_N. |
 
-`alodac_core` joins the analog blocks (driver inputs T and B as pins) and `alodac` adds the decoder. Both top levels are included by the benches and are not listed cells.
+`alodac_core` joins the analog blocks (driver inputs T and B as pins) and `alodac` adds the decoder. Both top levels are included by the benches and are not listed cells. No bench reads a device inside a block, since a drawn block's extracted netlist renumbers its devices. The linearity and model benches take their cell and replica currents from `alodac_core_probed`, which `alodac_meas/probed.py` writes from `circuits/alodac_core.sp` at build time (`make generated`) with a 0 V source in series with every driver's CELL port and one into the reference's IB1 port, every instance, name and order kept.
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -143,9 +143,9 @@ The model bench (`alodac_meas/model.py`, a command bench) makes that file and ch
 
 - `benches/model_switch.sp`: one driver carrying a unary cell's current, with its output at 0 V and at full scale into 1.8 kOhm, gives the cell-node voltage at both ends of each range.
 - `benches/model_cells.sp`: the reference, bias, range switch, mesh and array, with every cell node held at those two voltages in turn, gives I_k at 0 V out and λ_k as the slope against the output voltage through the switch.
-- `benches/model_core.sp`: the whole analog core with its 19 drivers and the 1.8 kOhm, 10 pF loads, read as the linearity bench reads it (cell currents at code 0, code 255 solved whole as a check of their sum).
+- `benches/model_core.sp`: the whole analog core with its 19 drivers and the 1.8 kOhm, 10 pF loads, read as the linearity bench reads it, from a 0 V source in series with each driver's CELL port at code 0 in each range. It solves no whole-circuit code of its own: the linearity bench runs the same netlist at the same corners and samples and checks the sum of the cells against code 255 solved whole.
 
-The model runs in Icarus over the 256 codes of both ranges (`benches/model_tb.sv`, output voltages solved against 1.8 kOhm), and the bench prints the largest code-by-code difference of endpoint INL between model and transistors in each range. The block deck and the whole core instantiate the biasing blocks and the array as xdut in the order of `alodac_core`, because the kit draws mismatch in expansion order. A run whose replica currents differ by more than 20 ppm, or whose VBP differs by more than 20 uV, between the two decks is refused.
+The model runs in Icarus over the 256 codes of both ranges (`benches/model_tb.sv`, output voltages solved against 1.8 kOhm), and the bench prints the largest code-by-code difference of endpoint INL between model and transistors in each range. The block deck and the whole core instantiate the biasing blocks and the array as xdut in the order of `alodac_core`, because the kit draws mismatch in expansion order. A run whose replica currents differ by more than 20 ppm, or whose VBP differs by more than 20 uV, between the two decks is refused. Both decks read the replica current from a 0 V source into the reference's IB1 port.
 
 The planted fault `tests/faults/switch_on_neighbour_cell.patch` feeds the switch pair of T5 from the cell node of T4. The block characterisation can't see it, and the row model_one_sample catches it (10.6 LSB against 0.2 LSB, `signoff sim` of the model bench at tt on patched copies of commits 99dc0c1 and 1f5f97e).
 

@@ -98,6 +98,8 @@ These entries record the attempts on the CI run's CPU time. Plain ngspice runs a
 
 **Function deck stopped at a clock edge with AVDD at 3.6 V.** At slow_cold with AVDD at 3.6 V (and at tt with 3.6 V in the release review's runs) the function deck stopped with "timestep too small" at a clock edge, first at rst_n and, once rst_n and clk carried 50 fF each, at iref. A 4.5 us scratch deck of the same generator (codes 0, 255, 0, 255, 0 in the 1.0 mA range, plain ngspice, one thread) reproduced it at the first full-scale rise at 2.5 us, with the step cut to 2.5e-20 s while every earlier point had converged. More Newton iterations a point (itl4=40) changed nothing. A 5 ns or 10 ns step ceiling ran the deck to its end (1937 and 1636 time points against 1453 for the 20 ns ceiling at tt), and so did the 20 ns ceiling with one PWL corner 5 ns or 1 ns ahead of every rising clock edge (1553 and 1561 points). Fix: the generator puts a corner 5 ns ahead of every edge of every logic input, so no long step lands on an edge. The whole new function deck then ran to its end at slow_cold with 3.6 V (`signoff sim ... function --corner slow_cold --at vdd=3.6` on dd92bb6's deck). The crossing runs hold the case for every whole-circuit transient.
 
+**Decks with the decoder stopped inside an input edge.** The crossing runs on commit 6c0404b ran the function deck (with its corner 5 ns ahead of every edge) to its end at seven crossings, but at fast_hot with -40 C it stopped at 6.5003 us, 0.3 ns into the clock edge that takes code 166, with the step cut to 2.5e-20 s and the trouble at iref. The glitch deck stopped the same way 0.3 ns into a falling clock edge at slow_cold with AVDD 3.6 V and DVDD 1.32 V, and the supply deck at slow_cold with 3.6 V on the supply ramp (0.59 us) and at 125 C at a clock edge. Only decks with the decoder stopped. Plain ngspice runs of the stopped function deck cut at 6.6 us stopped at the same 6.5003 us with a 5 ns step ceiling, with gmin 1e-11, with abstol 1e-10 and vntol 1e-5, with itl4 200, and with the Sparse solver in place of KLU, and a dump of every node at the last accepted points showed nothing out of place. Trapezoidal integration ran it through, but stopped the function deck at another crossing (slow_cold, 3.6 V, DVDD 1.32 V, 6.0003 us). Corners 0.1 ns apart through that one clock edge ran it through (and 0.05 ns apart too). Fix: every logic edge of the function deck is drawn in 0.1 ns pieces followed by corners at 1.2, 1.5, 2 and 3 ns, and the glitch and supply decks get the same corners from a repeating guide, with a 20 ns step ceiling in place of 50 ns through their supply ramp. All three stopped runs then ran to their end, and so did the function deck at slow_cold with 3.6 V and DVDD 1.32 V. It costs the function deck 3233 time points at tt against 2371 (461 s against 383 s with other runs sharing the machine), with the same full scales and code errors and recoveries within 0.01 ns.
+
 **Function sequence cut.** The sequence of 47 clocked periods (25.5 us) switched each cell once, on in the 1.0 mA range and off in the 200 uA range, and clocked the codes through both 2.5 us RANGE waits. A first cut with four codes in each range (0, 83, 165, 255) and the clock stopped with code 255 held for 2 us after each RANGE edge ran 11 clocked periods in 11.5 us: 2816 time points and 637 s at tt, with 993.23 and 198.64 uA, 0 codes missed and recoveries of 0.702 and 1.201 us, as the 25.5 us deck gave. The clock edges alone cost about 32 time points each and a code change about 140, so every clocked period costs about 250 points. Fix: one code between 0 and 255 in each range (83 and 166), chosen so that any one cell stuck on or off, and any two binary cells swapped, moves a judged code by at least 0.64 LSB (the function script's tests plant each case), the first edge at 2.5 us once the bias has settled, and the last period closed by the end of the record instead of a clock edge: 8 periods in 10.5 us, 2371 points and 383 s at tt with the same full scales and recoveries of 0.702 and 1.201 us (signoff sim function at tt, with other simulations sharing the machine).
 
 **Function deck with a looser truncation tolerance.** With `.option trtol=20` the 8-period deck took 1801 points and 340 s at tt, its settled codes within 0.0001 LSB of the default's and its recoveries 0.698 and 1.201 us, and a scratch deck of the same generator ran to its end with it at slow_cold and 3.6 V. In the crossing runs on commit 4bff193, though, three of the eight function runs stopped with "timestep too small": fast_hot at -40 C with DVDD 1.32 V at 6.5 us (iref) and with DVDD 1.08 V at 0.44 us on the supply ramp (iref), and slow_cold at 3.6 V with DVDD 1.32 V at 6.0 us (rst_n), each within a nanosecond of an input edge or on the ramp. Not taken: the function and crossing decks keep the default tolerance, and those crossing runs were made again on the final decks.
