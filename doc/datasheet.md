@@ -162,7 +162,7 @@ At 2 MS/s the clock period is 500 ns. The benches that drive the logic change D[
 | CLK | 500 ns period, high for 250 ns, 1 ns edges |
 | D[7:0] | changes on the falling CLK edge, so 250 ns setup and 250 ns hold |
 | RST_N | released 400 ns before the first rising CLK edge, after the supplies are up |
-| RANGE | changes mid-period, at least 2 us before codes are used (2.5 us in the function bench) |
+| RANGE | changes with code 255 held and the clock stopped, 2 us before the next code is taken (function bench) |
 | IOUTP, IOUTN | within ±0.5 LSB at most 250 ns after the driver inputs change |
 
 The supplies in every bench ramp from zero over 1 us, with IREF ramping beside them, and no power-up order between AVDD and DVDD was tested.
