@@ -135,54 +135,300 @@ A second review read the plan for the drawn array, the matched driver, the model
      - Each driver pulls its on gate down to its own NMOS diode (about 0.54 V at tt) instead of VSS, with switches of L 0.6 um, so both switches sit near saturation and the cell node stays put.
      - Glitch bench at tt: B0's cell node moves by 64 mV at 0 to 1, against about 540 mV before. The worst of the ten transitions is 254 to 255 at 50.4 pVs on the extracted array (34.8 pVs on the schematic array, commit c5cb23f), just over the 50 pVs stretch row, since the on level of about 0.54 V at tt leaves the switch on the high output short of saturation at 1.8 V out (row glitch_worst_stretch, at most 50 pVs, stretch).
 
-CPU ledger
-----------
+Findings from the release review and the plan beyond the specification
+-----------------------------------------------------------------------
 
-Plan figures are the plan's estimates. Measured figures are the wall time of each run in the clean-clone CI run of commit ffde7e9 on 2026-12-26 (from each run's files, one thread a run on 8 cores), whose total CPU time /usr/bin/time measured. The figures of the CI run of commit 3afa25f, before the model, the logic and flow, and the cuts below, are given in brackets.
+Findings DR-18 to DR-25 came from the clean-clone CI run of the specification's release and its waveforms (DR-18 to DR-20), and from a reading of the plan for the work beyond the specification (DR-21 to DR-25), in the Alodac design review of the plan. Every finding that needs a circuit change is open here, since the work recorded in this section changed benches, decks and the CPU ledger and left the circuits as they were. Unless a row says otherwise, its result comes from the clean-clone CI run of commit ff7e3f4 (``.ci/run`` with an empty HOME, /usr/bin/time) on 2026-12-26.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 16 12 38
+   :widths: 6 26 8 28 32
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - DR-18
+     - Settle at fast_hot, 0 to 255 in the 1.0 mA range: the fall settles with the load's own 18.5 ns, the rise slows to about 24 to 30 ns once IOUTP passes about 1.2 V, because the OUTP switches leave saturation and the unary cell nodes must follow the output.
+     - medium
+     - Open. The on level that tracks the switch's own \|V_T\| is the next change to the driver (Alodac architecture, Glitch and settling).
+     - Settle bench on its new 50 ns step ceiling and step guide: settle_hi 151.65 ns at fast_hot, settle_lo 117.34 ns at slow_cold, as before the cut. No row yet compares rise and fall.
+   * - DR-19
+     - Glitch bench at tt: at 127 to 128 and 15 to 16 four full-size binary switch pairs turn over against one unary pair, putting a 6.3 and 6.6 mV spike on a 7 mV step.
+     - medium, stretch
+     - Open. Binary switch pairs, last stages and cancellation scaled with the cell's weight come with the driver change above.
+     - Glitch bench at tt: 23.1 pVs at 127 to 128, worst 51.7 pVs at 254 to 255, skew 11.1 ps. Both stretch rows stay in the pending list (``glitch``).
+   * - DR-20
+     - The release CI run: the function bench, seventh in the configuration, ran alone on three of eight cores for its last 19 minutes.
+     - low
+     - Built. The configuration lists the benches longest first (function, settle, crossing, glitch, flow, then the rest), the function deck runs 10.5 us instead of 25.5 us, and no run is longer than 11.7 minutes (glitch at tt; the function runs took 8.0 to 8.5 minutes).
+     - This run: 22.9 minutes wall against 127.7 CPU-min, so 16.0 minutes if the eight cores were never idle.
+   * - DR-21
+     - Power-down with the reference's input cascode on the output cascodes' gate: IREF's only path to VSS is cut and the pin charges towards the source's compliance.
+     - high
+     - Open: power-down is not built. The plan gives the input cascode a gate of its own, pulled to AVDD while powered down (Alodac architecture, Power-down).
+     - None yet.
+   * - DR-22
+     - With the driver or the reference drawn, the linearity and model decks would read device currents inside a flat, renumbered extracted netlist and stop.
+     - high
+     - Built. No bench reads a device inside a block. ``alodac_meas/probed.py`` writes alodac_core_probed from alodac_core at build time, with a 0 V source in series with every driver's CELL port and one into the reference's IB1 port, every instance, name and order kept, and the linearity and model benches read those sources. The whole-core code 255 in the 1.0 mA range stays as the check of the sum.
+     - Every linearity and model row met in this run on the probed core (rows below). Figures moved by at most 1.6e-3 LSB from the device reads (failure notes, CI time). The case with the driver drawn has not been run, since the driver is not drawn yet.
+   * - DR-23
+     - At the release's unit costs, the third range, power-down and four drawn blocks add 60 to 120 CPU-min to a ledger already at 261.
+     - high
+     - Built for the ledger: the run is cut to 127.7 CPU-min (ledger below). Open for the modes: no clockless transient of the core with the code held has been timed yet, and each new row is to be priced before it is built.
+     - This run, and the ledger below.
+   * - DR-24
+     - Binary drivers scaled to 1/16 and 2/16 of the unary fall under the smallest MIM capacitor and pmosHV width.
+     - medium
+     - Open. Every switch pair and cancellation capacitor is still the unary size, so nothing is under the kit's minimum today. The check of each scaled size comes with the scaled drivers.
+     - None yet.
+   * - DR-25
+     - The drawn reference's own ratio row over 8 samples fails on mismatch alone, and the bench's 10 MOhm loss is outside its window.
+     - medium
+     - Open: the reference is not drawn (Alodac architecture, Drawn core).
+     - None yet.
+
+The later findings of the same review, DR-26 (the cell node, glitch and skew away from tt), DR-27 and DR-29 (the kick of a range change on the bias lines and its budget), DR-28 (the README's main command on a fresh clone), DR-30 (the drawn driver's own row on an ideal source) and DR-31 (the top's LVS), are open, each for the work that builds its part.
+
+CPU ledger
+----------
+
+Before is the wall time of each run in the clean-clone CI run of commit ffde7e9 on 2026-12-26, whose total /usr/bin/time measured (261 CPU-min, 44 minutes on 8 cores). After is the same for the clean-clone CI run of commit ff7e3f4 on 2026-12-26 (``.ci/run`` with an empty HOME under /usr/bin/time, nothing else running on the machine): 127.7 CPU-min (7599.7 s user and 60.1 s system) and 22.9 minutes wall on 8 cores, SIGNOFF PASS on both configurations. Each run is one ngspice thread, so a run's wall time, read from the first and last file times of its folder, stands for its CPU time. The plan figures are the plan's (Alodac architecture, CPU ledger). No row, corner, mismatch sample or fault was dropped.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 10 10 46
 
    * - Runs
      - Count
-     - Plan CPU-min
-     - Measured CPU-min
+     - Before CPU-min
+     - After CPU-min
+     - What changed
    * - linearity, both ranges a run
      - 3 corners x 8 samples
-     - about 45 extracted
-     - 67.9, 2.8 a run (92.4). Every whole-core operating point needs gmin stepping since the driver got its diode on level, and the bench now skips the direct Newton try, which never converges.
+     - 67.9
+     - 28.0
+     - Three whole-core operating points a run (cells at code 0 in each range, code 255 in the 1.0 mA range as the check of their sum) in place of eight, on the probed core of DR-22.
    * - function
      - 3
-     - about 36 extracted
-     - 78.6, 26.2 a corner (96.7). The deck now has a 20 ns step ceiling.
-   * - ratio, drift, settle, compliance (3 each), supply, glitch (1 each)
-     - 14
-     - about 40
-     - 56.7: ratio 5.8, drift 6.3, settle 22.1, compliance 4.7, supply 5.5, glitch 12.3 (71.1). The settle bench steps the 200 uA range 2.5 us after the RANGE edge instead of 4 us.
-   * - crossing on the whole core
+     - 78.6
+     - 24.6 (8.0, 8.5 and 8.1 minutes)
+     - 8 clocked periods in 10.5 us in place of 47 in 25.5 us: codes 0, 83, 255 in the 1.0 mA range and 255, 0, 166, 255 in the 200 uA range, the clock stopped with code 255 held for 2 us after each RANGE edge. Every logic edge is drawn in 0.1 ns pieces, which every crossing needed (doc/crossings.md).
+   * - settle
      - 3
-     - about 15
-     - 15.1 (17.4)
-   * - drawn array: DRC, LVS, extraction, ratio at three corners, layout fault, own rule script
+     - 22.1
+     - 10.0
+     - 7.1 us in place of 7.5 us, a 50 ns step ceiling with a step guide after each code edge in place of the 2 ns print step as the ceiling.
+   * - glitch
      - 1
-     - about 8
-     - about 6: DRC 0.4, LVS 0.4, extraction 0.4, ratio 4.6, layout fault 0.3 (8.6)
-   * - model: switch levels, block characterisation, model in Icarus, whole-core INL
-     - 3 corners x 4 samples, and one run without mismatch at tt
-     - about 18
-     - 25.6 for 13 runs, about 2.0 a run. The whole-core deck, four operating points with gmin stepping, takes most of a run.
-   * - logic bench with reset test, and the decoder's flow
+     - 12.3
+     - 11.7
+     - A 20 ns step ceiling with a step guide through both clock edges of every period, in place of a 5 ns ceiling; clock from 2.5 us. Its ten code changes, each with its own clock period, are most of what it costs.
+   * - crossing
+     - 3
+     - 15.1
+     - 8.7
+     - T7 and B0 toggled together, 6 edges in place of 10, 7.92 us in place of 9.05 us, a 100 ns step ceiling in place of 10 ns.
+   * - supply
+     - 1
+     - 5.5
+     - 3.0
+     - A 20 ns step ceiling with the step guide in place of 2 ns; clock from 2.5 us.
+   * - ratio
+     - 3
+     - 5.8
+     - 5.3
+     - Unchanged.
+   * - drift
+     - 3
+     - 6.3
+     - 5.1
+     - One nested supply and temperature sweep a range, starting at the temperature its option names.
+   * - compliance
+     - 3
+     - 4.7
+     - 3.3
+     - The inner nets are read at the last point of the 1.0 mA sweep, one operating point fewer.
+   * - model
+     - 3 corners x 4 samples, one run without mismatch
+     - 25.6
+     - 15.4
+     - Whole-core deck of two operating points (cells at code 0 in each range) in place of four; the check of their sum is the linearity bench's, on the same netlist. The whole-core deck takes 35 to 65 s a run (about 10 CPU-min in all), the block deck 16 to 31 s.
+   * - flow and logic
      - 1 each
-     - about 7
-     - 4.2 (logic bench and reset test under 0.1, flow 4.2 on one core, mostly the detailed router)
-   * - faults: circuit fault on ratio, model fault on model_one_sample, logic fault on logic_bench
+     - 4.2
+     - 1.2
+     - The flow's core utilisation 25% in place of 30%, which spares the detailed router about two minutes (setup slack unchanged, hold slack 0.07 in place of 0.08 ns).
+   * - faults
      - 3, 1 and 1 runs
-     - about 10
-     - 5.3: ratio 3.7, model 1.6, logic under 0.1 (4.0 for the circuit fault alone)
+     - 5.3
+     - 3.3
+     - The range-finger fault is aimed at the new row fs_lo_dc, one DC run at tt, in place of the ratio rows at three corners.
+   * - drawn array's configuration: DRC, LVS, extraction, ratio at three corners, layout fault
+     - 1
+     - about 6
+     - 6.2
+     - Unchanged (DRC 0.5, LVS and extraction 1.1, ratio 5.1, layout fault 0.2).
+   * - tests, rule script, venv and decoder build
+     -
+     -
+     - about 1.5
+     - Unchanged (pytest 33 s).
    * - whole make check
      -
-     - about 180
-     - 261 CPU-min, 44 minutes wall on 8 cores (290 CPU-min and 54 minutes). The clean-clone CI run of commit 629fece, with the same benches, took 272 CPU-min and 45 minutes
+     - 261, 44 minutes
+     - 127.7, 22.9 minutes
+     - Within the 130 CPU-min and 30 minutes that leave room for the modes and the drawn blocks under 180 CPU-min.
 
-The run misses its 180 CPU-min budget by 81 CPU-min and its 30 minute aim by 14 minutes, and stands in the pending list. The function bench sets the wall time, since each corner takes about 26 minutes. Its cost is the whole circuit's switching at every clock edge, about 10,000 time points at about 130 ms each, and not the extraction: a 4 us cut of the deck took 272 s with the extracted array, 256 s with the array's capacitors removed and 247 s with the schematic array. Looser integration either stopped on a timestep too small or changed what the latches did (the failure notes, CI time), so the bench stays at reltol 1e-4 with gear. The function, linearity and model benches alone take 172 CPU-min, so the budget can't be met with the benches that the specification asks for while each whole-core operating point needs gmin stepping.
+The configuration lists the benches longest first (function, settle, crossing, glitch, flow, logic, model, linearity, drift, compliance, ratio, supply), so the three function runs and the glitch run start at once, and no run passed 11.7 minutes. The run's CPU time over 8 cores is 16.0 minutes. The rest of the 22.9 minutes is the drawn array's configuration, which runs first and keeps at most three runs going for its 4.4 minutes, and the tail of the models configuration, whose last runs were the faults (105 s).
+
+The margin to 130 CPU-min in this run is 2.3 CPU-min. The same decks (commit 255fd88) took 95.5 CPU-min and 17 minutes in the clean-clone run that Alodac architecture (CPU ledger) records, so the machine's speed on the day moves a whole run by about a quarter. Levers measured but not yet taken: the ratio bench's mesh-doubled run and the compliance bench's twin fingers could share operating points (about 2 and 1 CPU-min). The figures that another bench already simulates would save more if the locked rows were read there: the model rows from the linearity bench's whole-core cell currents at the same corners and samples (about 10 CPU-min, the model bench's whole-core deck), the settle rows from the function bench's full-scale steps (10.0), and the supply row from the function bench at a mid code (3.0). Each of those benches and figure names is locked, so they stay as they are.
+
+Row figures before and after
+----------------------------
+
+Every row of ``signoff/alodac.toml``, before in the clean-clone CI run of commit ffde7e9 and after in that of commit ff7e3f4 (worst over corners and samples, at the same corner unless the row says otherwise). The circuits did not change between the two. Benches whose simulation changed are marked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 16 16 34
+
+   * - Row
+     - Bench
+     - Before (ffde7e9)
+     - After (ff7e3f4)
+     - Why it moved
+   * - inl_hi, inl_hi_stretch
+     - linearity, changed
+     - 0.119 LSB, slow_cold sample 5
+     - 0.11944 LSB, slow_cold sample 5
+     - Cell currents now from the 0 V sources at each CELL port, which carry the OUTN switch's current less its leakage (under 0.5 nA at fast_hot).
+   * - inl_lo, inl_lo_stretch
+     - linearity, changed
+     - 0.320 LSB, slow_cold sample 1
+     - 0.3203 LSB, slow_cold sample 1
+     - As above.
+   * - dnl_hi
+     - linearity, changed
+     - 0.072 LSB, slow_cold sample 7
+     - 0.0725 LSB, slow_cold sample 7
+     - As above.
+   * - dnl_lo
+     - linearity, changed
+     - 0.176 LSB, slow_cold sample 2
+     - 0.1759 LSB, slow_cold sample 2
+     - As above.
+   * - ratio
+     - ratio
+     - 4.9991 to 5.0001
+     - 4.9991 to 5.0001
+     - Not moved.
+   * - drift_hi, drift_lo
+     - drift, changed
+     - 0.157% and 0.177%, fast_hot
+     - 0.1566% and 0.1771%, fast_hot
+     - Not moved; the sweep order changed the path of the operating points, not their solution.
+   * - compliance_hi, compliance_lo
+     - compliance, changed
+     - 0.00004% and 0.00003%, slow_cold
+     - 0.0000425% and 0.0000334%, slow_cold
+     - Not moved.
+   * - saturation_margin
+     - compliance, changed
+     - 0.146 V, slow_cold
+     - 0.1458 V, slow_cold
+     - Not moved; read at the last point of the sweep in place of a separate operating point at the same voltages.
+   * - settle_hi
+     - settle, changed
+     - 151.6 ns, fast_hot
+     - 151.65 ns, fast_hot
+     - Not moved; the step guide reads the four settling times within 0.16 ns of a 1 ns step ceiling.
+   * - settle_lo
+     - settle, changed
+     - 117.0 ns, slow_cold
+     - 117.34 ns, slow_cold
+     - The 200 uA steps start 2.05 us after the RANGE edge in place of 2.5 us, still outside the 2 us range-change budget, so the bias lines carry a little more of the range change.
+   * - supply
+     - supply, changed
+     - 84.9 uA, tt
+     - 84.894 uA, tt
+     - Not moved.
+   * - glitch_stretch (stretch)
+     - glitch, changed
+     - 23.9 pVs, tt
+     - 23.087 pVs, tt
+     - Time-step control: a 20 ns ceiling with the step guide through both clock edges of every period in place of a 5 ns ceiling. Skew 11.09 ps against 11.2 ps.
+   * - glitch_worst_stretch (stretch)
+     - glitch, changed
+     - 50.4 pVs at 254 to 255, tt
+     - 51.697 pVs at 254 to 255, tt
+     - As above.
+   * - function_fs_hi, function_fs_lo
+     - function, changed
+     - 993.2 and 198.6 uA, tt
+     - 993.23 and 198.64 uA, tt
+     - Not moved.
+   * - function_codes
+     - function, changed
+     - 0 at every corner
+     - 0 at every corner
+     - The sequence judges 8 periods in place of 47 (DR-7's codes 1 to 128 are no longer clocked one by one); codes 83 and 166 move by at least 0.64 LSB for any one cell stuck on or off and any two binary cells swapped, as the function script's tests plant.
+   * - range_recovery_to_lo
+     - function, changed
+     - 1.04 us, fast_hot
+     - 1.0328 us, fast_hot
+     - RANGE now changes with the clock stopped and code 255 held.
+   * - range_recovery_to_hi
+     - function, changed
+     - 1.34 us, fast_hot
+     - 1.3337 us, fast_hot
+     - As above.
+   * - model_hi
+     - model, changed
+     - 0.00036 LSB, fast_hot sample 1
+     - 0.00019 LSB, fast_hot sample 1
+     - The model's cells and the transistors' cells are both read at the CELL port now, so the OUTN switch's leakage no longer sits between them.
+   * - model_lo
+     - model, changed
+     - 0.0016 LSB, fast_hot sample 2
+     - 0.000035 LSB, fast_hot sample 1
+     - As above.
+   * - model_one_sample
+     - model, changed
+     - 0.00006 LSB, tt
+     - 0.000059 LSB, tt
+     - Not moved.
+   * - logic_bench, logic_reset
+     - logic
+     - 0 of 3038, 0
+     - 0, 0
+     - Not moved.
+   * - flow_setup, flow_hold, flow_route
+     - flow, changed
+     - 3.96 ns, 0.08 ns, 0
+     - 3.96 ns, 0.07 ns, 0
+     - Core utilisation 25% in place of 30%.
+   * - crossing_flips
+     - crossing, changed
+     - 0 at every corner
+     - 0 at every corner
+     - T7 and B0 toggle together.
+   * - rail_doubled, mesh_drop
+     - ratio
+     - 0.0027%; 0.015 to 0.027 mV
+     - 0.0027%; 0.015 to 0.027 mV
+     - Not moved.
+   * - iref_pin
+     - ratio
+     - 0.728 V, tt
+     - 0.7279 V, tt
+     - Not moved.
+   * - fs_lo_dc (new)
+     - ratio
+     -
+     - 198.64 uA, tt
+     - New row for the range-finger fault, which it caught at 595.9 uA (the ratio rows caught it before at 1.667).
+
+The faults check of the same run caught all three planted faults: range_fingers_on_vcasc by fs_lo_dc (595.9 uA against 196 to 204 uA), switch_on_neighbour_cell by model_one_sample (10.6 LSB) and thermometer_at_least by logic_bench (5352 failed checks). The drawn array's configuration held its ratio at 4.9991 to 5.0001 with DRC 0 and LVS matched, and its layout fault was refused by LVS.

@@ -48,17 +48,17 @@ The project needs these on PATH: ngspice 45, Yosys with read_slang, Icarus Veril
 
 | Command | What it does | Time on 8 cores |
 |---|---|---|
-| `make` | the whole circuit at tt, through the decoder: both full scales, the codes missed and the range recovery | 28 minutes (the function bench at tt, one thread, `signoff sim` on 2026-12-25) |
-| `make check` | the measurement tests, the own layout rule script, and `signoff run` on `signoff/alodac_array.toml` and `signoff/alodac.toml` | 44 minutes wall, 261 CPU-min (clean-clone CI run of commit ffde7e9) |
+| `make` | the whole circuit at tt, through the decoder: both full scales, the codes missed and the range recovery | 8 minutes, one thread (the function run at tt in the clean-clone CI run of commit ff7e3f4). On a fresh clone it stops at once for want of the array's layout, since `all` does not build it yet (DR-28): run `make layout` first |
+| `make check` | the measurement tests, the own layout rule script, and `signoff run` on `signoff/alodac_array.toml` and `signoff/alodac.toml` | 22.9 minutes wall, 127.7 CPU-min (clean-clone CI run of commit ff7e3f4 with an empty HOME, /usr/bin/time) |
 | `make test` | the pytest cases of the measurement, layout rule and crossing scripts | 30 s |
 | `make logic` | the decoder's self-checking bench and reset test in Icarus | 1 s |
-| `make flow` | the decoder through the stock OpenROAD flow, with its slack and router figures | 3.4 minutes, 3.5 CPU-min (signoff sim of the flow bench, commit 8dac570) |
+| `make flow` | the decoder through the stock OpenROAD flow, with its slack and router figures | 1.2 minutes, one core (the flow run in the clean-clone CI run of commit ff7e3f4) |
 | `make layout` | the array's GDS under build/layout and its mesh netlist under build/generated | 2 s |
 | `make rules` | LU.b and the wide-metal spacing rule on the drawn array, by the project's own script | 1 s |
 | `make picture` | the layout picture doc/alodac_array.png | 3 s |
 | `make decks` | rewrites the committed generated files (array schematic, mesh, function deck) | 3 s |
-| `make sim BENCH=ratio CORNER=slow_cold` | one bench at one corner | 1 minute (ratio) to 28 minutes (function at tt) |
-| `make crossings` | ratio, compliance and crossing at the crossings of process, temperature and both supplies, written to doc/crossings.md | two runs at a time; 22 minutes with `scripts/crossings.py --jobs 3` on commit ecf17df, the target itself not timed |
+| `make sim BENCH=ratio CORNER=slow_cold` | one bench at one corner | 1 to 2 minutes (compliance, ratio) to 8 minutes (function) and 12 minutes (glitch at tt), one thread, in the clean-clone CI run of commit ff7e3f4 |
+| `make crossings` | every transient of the whole circuit (function, settle, glitch, supply) and the crossing, ratio and compliance benches at the crossings of process, temperature and both supplies, written to doc/crossings.md; a run that stops is a failure | `JOBS=4` runs at a time; the 56 runs took 46 minutes with `make crossings JOBS=7` on commit 4cdeb88 (from the start of the target to the last log) |
 | `make yield` | 200 mismatch samples of the array block at each corner through the model, INL and DNL written to doc/yield.md (`JOBS=4` runs at a time) | 41 minutes wall and 259 CPU-min for the 600 samples with JOBS=8, about 24 CPU-s a sample (/usr/bin/time, commit def065b) |
 | `make va` | the kit's V'_A at the three corners | not timed |
 
@@ -66,7 +66,7 @@ Nothing is printed while a simulation runs, so `make` and `make check` stay quie
 
 ## Results
 
-Every figure below comes from the clean-clone CI run (`.ci/run`, which calls `make check`) of commit ffde7e9 on 2026-12-26, unless its row names another run. Both configurations gave SIGNOFF PASS in that run. In that run the array is its extracted netlist (capacitance only) with the supply mesh beside it, and the reference, bias, range switch, drivers and decoder are schematics, so the sign-off reports every row "on the schematic". Linearity is the worst of 8 mismatch samples at each corner, and a row with three corners gives the worst of them. The model rows are 4 mismatch samples at each corner, and the logic and flow rows have no corner.
+Every figure below comes from the clean-clone CI run (`.ci/run` with an empty HOME, which calls `make check`) of commit ff7e3f4 on 2026-12-26, unless its row names another run. Both configurations gave SIGNOFF PASS in that run. In that run the array is its extracted netlist (capacitance only) with the supply mesh beside it, and the reference, bias, range switch, drivers and decoder are schematics, so the sign-off reports every row "on the schematic". Linearity is the worst of 8 mismatch samples at each corner, and a row with three corners gives the worst of them. The model rows are 4 mismatch samples at each corner, and the logic and flow rows have no corner.
 
 | Row | Limit | Figure | Corner | View |
 |---|---|---|---|---|
@@ -81,10 +81,10 @@ Every figure below comes from the clean-clone CI run (`.ci/run`, which calls `ma
 | drift_lo | at most 1.5% | 0.177% | fast_hot | extracted array |
 | compliance_hi | at most 0.5% | 0.00004% | slow_cold | extracted array |
 | compliance_lo | at most 0.5% | 0.00003% | slow_cold | extracted array |
-| settle_hi | at most 250 ns | 151.6 ns | fast_hot | extracted array |
-| settle_lo | at most 250 ns | 117.0 ns | slow_cold | extracted array |
+| settle_hi | at most 250 ns | 151.7 ns | fast_hot | extracted array |
+| settle_lo | at most 250 ns | 117.3 ns | slow_cold | extracted array |
 | supply | at most 200 uA | 84.9 uA | tt | extracted array |
-| glitch_stretch | at most 5 pVs | 23.9 pVs, not met | tt | extracted array |
+| glitch_stretch | at most 5 pVs | 23.1 pVs, not met | tt | extracted array |
 | function_fs_hi | 980 to 1020 uA | 993.2 uA | tt | extracted array |
 | function_fs_lo | 196 to 204 uA | 198.6 uA | tt | extracted array |
 | function_codes | 0 codes missed | 0 | every corner | extracted array |
@@ -92,23 +92,24 @@ Every figure below comes from the clean-clone CI run (`.ci/run`, which calls `ma
 | rail_doubled | at most 0.1% | 0.0027% | fast_hot | extracted array |
 | mesh_drop | 0.001 to 0.1 mV | 0.015 to 0.027 mV | fast_hot (0.027) | extracted array with the mesh |
 | iref_pin | at most 0.8 V | 0.728 V | tt | extracted array |
-| range_recovery_to_lo | at most 2 us | 1.04 us | fast_hot | extracted array |
-| range_recovery_to_hi | at most 2 us | 1.34 us | fast_hot | extracted array |
+| fs_lo_dc | 196 to 204 uA | 198.6 uA | tt | extracted array |
+| range_recovery_to_lo | at most 2 us | 1.03 us | fast_hot | extracted array |
+| range_recovery_to_hi | at most 2 us | 1.33 us | fast_hot | extracted array |
 | crossing_flips | 0 missed flips | 0 | every corner, AVDD crossed | extracted array |
-| glitch_worst_stretch | at most 50 pVs | 50.4 pVs at 254 to 255, not met | tt | extracted array |
-| model_hi | at most 0.2 LSB | 0.00036 LSB | fast_hot, sample 1 | model against the extracted array |
-| model_lo | at most 0.2 LSB | 0.0016 LSB | fast_hot, sample 2 | model against the extracted array |
+| glitch_worst_stretch | at most 50 pVs | 51.7 pVs at 254 to 255, not met | tt | extracted array |
+| model_hi | at most 0.2 LSB | 0.00019 LSB | fast_hot, sample 1 | model against the extracted array |
+| model_lo | at most 0.2 LSB | 0.000035 LSB | fast_hot, sample 1 | model against the extracted array |
 | model_one_sample | at most 0.2 LSB | 0.00006 LSB | tt, no mismatch | model against the extracted array |
 | wide_metal_spacing, LU.b (own script, make rules) | 0 violations | 0 and 0 | layout | drawn array |
 | logic_bench | 0 failed checks | 0 of 3038 | none (RTL) | model, tests/cases characterisation |
 | logic_reset | 0 unknown outputs | 0 | none (RTL) | RTL |
 | flow_setup | at least 0 ns | 3.96 ns | slow (fast 4.51 ns) | routed decoder, kit Liberty |
-| flow_hold | at least 0 ns | 0.08 ns | fast (slow 0.32 ns) | routed decoder, kit Liberty |
+| flow_hold | at least 0 ns | 0.07 ns | fast (slow 0.31 ns) | routed decoder, kit Liberty |
 | flow_route | 0 violations | 0 | routing | routed decoder |
 
-The glitch bench at tt measured 11.2 ps of skew between the T7 and B0..B3 pair crossings (budget 20 ps). Its areas grew from 9.1 pVs (127 to 128) and 34.8 pVs (worst) on the schematic array to 23.9 and 50.4 pVs on the extracted one, where each CELL net carries 0.1 to 0.8 pF of track. Both glitch rows are stretch goals and gate nothing. The crossing runs of every block at the crossings of process, temperature and both supplies are in `doc/crossings.md`. The rows crossing_flips, saturation_margin, rail_doubled, mesh_drop, iref_pin, range_recovery_to_lo and _to_hi and glitch_worst_stretch are the project's own, each holding a fix from the design review.
+The glitch bench at tt measured 11.1 ps of skew between the T7 and B0..B3 pair crossings (budget 20 ps), and B0's cell node moved by 64 mV at 0 to 1. Its areas were 9.1 pVs (127 to 128) and 34.8 pVs (worst) on the schematic array (commit c5cb23f) and are 23.1 and 51.7 pVs on the extracted one, where each CELL net carries 0.1 to 0.8 pF of track. Both glitch rows are stretch goals and gate nothing. The crossing runs of every whole-circuit transient and of each block's shortest bench at the crossings of process, temperature and both supplies are in `doc/crossings.md`: all 56 ran to their end, every binding row held, and the glitch and settle figures away from tt are recorded there. The rows crossing_flips, saturation_margin, rail_doubled, mesh_drop, fs_lo_dc, iref_pin, range_recovery_to_lo and _to_hi and glitch_worst_stretch are the project's own, each holding a fix from the design review or guarding a planted fault.
 
-The CI run took 44 minutes on 8 cores and 261 CPU-min (/usr/bin/time). A second clean-clone CI run, of commit 629fece, printed the same figures and SIGNOFF PASS on both configurations in 45 minutes and 272 CPU-min. Both are over the 180 CPU-min that a 2-core machine needs to finish within 120 minutes. In the first, the function and linearity benches alone took 147 CPU-min. The CPU ledger in `doc/design_review.rst` gives each bench's share, and the attempts to cut it are in `doc/failures.md` (CI time). In the faults check of the same run, the circuit fault range_fingers_on_vcasc was caught by the ratio row (1.667 at every corner), the model-moving fault switch_on_neighbour_cell by model_one_sample (10.6 LSB) and the logic fault thermometer_at_least by logic_bench (5352 failed checks).
+The CI run took 22.9 minutes on 8 cores and 127.7 CPU-min (/usr/bin/time), within the 130 CPU-min that leave room for the modes and the drawn blocks under the 180 CPU-min a 2-core machine can finish within 120 minutes. The release's run of commit ffde7e9 took 44 minutes and 261 CPU-min. The CPU ledger in `doc/design_review.rst` gives each bench's share before and after, and every row's figure before and after; the attempts are in `doc/failures.md` (CI time). The same decks took 95.5 CPU-min in another clean-clone run (commit 255fd88, recorded in Alodac architecture, CPU ledger), so a run's CPU time moves with the machine's speed on the day. In the faults check of the same run, the circuit fault range_fingers_on_vcasc was caught by the row fs_lo_dc (595.9 uA), the model-moving fault switch_on_neighbour_cell by model_one_sample (10.6 LSB) and the logic fault thermometer_at_least by logic_bench (5352 failed checks).
 
 ## Drawn array
 
@@ -154,7 +155,7 @@ The planted fault `tests/faults/switch_on_neighbour_cell.patch` feeds the switch
 
 ## Documents
 
-- `doc/design_review.rst`: the findings of the design review of the plan, with the run that covers each.
+- `doc/design_review.rst`: the findings of the design reviews, with the run that covers each, the CPU ledger before and after the cut of the CI run, and every row's figure before and after.
 - `doc/failures.md`: design failures met, with cause and fix.
 - `doc/crossings.md`: the crossing runs of `make crossings`, failures included.
 - `signoff/pending`: every row not met and every part not built yet.

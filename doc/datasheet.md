@@ -44,7 +44,7 @@ The corners used below are tt (typical process, 3.3 V, 27 C, DVDD 1.2 V), slow_c
 
 ## Electrical characteristics
 
-The worst figures come from the clean-clone CI sign-off run of commit ffde7e9 (`make check`, SIGNOFF PASS), which ran every binding row at tt, slow_cold and fast_hot, with 8 fixed-seed mismatch samples at each corner for linearity and 4 for the model. The typical figures come from single-bench runs at tt (`signoff sim signoff/alodac.toml BENCH --corner tt`) named in the table. In every run the array is its extracted netlist (capacitance only) with the drawn supply mesh beside it, while the reference, bias, range switch, drivers and decoder are schematics with estimated wire loads. The sign-off prints such figures as "on the schematic", because not every block is drawn. The model rows compare the real-number model with the transistors in the same corner and sample.
+The worst figures come from the clean-clone CI sign-off run of commit ff7e3f4 (`.ci/run` with an empty HOME, which calls `make check`; SIGNOFF PASS on both configurations), which ran every binding row at tt, slow_cold and fast_hot, with 8 fixed-seed mismatch samples at each corner for linearity and 4 for the model. The typical figures come from single-bench runs at tt (`signoff sim signoff/alodac.toml BENCH --corner tt`) named in the table. In every run the array is its extracted netlist (capacitance only) with the drawn supply mesh beside it, while the reference, bias, range switch, drivers and decoder are schematics with estimated wire loads. The sign-off prints such figures as "on the schematic", because not every block is drawn. The model rows compare the real-number model with the transistors in the same corner and sample.
 
 | Parameter | Condition | Limit | Typical (tt) | Worst | Where worst | View |
 |---|---|---|---|---|---|---|
@@ -60,38 +60,37 @@ The worst figures come from the clean-clone CI sign-off run of commit ffde7e9 (`
 | Full-scale drift, 200 uA range | as above | within ±1.5% | 0.151% (b) | 0.177% | fast_hot | extracted array |
 | Output compliance, 1.0 mA range | full-scale change, output 0 to 1.8 V, 3.0 V | at most 0.5% | 0.00008% (e) | 0.00004% | slow_cold (the only corner stated) | extracted array |
 | Output compliance, 200 uA range | as above | at most 0.5% | 0.00011% (e) | 0.00003% | slow_cold | extracted array |
-| Settling, 1.0 mA range | full-scale step to ±0.5 LSB, worse of rise and fall | at most 250 ns | 126.4 ns (c) | 151.6 ns | fast_hot | extracted array |
-| Settling, 200 uA range | as above | at most 250 ns | 116.7 ns (c) | 117.0 ns | slow_cold | extracted array |
+| Settling, 1.0 mA range | full-scale step to ±0.5 LSB, worse of rise and fall | at most 250 ns | 126.6 ns | 151.7 ns | fast_hot | extracted array |
+| Settling, 200 uA range | as above | at most 250 ns | 117.1 ns | 117.3 ns | slow_cold | extracted array |
 | Supply current | AVDD and DVDD less all steered current, code 128, 2 MS/s | at most 200 uA | 84.9 uA | | tt only | extracted array |
 | Codes missed | function bench sequence, both ranges | 0 | 0 | 0 | every corner | extracted array |
-| Model INL against transistors, 1.0 mA range | code by code, 4 samples a corner | within 0.2 LSB | 0.00006 LSB | 0.00036 LSB | fast_hot, sample 1 | model against the extracted array |
-| Model INL against transistors, 200 uA range | as above | within 0.2 LSB | 0.00002 LSB | 0.0016 LSB | fast_hot, sample 2 | model against the extracted array |
-| Glitch area, 127 to 128, stretch goal | 1.0 mA range | below 5 pVs | 23.9 pVs, missed | | tt only | extracted array |
+| Model INL against transistors, 1.0 mA range | code by code, 4 samples a corner | within 0.2 LSB | 0.00006 LSB | 0.00019 LSB | fast_hot, sample 1 | model against the extracted array |
+| Model INL against transistors, 200 uA range | as above | within 0.2 LSB | 0.00002 LSB | 0.000035 LSB | fast_hot, sample 1 | model against the extracted array |
+| Glitch area, 127 to 128, stretch goal | 1.0 mA range | below 5 pVs | 23.1 pVs, missed | | tt only | extracted array |
 | Decoder bench, reset test | Icarus, around the model | 0 failed checks, 0 unknown outputs | 0 of 3038, 0 | | no corner | RTL and model |
-| Setup and hold slack, routing | kit's OpenROAD flow, slow and fast Liberty, 5% derate | slack at least 0, 0 violations | 3.96 ns setup (slow), 0.08 ns hold (fast), 0 violations | | no corner | routed decoder |
+| Setup and hold slack, routing | kit's OpenROAD flow, slow and fast Liberty, 5% derate | slack at least 0, 0 violations | 3.96 ns setup (slow), 0.07 ns hold (fast), 0 violations | | no corner | routed decoder |
 
 Rows of the project's own, each holding a fix from the design review:
 
 | Parameter | Limit | Typical (tt) | Worst | Where worst | View |
 |---|---|---|---|---|---|
-| Recovery after RANGE falls, code 255, to ±0.5 LSB | at most 2 us | 0.71 us (d) | 1.04 us | fast_hot | extracted array |
-| Recovery after RANGE rises, code 255, to ±0.5 LSB | at most 2 us | 1.20 us (d) | 1.34 us | fast_hot | extracted array |
+| Recovery after RANGE falls, code 255, to ±0.5 LSB | at most 2 us | 0.70 us | 1.03 us | fast_hot | extracted array |
+| Recovery after RANGE rises, code 255, to ±0.5 LSB | at most 2 us | 1.20 us | 1.33 us | fast_hot | extracted array |
 | Least V_SD - V_DSsat of a main, a range and a replica finger, 1.8 V out | at least 0.1 V | 0.157 V (e) | 0.146 V | slow_cold | extracted array |
 | IREF pin voltage | at most 0.8 V at tt | 0.728 V (b) | | tt only | extracted array |
 | Drop from AVDD to the lowest column piece, code 255, 1.0 mA range | 0.001 to 0.1 mV | 0.020 mV (b) | 0.027 mV | fast_hot | extracted array with the mesh |
 | Range ratio change with the supply mesh doubled | at most 0.1% | 0.0026% (b) | 0.0027% | fast_hot | extracted array |
 | Level shifters that fail to flip, AVDD at the far end of its range | 0 | 0 | 0 | every corner | extracted array |
-| Worst glitch area of ten code changes, stretch goal | at most 50 pVs | 50.4 pVs at 254 to 255, missed | | tt only | extracted array |
+| Worst glitch area of ten code changes, stretch goal | at most 50 pVs | 51.7 pVs at 254 to 255, missed | | tt only | extracted array |
+| Full scale of the 200 uA range at code 255, DC (guards a planted range fault) | 196 to 204 uA | 198.6 uA | | tt only | extracted array |
 
 Notes:
 
 - (a) `signoff sim signoff/alodac.toml linearity --corner tt --samples 2` on commit 5192386, the worse of its two samples. INL and DNL are endpoint figures from settled codes, untrimmed, built from the 19 cell currents of each sample.
 - (b) `signoff sim signoff/alodac.toml ratio drift --corner tt` on commit 759d26d. Its circuits and benches are those of 9c1bda6, to which it adds only the datasheet's own bench and scripts.
-- (c) `signoff sim signoff/alodac.toml settle --corner tt` on commit 5192386.
-- (d) `signoff sim signoff/alodac.toml range_change --corner tt` on commit 5192386, a short bench of the datasheet's own (code 255 held, RANGE falls and rises). The worst figures come from the function bench, which judges recovery the same way (last exit from ±0.5 LSB of the settled level) against its own sequence.
-- The runs (a), (c) and (d) are those of `make -j2 plots` on commit 5192386, whose circuits and benches are those of 9c1bda6 with the datasheet's own bench added. A first set of the same runs on 9c1bda6 and 759d26d printed the same figures.
+- The runs (a) and the plots' settle and range_change runs are those of `make -j2 plots` on commit 5192386, whose circuits and benches are those of 9c1bda6 with the datasheet's own bench added. A first set of the same runs on 9c1bda6 and 759d26d printed the same figures.
 - (e) `signoff sim signoff/alodac.toml compliance --corner tt` on commit 156f9f9, at 3.3 V, since the tt corner has no 3.0 V case. Its circuits and benches are those of 9c1bda6.
-- Every other typical figure is from the sign-off run of commit ffde7e9 at tt. A blank typical field means the row is stated at one corner only, and that corner's figure is in the worst column.
+- Every other typical figure is from the sign-off run of commit ff7e3f4 at tt, whose function bench judges recovery with RANGE changing while the clock is stopped and code 255 is held. A blank typical field means the row is stated at one corner only, and that corner's figure is in the worst column.
 - Full scale includes the share of the reference lost in the simulated source's 10 MOhm (about 0.7% at tt), since the 4/51 replica ratio is not trimmed to the source.
 - Supply current is AVDD and DVDD current less all the current steered to IOUTP and IOUTN, at code 128 in the 1.0 mA range with the clock running. The steered current adds 1.0 mA or 200 uA to AVDD whatever the code, because every cell always flows to one of the two outputs.
 
@@ -99,7 +98,7 @@ Notes:
 
 ### Full-scale step
 
-A full-scale step settles to within ±0.5 LSB in 126 ns in the 1.0 mA range and 117 ns in the 200 uA range at tt, and in at most 151.6 ns at any corner. The output time constant is the load's (1.8 kOhm with 10 pF and about 3 pF of cell-node, switch and bus capacitance), so both ranges settle alike. Settling is timed from the driver inputs, so the decoder's clock-to-output delay adds to it in the whole circuit.
+A full-scale step settles to within ±0.5 LSB in 126 ns in the 1.0 mA range and 117 ns in the 200 uA range at tt, and in at most 151.7 ns at any corner (the clean-clone CI run of commit ff7e3f4, fast_hot). At the crossings of `make crossings` the 1.0 mA rise took up to 168.4 ns, at fast_hot with AVDD at 3.0 V, where the fall took 117.3 ns (doc/crossings.md). The output time constant is the load's (1.8 kOhm with 10 pF and about 3 pF of cell-node, switch and bus capacitance), so both ranges settle alike. Settling is timed from the driver inputs, so the decoder's clock-to-output delay adds to it in the whole circuit.
 
 ![Full-scale step](datasheet_settle.png)
 
@@ -107,7 +106,7 @@ Full-scale steps 0 to 255 (solid) and 255 to 0 (dotted) in both ranges, with the
 
 ### Range change
 
-RANGE is a static pin. After an edge on RANGE the range cascodes' gate line VCASR, which carries 1020 cascode gates, has to move between its bias and AVDD, and the range fingers that turn on or off kick the shared gate line VBP. Codes must not be taken as valid for 2 us after a RANGE edge. Within that time the output is back within ±0.5 LSB of its settled value, 0.71 us after RANGE falls and 1.20 us after it rises at tt, and at most 1.34 us at any corner (function bench, fast_hot). The output undershoots to 135 uA on the way down and overshoots to 1111 uA on the way up at tt, so a load that must never see more than full scale should have a low code when RANGE changes. Only code 255 was simulated. Every bench holds the code through the wait, and code changes during it were not simulated.
+RANGE is a static pin. After an edge on RANGE the range cascodes' gate line VCASR, which carries 1020 cascode gates, has to move between its bias and AVDD, and the range fingers that turn on or off kick the shared gate line VBP. Codes must not be taken as valid for 2 us after a RANGE edge. Within that time the output is back within ±0.5 LSB of its settled value, 0.70 us after RANGE falls and 1.20 us after it rises at tt, and at most 1.33 us at any corner (function bench in the CI run of commit ff7e3f4, fast_hot; at most 1.37 us at the crossings, slow and 125 C). The output undershoots to 135 uA on the way down and overshoots to 1111 uA on the way up at tt, so a load that must never see more than full scale should have a low code when RANGE changes. Only code 255 was simulated. Every bench holds the code through the wait, and code changes during it were not simulated.
 
 ![RANGE change](datasheet_range.png)
 
@@ -115,7 +114,7 @@ RANGE falls at 3 us and rises at 6 us with code 255 held. The top trace is the R
 
 ### Glitch
 
-The glitch area of the 127 to 128 code change is 23.9 pVs at tt (12.6 pVs back from 128 to 127), against the stretch goal of 5 pVs, which is missed. The switch pairs that turn on and off at that edge cross within 11.2 ps of each other (budget 20 ps), so what remains is gate and cell-node charge. Over the ten code changes that the glitch bench measures (0 to 1, 15 to 16, 127 to 128, 239 to 240 and 254 to 255, both ways), the worst is 50.4 pVs at 254 to 255, where the switch on the high output is short of saturation at 1.8 V out. These figures are from the sign-off runs of commits 3afa25f and ffde7e9 at tt on the extracted array, which read the same, where each CELL net carries 0.1 to 0.8 pF of track. On the schematic array the same bench gave 9.1 pVs and 34.8 pVs (commit c5cb23f).
+The glitch area of the 127 to 128 code change is 23.1 pVs at tt (13.0 pVs back from 128 to 127), against the stretch goal of 5 pVs, which is missed. The switch pairs that turn on and off at that edge cross within 11.1 ps of each other (budget 20 ps), so what remains is gate and cell-node charge. Over the ten code changes that the glitch bench measures (0 to 1, 15 to 16, 127 to 128, 239 to 240 and 254 to 255, both ways), the worst is 51.7 pVs at 254 to 255, where the switch on the high output is short of saturation at 1.8 V out. These figures are from the clean-clone CI run of commit ff7e3f4 at tt on the extracted array, where each CELL net carries 0.1 to 0.8 pF of track (the runs of commits 3afa25f and ffde7e9, on a 5 ns step ceiling, read 23.9 and 50.4 pVs). Away from tt the glitch is larger: in the crossing runs (doc/crossings.md) 127 to 128 read 16 to 43 pVs, and the worst of the ten changes up to 591 pVs at fast_hot with AVDD at 3.0 V, where B0's cell node moved by 403 mV at 0 to 1. No row holds the glitch away from tt. On the schematic array the same bench gave 9.1 pVs and 34.8 pVs (commit c5cb23f).
 
 ### Linearity
 
@@ -155,7 +154,7 @@ IREF takes a 10 uA current that the source drives into the pin. The pin sits at 
 
 D[7:0], CLK, RST_N and RANGE are DVDD inputs. The decoder turns D[7:4] into the thermometer code T[14:0] and passes D[3:0] as B[3:0], and a 19-bit register takes both on the rising CLK edge, so the output follows a code one clock edge after it was set up. RST_N low clears the register at once, so the DAC starts at code 0 (all cells on IOUTN).
 
-At 2 MS/s the clock period is 500 ns. The benches that drive the logic change D[7:0] at the falling CLK edge, 250 ns before the rising edge that takes it, and hold it 250 ns after, with 1 ns edges through 1 kOhm. That is the interface that was simulated. The decoder has also been through the kit's OpenROAD flow, timed with the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty and a 5% derate, with D[7:0] and RST_N arriving up to 100 ns after the rising CLK edge and T and B needed 5 ns after it. The worst setup slack is 3.96 ns at the slow corner and the worst hold slack 0.08 ns at the fast corner, and the routed block has no violation (`signoff sim signoff/alodac.toml flow --corner tt`, commit 8dac570). The worst hold path runs from D[1] into its register through a delay cell that the flow inserted, with the constraint that D may change at the rising edge itself (0 ns least input delay), so the 250 ns hold of the simulated interface leaves a wide margin.
+At 2 MS/s the clock period is 500 ns. The benches that drive the logic change D[7:0] at the falling CLK edge, 250 ns before the rising edge that takes it, and hold it 250 ns after, with 1 ns edges through 1 kOhm. That is the interface that was simulated. The decoder has also been through the kit's OpenROAD flow, timed with the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty and a 5% derate, with D[7:0] and RST_N arriving up to 100 ns after the rising CLK edge and T and B needed 5 ns after it. The worst setup slack is 3.96 ns at the slow corner and the worst hold slack 0.07 ns at the fast corner (0.31 ns at the slow corner), and the routed block has no violation (the flow run in the clean-clone CI run of commit ff7e3f4, with the core at 25% utilisation). The worst hold path runs from D[0] into its register through a delay cell that the flow inserted, with the constraint that D may change at the rising edge itself (0 ns least input delay), so the 250 ns hold of the simulated interface leaves a wide margin.
 
 | Signal | Simulated timing at 2 MS/s |
 |---|---|
@@ -171,7 +170,7 @@ The supplies in every bench ramp from zero over 1 us, with IREF ramping beside t
 
 ![Drawn array](alodac_array.png)
 
-The array core is drawn by `scripts/layout_array.py` on the kit's pmosHV PCells and measures 429.5 um by 412.9 um. The units sit in a 16 x 16 Latin square, where unary cell k takes the slots with (row + column) mod 16 = k, so every unary cell has one unit in each row and each column. The binary cells lie on the anti-diagonal, the 51-finger replica that sets VBP is a row across the middle, and a ring of dummy fingers closes the array. It passes the kit's DRC and matches its schematic in LVS (CI runs of commits 3afa25f and ffde7e9). The picture was made by `make picture` on commit 1f232a1.
+The array core is drawn by `scripts/layout_array.py` on the kit's pmosHV PCells and measures 429.5 um by 412.9 um. The units sit in a 16 x 16 Latin square, where unary cell k takes the slots with (row + column) mod 16 = k, so every unary cell has one unit in each row and each column. The binary cells lie on the anti-diagonal, the 51-finger replica that sets VBP is a row across the middle, and a ring of dummy fingers closes the array. It passes the kit's DRC and matches its schematic in LVS (CI runs of commits 3afa25f, ffde7e9 and ff7e3f4). The picture was made by `make picture` on commit 1f232a1.
 
 ## Figures and their runs
 

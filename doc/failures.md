@@ -118,6 +118,8 @@ These entries record the attempts on the CI run's CPU time. Plain ngspice runs a
 
 **The sign-off refused a nested temperature sweep.** The drift bench swept -40 and 125 C as the outer variable of one `.dc` a range, which goes on from its last point and needs fewer gmin steps than a new operating point at each temperature (989 against about 1790 iterations a range at tt, the same currents within 2e-7). The log then named only 27 C, and the sign-off stopped the slow_cold and fast_hot runs ("the deck ran at 27 C, not -40 C"). Fix: each nested sweep starts at the temperature its option names, -40 C in the 1.0 mA range and 125 C in the 200 uA range, and the script takes the rows in that order and refuses a run whose cold V(IREF) is not above its hot one.
 
+**The whole CI run over its CPU ledger.** The clean-clone CI run of ffde7e9 took 261 CPU-min and 44 minutes on 8 cores, and the pending list called it out of reach while the function, linearity and model benches were cut only by integration settings. Cause: CPU time is bought by simulated microseconds of the whole core and by its operating points, and the benches carried more of both than their rows read. Fix: the cuts in the entries above (the function sequence, one whole-code check a linearity run, two whole-core operating points a model run, step guides, fewer edges, a nested drift sweep, one compliance operating point fewer, the longest benches first). The clean-clone CI run of ff7e3f4 with an empty HOME took 127.7 CPU-min and 22.9 minutes (/usr/bin/time), with every row, corner, sample and fault kept.
+
 ## Logic and flow
 
 **Every check after the first unknown counted as failed.** The logic bench's first run counted 3038 failures in 3038 checks, each reported as "unknown" while T and B printed as known values. Icarus 13 keeps the first answer of `$isunknown` inside an automatic task, and the first check saw the register before reset. Fix: both benches find X and Z by comparison (`^{t, b} === 1'bx`, and each bit against 0 and 1), and a deliberate slip in each of the decoder's compare, its B path and its reset was caught by the benches afterwards (Icarus runs on scratch copies, not kept).
