@@ -89,7 +89,7 @@ sim: $(VENV) decoder generated
 # Outside CI: every transient of the whole circuit and each block's shortest bench once
 # at every crossing of process, temperature and supply that the ranges allow.
 JOBS ?= 4
-crossings: decoder | $(VENV)
+crossings: decoder generated | $(VENV)
 	$(PYTHON) scripts/crossings.py --jobs $(JOBS) --log build/crossings --note doc/crossings.md
 
 # MODEL YIELD
