@@ -18,8 +18,13 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all decoder logic flow layout picture rules decks generated test check sim crossings yield va plots clean
 
+# Every input that a bench of the sign-off needs built: the venv, the decoder's netlist, the
+# array's layout (through generated) and the generated decks. The main job, one bench, the
+# crossings and the whole check all take this one list, so a new input is added once.
+BENCH_INPUTS := $(VENV) decoder generated
+
 # MAIN JOB
-all: $(VENV) decoder
+all: $(BENCH_INPUTS)
 	signoff sim $(CONFIG) function --corner tt
 
 # PYTHON
@@ -73,7 +78,7 @@ test: | $(VENV)
 	$(PYTHON) -m pytest -q tests
 
 # The own rule script runs beside the sign-off, since a command bench there must read a netlist.
-check: test decoder generated
+check: test $(BENCH_INPUTS)
 	status=0; $(MAKE) -s rules || status=1; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
@@ -82,14 +87,14 @@ rules: $(LAYOUT)
 	$(KLAYOUT_PYTHON) scripts/layout_rules.py $(LAYOUT) alodac_array
 
 # ONE BENCH AT ONE CORNER
-sim: $(VENV) decoder generated
+sim: $(BENCH_INPUTS)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # CROSSINGS AND SWEEPS
 # Outside CI: every transient of the whole circuit and each block's shortest bench once
 # at every crossing of process, temperature and supply that the ranges allow.
 JOBS ?= 4
-crossings: decoder generated | $(VENV)
+crossings: $(BENCH_INPUTS)
 	$(PYTHON) scripts/crossings.py --jobs $(JOBS) --log build/crossings --note doc/crossings.md
 
 # MODEL YIELD

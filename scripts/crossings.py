@@ -185,7 +185,6 @@ def main():
 
     log = Path(options.log)
     log.mkdir(parents=True, exist_ok=True)
-    chosen = [run for run in runs() if not options.only or {run["bench"], run["tag"]} & set(options.only.split(","))]
     if options.no_run:
         commit = (log / "commit.txt").read_text().strip()
     else:
@@ -195,10 +194,12 @@ def main():
             commit += " with uncommitted changes"
         (log / "commit.txt").write_text(commit + "\n")
 
+        named = set(options.only.split(",")) if options.only else None
+        chosen = [run for run in runs() if not named or {run["bench"], run["tag"]} & named]
         # longest benches first, so that the slots finish together
-        order = sorted(range(len(chosen)), key=lambda number: list(BENCHES).index(chosen[number]["bench"]))
+        chosen.sort(key=lambda run: list(BENCHES).index(run["bench"]))
         with ThreadPoolExecutor(max_workers=options.jobs) as pool:
-            list(pool.map(lambda number: simulate(chosen[number], log, commit), order))
+            list(pool.map(lambda run: simulate(run, log, commit), chosen))
 
     # the note covers every run logged, runs of earlier invocations with their own commits
     results = [collect(run, log) for run in runs()]

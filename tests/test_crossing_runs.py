@@ -39,15 +39,21 @@ def test_missing_runs_are_listed_as_failures(tmp_path):
     assert "the run printed no figures or rows (exit None)" in text
 
 
-def test_rows_not_measured_are_listed_as_failures(tmp_path):
+def logged_run(log, table_row, figures):
+    """One run of the first crossing as the script logs it: the sign-off's table and the log."""
     run = crossings.runs()[0]
-    folder = tmp_path / run["tag"] / "spec"
+    folder = log / run["tag"] / "spec"
     folder.mkdir(parents=True)
     (folder / "table.md").write_text(
         "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
-        "| full scale | at least 980 |  | uA |  |  |  | not measured |\n")
-    (tmp_path / f"{run['tag']}.log").write_text(
-        "signoff sim ...\n" + f"{run['bench']} {run['corner']}: ngspice: Timestep too small\n")
+        + table_row + "\n")
+    (log / f"{run['tag']}.log").write_text("signoff sim ...\n" + f"{run['bench']} {run['corner']}: {figures}\n")
+    return run
+
+
+def test_rows_not_measured_are_listed_as_failures(tmp_path):
+    run = logged_run(tmp_path, "| full scale | at least 980 |  | uA |  |  |  | not measured |",
+                     "ngspice: Timestep too small")
     (tmp_path / f"{run['tag']}.exit").write_text("1\n")
     text, failed = crossings.note([crossings.collect(run, tmp_path)], "0000000")
     assert failed
@@ -55,12 +61,7 @@ def test_rows_not_measured_are_listed_as_failures(tmp_path):
 
 
 def test_stretch_misses_are_named_as_such(tmp_path):
-    run = crossings.runs()[0]
-    folder = tmp_path / run["tag"] / "spec"
-    folder.mkdir(parents=True)
-    (folder / "table.md").write_text(
-        "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
-        "| stretch goal: area | at most 5 | 23 | pVs | tt | 23 | 23 | missed on the schematic (stretch) |\n")
-    (tmp_path / f"{run['tag']}.log").write_text("signoff sim ...\n" + f"{run['bench']} {run['corner']}: area=23\n")
+    run = logged_run(tmp_path, "| stretch goal: area | at most 5 | 23 | pVs | tt | 23 | 23 | "
+                     "missed on the schematic (stretch) |", "area=23")
     text, _ = crossings.note([crossings.collect(run, tmp_path)], "0000000")
     assert "A stretch goal, which gates nothing." in text
