@@ -190,7 +190,9 @@ Findings DR-18 to DR-25 came from the clean-clone CI run of the specification's 
      - Open: the reference is not drawn (Alodac architecture, Drawn core).
      - None yet.
 
-The later findings of the same review, DR-26 (the cell node, glitch and skew away from tt), DR-27 and DR-29 (the kick of a range change on the bias lines and its budget), DR-28 (the README's main command on a fresh clone), DR-30 (the drawn driver's own row on an ideal source) and DR-31 (the top's LVS), are open, each for the work that builds its part.
+**DR-28 The README's main command fails on a fresh clone.** Failing case: ``make`` on a fresh clone of commit 255fd88 with an empty HOME built the venv and the decoder, then ``signoff sim signoff/alodac.toml function --corner tt`` stopped at once with "there is no file build/layout/alodac_array.gds", because the ``all`` target listed its own inputs and the layout was not among them, while ``make sim`` and ``make check`` built it. Fix: ``all``, ``sim``, ``crossings`` and ``check`` take one list of built inputs (``BENCH_INPUTS`` in the Makefile: the venv, the decoder and the generated decks, which build the layout). Check: ``tests/test_make_inputs.py`` reads the function bench's built inputs from the sign-off configuration (a listed cell's layout under build/) and from its deck (an ``.include`` under build/), and asks ``make -n -B``, a dry run as on a tree with nothing built, whether each comes out of a recipe before the bench runs, for ``make`` and ``make sim``. It runs in ``make test`` on CI's clean clone and runs no simulation. With the old ``all`` target put back in the work tree it failed for ``make`` ("runs the function bench without building ['build/layout/alodac_array.gds']") and passed for ``make sim``. Run: ``make`` on a fresh clone of commit 818b9aa with an empty HOME built the venv, the decoder, the layout and the generated decks and ran the function bench at tt to its end, every row met (993.23 and 198.64 uA, 0 codes missed), in 7.9 minutes wall and 7.9 CPU-min (/usr/bin/time).
+
+The later findings of the same review, DR-26 (the cell node, glitch and skew away from tt), DR-27 and DR-29 (the kick of a range change on the bias lines and its budget), DR-30 (the drawn driver's own row on an ideal source) and DR-31 (the top's LVS), are open, each for the work that builds its part.
 
 CPU ledger
 ----------

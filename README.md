@@ -48,7 +48,7 @@ The project needs these on PATH: ngspice 45, Yosys with read_slang, Icarus Veril
 
 | Command | What it does | Time on 8 cores |
 |---|---|---|
-| `make` | the whole circuit at tt, through the decoder: both full scales, the codes missed and the range recovery | 8 minutes, one thread (the function run at tt in the clean-clone CI run of commit ff7e3f4). On a fresh clone it stops at once for want of the array's layout, since `all` does not build it yet (DR-28): run `make layout` first |
+| `make` | the whole circuit at tt, through the decoder: both full scales, the codes missed and the range recovery | 7.9 minutes wall and 7.9 CPU-min on a fresh clone of commit 818b9aa with an empty HOME (/usr/bin/time), venv, decoder and layout included, every function row met at tt |
 | `make check` | the measurement tests, the own layout rule script, and `signoff run` on `signoff/alodac_array.toml` and `signoff/alodac.toml` | 22.9 minutes wall, 127.7 CPU-min (clean-clone CI run of commit ff7e3f4 with an empty HOME, /usr/bin/time) |
 | `make test` | the pytest cases of the measurement, layout rule and crossing scripts | 30 s |
 | `make logic` | the decoder's self-checking bench and reset test in Icarus | 1 s |

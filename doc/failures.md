@@ -54,6 +54,8 @@ Each failure met while building the first cut, with its cause and the fix that w
 
 **Last settle step ran past the record.** The datasheet's settle plot took each step's settled level one full period after its edge, but the 200 uA fall at 8.5 us has only 500 ns of record, and the level window ran out at 9.0005 us. Fix: the window ends at the end of the record, as the settle measurement does.
 
+**The main job stopped on a fresh clone.** Since the array was drawn, the function bench simulates its extracted layout, but `make` (the `all` target) built only the venv and the decoder, so on a fresh clone the sign-off stopped at once for want of build/layout/alodac_array.gds. `make sim` and `make check` built it, so CI and every work tree passed. Cause: each target listed its own inputs. Fix: one list of built inputs for `all`, `sim`, `crossings` and `check`, and a test that dry-runs `make` and `make sim` as on an empty tree and finds every built input of the function bench made before the bench runs (DR-28).
+
 ## Drawn array
 
 **Replica drains shorted VBP to the well.** The first layout had 50 Metal1 spacing errors (M1.b) and LVS found the ports WELL and VBP shorted. Each replica finger's cascode drain came down to the VBP line on its own Metal1 strip, which lands right above the next finger's source strip, and in a dummy finger that strip is raised to its gate pad and tied to WELL. Fix: the replica drain jogs left above the next finger before it drops to its Via1 on VBP. DRC and LVS then passed (signoff run of signoff/alodac_array.toml, drc and lvs, on the layout script of commit 71efb03).
