@@ -23,8 +23,13 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 # crossings and the whole check all take this one list, so a new input is added once.
 BENCH_INPUTS := $(VENV) decoder generated
 
+# Before each long simulation, one line with what runs and how long it took in the last
+# clean-clone CI run (doc/run_times.tsv).
+SAY := $(PYTHON) scripts/run_times.py say
+
 # MAIN JOB
 all: $(BENCH_INPUTS)
+	@$(SAY) all
 	signoff sim $(CONFIG) function --corner tt
 
 # PYTHON
@@ -78,16 +83,21 @@ test: | $(VENV)
 	$(PYTHON) -m pytest -q tests
 
 # The own rule script runs beside the sign-off, since a command bench there must read a netlist.
+# It is called here, not through a second make, so that make -n check runs nothing.
 check: test $(BENCH_INPUTS)
-	status=0; $(MAKE) -s rules || status=1; \
-	for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@$(SAY) check
+	status=0; $(RULES) || status=1; \
+	for config in $(CONFIGS); do $(SAY) config $$config; signoff run $$config || status=1; done; exit $$status
 
 # LAYOUT RULES
+RULES = $(KLAYOUT_PYTHON) scripts/layout_rules.py $(LAYOUT) alodac_array
+
 rules: $(LAYOUT)
-	$(KLAYOUT_PYTHON) scripts/layout_rules.py $(LAYOUT) alodac_array
+	$(RULES)
 
 # ONE BENCH AT ONE CORNER
 sim: $(BENCH_INPUTS)
+	@$(SAY) sim $(BENCH) $(CORNER)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # CROSSINGS AND SWEEPS

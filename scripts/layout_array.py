@@ -330,17 +330,212 @@ def mesh_netlist(straps):
     return "\n".join(lines) + "\n", worst
 
 
+# PICTURE
+# The picture is drawn from its own copy of the layout, which adds the slot plan, a close-up of
+# one unit, a legend and scale bars on layers that the kit does not use. It is 640 pixels wide,
+# the datasheet's width: the full view with its legend above, the close-up below.
+PICTURE_TEXT = (1000, 0)
+PICTURE_LINE = (1001, 0)
+TAGS = {                            # slot tag layer, colour and legend text
+    "unary": ((1002, 0), 0xffffff, "0..14 unary, 16 units"),
+    "binary": ((1003, 0), 0xffd54f, "B0..B3 binary, 1..8 units"),
+    "replica": ((1004, 0), 0x80deea, "replica, sets VBP"),
+    "spare": ((1005, 0), 0xbdbdbd, "S spare slot, dummies"),
+}
+# layer, legend name, colour, KLayout dither pattern (0 solid, 1 none, 4 and 8 hatches);
+# the last is drawn on top
+SHOWN = [
+    (ACTIV, "Activ", 0x9ccc65, 0),
+    (GATPOLY, "GatPoly", 0xe53935, 4),
+    (METAL1, "Metal1", 0x1e88e5, 8),
+    (METAL2, "Metal2 gate lines", 0x8e24aa, 4),
+    (METAL3, "Metal3 CELL tracks", 0xfb8c00, 8),
+    (METAL4, "Metal4 CELL buses", 0x6d4c41, 4),
+    (TOPMETAL1, "TopMetal1 AVDD0..15", 0x424242, 1),
+    (CONT, "Cont", 0x000000, 0),
+]
+PICTURE_WIDTH_PX = 640
+PICTURE_PX_PER_UM = 0.9
+CLOSEUP = (3, 7)                    # unit row and column of the close-up
+CLOSEUP_MAG = 16
+TEXT_UM = 10.0                      # glyph height, 9 pixels
+LINE_UM = 1.2                       # one pixel
+
+
+class Sheet:
+    """Annotation shapes of the picture, in um."""
+
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self.font = pya.TextGenerator.default_generator()
+
+    def box(self, layer, left, bottom, right, top):
+        self.cell.shapes(self.layout.layer(*layer)).insert(pya.DBox(left, bottom, right, top))
+
+    def frame(self, left, bottom, right, top, width=LINE_UM):
+        self.box(PICTURE_LINE, left, bottom, right, bottom + width)
+        self.box(PICTURE_LINE, left, top - width, right, top)
+        self.box(PICTURE_LINE, left, bottom, left + width, top)
+        self.box(PICTURE_LINE, right - width, bottom, right, top)
+
+    def text(self, string, x, y, anchor="left", height=TEXT_UM):
+        """Text with its left end, centre or right end at x, centred on y (the font has capitals only)."""
+        region = self.font.text(string, self.layout.dbu, height / 0.7)
+        box = region.bbox()
+        width = box.width() * self.layout.dbu
+        left = {"left": x, "centre": x - width / 2, "right": x - width}[anchor]
+        shift = pya.DTrans(left - box.left * self.layout.dbu, y - height / 2 - box.bottom * self.layout.dbu)
+        region.transform(shift.to_itype(self.layout.dbu))
+        self.cell.shapes(self.layout.layer(*PICTURE_TEXT)).insert(region)
+
+    def tag(self, kind, string, x, y, width=21.0, height=14.0):
+        self.box(TAGS[kind][0], x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+        self.frame(x - width / 2, y - height / 2, x + width / 2, y + height / 2, 0.8)
+        self.text(string, x, y, "centre")
+
+    def swatch(self, layer, x, y):
+        self.box(layer, x, y - 6, x + 20, y + 6)
+        self.frame(x, y - 6, x + 20, y + 6, 0.8)
+
+    def scale_bar(self, x, y, length_um, drawn_um):
+        self.box(PICTURE_LINE, x, y - 1.5, x + drawn_um, y + 1.5)
+        for end in (x, x + drawn_um - LINE_UM):
+            self.box(PICTURE_LINE, end, y - 5, end + LINE_UM, y + 5)
+        self.text(f"{length_um:g} um", x + drawn_um + 6, y)
+
+
+def unit_centre(row, column):
+    """Centre of a unit slot in the drawn array, in um."""
+    drawn_row = 1 + row + (1 if row > plan.REPLICA_AFTER_ROW else 0)
+    x = (1 + column * plan.FINGERS_PER_UNIT + plan.FINGERS_PER_UNIT / 2) * FINGER_PITCH / 1000
+    return x, (drawn_row + 0.5) * ROW_PITCH / 1000
+
+
+def slot_plan(sheet):
+    """A tag on every slot with the cell it holds."""
+    for (row, column), cell in sorted(plan.slots().items(), key=lambda item: item[0]):
+        x, y = unit_centre(row, column)
+        if cell is None:
+            sheet.tag("spare", "S", x, y)
+        elif cell < plan.UNARY_CELLS:
+            sheet.tag("unary", str(cell), x, y)
+        else:
+            sheet.tag("binary", f"B{cell - plan.UNARY_CELLS}", x, y)
+    replica = plan.replica_positions()
+    x = (1 + (replica[0] + replica[-1] + 1) / 2) * FINGER_PITCH / 1000
+    sheet.tag("replica", f"REPLICA, {plan.REPLICA_FINGERS} FINGERS", x,
+              (plan.REPLICA_AFTER_ROW + 2.5) * ROW_PITCH / 1000, 190)
+
+
+def closeup(layout, top, sheet, left, top_y):
+    """One unit magnified below the full view, its fingers, cascodes, gate lines and tracks named."""
+    row, column = CLOSEUP
+    x0 = (1 + column * plan.FINGERS_PER_UNIT) * FINGER_PITCH
+    y0 = (1 + row) * ROW_PITCH
+    window = pya.Box(x0 - 1500, y0, x0 + plan.FINGERS_PER_UNIT * FINGER_PITCH + 600, y0 + ROW_PITCH)
+    um = layout.dbu
+    bottom = top_y - window.height() * um * CLOSEUP_MAG
+    shift = pya.DCplxTrans(CLOSEUP_MAG, 0, False, left - window.left * um * CLOSEUP_MAG,
+                           bottom - window.bottom * um * CLOSEUP_MAG)
+    sheet.cell.insert(pya.DCellInstArray(layout.clip(top.cell_index(), window), shift))
+    right = left + window.width() * um * CLOSEUP_MAG
+    sheet.frame(left, bottom, right, top_y)
+
+    for finger, role in enumerate(plan.finger_roles()):
+        centre = (shift * pya.DPoint((x0 + (finger + 0.5) * FINGER_PITCH) * um, 0)).x
+        sheet.text("MAIN" if role == "VCASC" else "RANGE", centre, top_y + 24, "centre")
+        sheet.text(role, centre, top_y + 10, "centre")
+
+    def leader(y_nm, label, side, dy=0.0):
+        y = (shift * pya.DPoint(0, (y0 + y_nm) * um)).y
+        if side == "left":
+            sheet.box(PICTURE_LINE, left - 12, y - LINE_UM / 2, left, y + LINE_UM / 2)
+            sheet.text(label, left - 15, y + dy, "right")
+        else:
+            sheet.box(PICTURE_LINE, right, y - LINE_UM / 2, right + 12, y + LINE_UM / 2)
+            sheet.text(label, right + 15, y + dy)
+
+    leader(VBP_Y, "VBP", "left")
+    leader(VCASC_Y, "VCASC", "left", -6)
+    leader(VCASR_Y, "VCASR", "left", 6)
+    leader((TIE_BOTTOM + TIE_TOP) // 2, "WELL", "left")
+    leader(TRACK_Y + 9 * TRACK_PITCH, f"CELL0..{plan.CELLS - 1}", "right")
+    leader(CASCODE_Y + 500, "CASCODE 1/1", "right", 4)
+    leader(SOURCE_Y + 1600, "SOURCE 3.2/3.2", "right")
+    leader(STACK_Y, "VIAS TO STRAP", "right", -4)
+    return bottom
+
+
 def picture(gds, png):
     import klayout.lay as lay
 
+    layout = pya.Layout()
+    layout.read(str(gds))
+    array = layout.top_cell()
+    sheet_cell = layout.create_cell("alodac_array_picture")
+    sheet_cell.insert(pya.CellInstArray(array.cell_index(), pya.Trans()))
+    sheet = Sheet(layout, sheet_cell)
+    box = array.dbbox()
+    edge = PICTURE_WIDTH_PX / PICTURE_PX_PER_UM + box.left - 4
+
+    # full view with the slot plan, the close-up's unit framed
+    slot_plan(sheet)
+    x, y = unit_centre(*CLOSEUP)
+    sheet.frame(x - 12.25, y - 10.8, x + 12.25, y + 10.8, 2.4)
+    sheet.text(f"ALODAC_ARRAY {box.width():.1f} X {box.height():.1f} UM", box.left, box.top + 14)
+    sheet.scale_bar(box.left, box.bottom - 18, 100, 100)
+
+    # legend beside it
+    x = box.right + 22
+    y = box.top - 4
+    sheet.text("LAYERS", x, y)
+    for layer, name, _, _ in SHOWN:
+        y -= 17
+        sheet.swatch(layer, x, y)
+        sheet.text(name.upper(), x + 26, y)
+    y -= 30
+    sheet.text("SLOT PLAN", x, y)
+    for layer, _, name in TAGS.values():
+        y -= 17
+        sheet.swatch(layer, x, y)
+        sheet.text(name.upper(), x + 26, y)
+    y -= 17
+    sheet.text("UNARY CELL K TAKES", x, y - 8)
+    sheet.text("(ROW + COLUMN) MOD 16 = K", x, y - 23)
+    sheet.text("FRAMED: THE UNIT BELOW", x, y - 46)
+
+    # close-up of the framed unit below
+    top_y = box.bottom - 100
+    row, column = CLOSEUP
+    sheet.text(f"ONE UNIT, ROW {row}, COLUMN {column}, {CLOSEUP_MAG} TIMES", box.left, top_y + 46)
+    bottom = closeup(layout, array, sheet, box.left + 70, top_y)
+    sheet.scale_bar(box.left + 70, bottom - 16, 5, 5 * CLOSEUP_MAG)
+
     view = lay.LayoutView()
-    view.load_layout(str(gds), 0)
-    lyp = KIT_PYTHON.parent / "tech" / "sg13g2.lyp"
-    if lyp.exists():
-        view.load_layer_props(str(lyp))
+    view.show_layout(layout, False)
+    view.active_cellview().cell = sheet_cell
     view.max_hier()
-    view.zoom_fit()
-    view.save_image(str(png), 640, 620)
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("grid-show-ruler", "false")
+    view.clear_layers()
+    styles = [(layer, colour, colour, pattern) for layer, _, colour, pattern in SHOWN]
+    styles += [(layer, colour, 0x000000, 0) for layer, colour, _ in TAGS.values()]
+    styles += [(PICTURE_LINE, 0x000000, 0x000000, 0), (PICTURE_TEXT, 0x000000, 0x000000, 0)]
+    for layer, fill, frame, pattern in styles:
+        node = lay.LayerPropertiesNode()
+        node.source = f"{layer[0]}/{layer[1]}"
+        node.fill_color = fill
+        node.frame_color = frame
+        node.dither_pattern = pattern
+        view.insert_layer(view.end_layers(), node)
+    whole = sheet_cell.dbbox()
+    whole = pya.DBox(whole.left - 4, whole.bottom - 4, edge, whole.top + 4)
+    height = round(whole.height() * PICTURE_PX_PER_UM)
+    if sheet_cell.dbbox().right > edge:
+        sys.exit(f"layout picture: {sheet_cell.dbbox().right:.0f} um wide, {edge:.0f} um fit in {PICTURE_WIDTH_PX} pixels")
+    view.save_image_with_options(str(png), PICTURE_WIDTH_PX, height, 0, 2, 0, whole, False)
 
 
 def main():

@@ -55,14 +55,14 @@ The project needs these on PATH: ngspice 45, Yosys with read_slang, Icarus Veril
 | `make flow` | the decoder through the stock OpenROAD flow, with its slack and router figures | 1.2 minutes, one core (the flow run in the clean-clone CI run of commit ff7e3f4) |
 | `make layout` | the array's GDS under build/layout and its mesh netlist under build/generated | 2 s |
 | `make rules` | LU.b and the wide-metal spacing rule on the drawn array, by the project's own script | 1 s |
-| `make picture` | the layout picture doc/alodac_array.png | 3 s |
+| `make picture` | the layout picture doc/alodac_array.png: the whole array with the cell of every slot, a legend and a scale bar, and one unit magnified 16 times | 3 s |
 | `make decks` | rewrites the committed generated files (array schematic, mesh, function deck) | 3 s |
 | `make sim BENCH=ratio CORNER=slow_cold` | one bench at one corner | 1 to 2 minutes (compliance, ratio) to 8 minutes (function) and 12 minutes (glitch at tt), one thread, in the clean-clone CI run of commit ff7e3f4 |
 | `make crossings` | every transient of the whole circuit (function, settle, glitch, supply) and the crossing, ratio and compliance benches at the crossings of process, temperature and both supplies, written to doc/crossings.md; a run that stops is a failure | `JOBS=4` runs at a time; the 56 runs took 46 minutes with `make crossings JOBS=7` on commit 4cdeb88 (from the start of the target to the last log) |
 | `make yield` | 200 mismatch samples of the array block at each corner through the model, INL and DNL written to doc/yield.md (`JOBS=4` runs at a time) | 41 minutes wall and 259 CPU-min for the 600 samples with JOBS=8, about 24 CPU-s a sample (/usr/bin/time, commit def065b) |
 | `make va` | the kit's V'_A at the three corners | not timed |
 
-Nothing is printed while a simulation runs, so `make` and `make check` stay quiet for most of their time. CI runs `.ci/run`, which installs what is missing and calls `make check`.
+Before each long simulation, `make`, `make sim` and `make check` print one line with what runs and how long it took in the last clean-clone CI run, read from `doc/run_times.tsv`. Nothing more is printed until the simulation ends. That table is written by `scripts/run_times.py write`, from the build/signoff folder of a clean-clone CI run and the /usr/bin/time report of its `.ci/run`, and names the run's commit. CI runs `.ci/run`, which installs what is missing and calls `make check`.
 
 ## Results
 

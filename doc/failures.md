@@ -56,6 +56,10 @@ Each failure met while building the first cut, with its cause and the fix that w
 
 **The main job stopped on a fresh clone.** Since the array was drawn, the function bench simulates its extracted layout, but `make` (the `all` target) built only the venv and the decoder, so on a fresh clone the sign-off stopped at once for want of build/layout/alodac_array.gds. `make sim` and `make check` built it, so CI and every work tree passed. Cause: each target listed its own inputs. Fix: one list of built inputs for `all`, `sim`, `crossings` and `check`, and a test that dry-runs `make` and `make sim` as on an empty tree and finds every built input of the function bench made before the bench runs (DR-28).
 
+**A dry run of the whole check ran the sign-off.** `make -n check`, meant to list what the check would run, started `signoff run` on the drawn array's configuration, because make carries out every recipe line that names `$(MAKE)` even in a dry run, and the check's line called the layout rules through a second make in the same line as the sign-off loop (stopped by hand after a few seconds, work tree of commit 8c9034c). Fix: the check calls the rule script directly, and `make -n -B check` now only prints.
+
+**The layout picture unreadable at the datasheet's width.** The first picture was KLayout's own view of the whole array at 640 by 620 pixels with the kit's layer colours on black: every layer at once, the column straps' names run together along the top edge, and no legend, scale, unit or slot plan. Fix: the layout script draws its own picture at 640 pixels wide on white, from a copy of the layout with a tag on every slot naming its cell, a legend of the eight layers shown, a scale bar under each view, and one unit magnified 16 times with its fingers, cascodes, gate lines and tracks named. KLayout's own text font has capitals only.
+
 ## Drawn array
 
 **Replica drains shorted VBP to the well.** The first layout had 50 Metal1 spacing errors (M1.b) and LVS found the ports WELL and VBP shorted. Each replica finger's cascode drain came down to the VBP line on its own Metal1 strip, which lands right above the next finger's source strip, and in a dummy finger that strip is raised to its gate pad and tied to WELL. Fix: the replica drain jogs left above the next finger before it drops to its Via1 on VBP. DRC and LVS then passed (signoff run of signoff/alodac_array.toml, drc and lvs, on the layout script of commit 71efb03).
