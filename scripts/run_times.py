@@ -24,18 +24,33 @@ MAIN_CONFIG = "alodac"
 
 
 # WRITE
+# A run: a bench at a corner or sample, a cell's extraction, a planted fault (its build and its own
+# sign-off run), or any other folder of its own at the top, such as drc. The sign-off's netlists,
+# spice setup and tables are written between runs and are no run.
+RUN = re.compile(r"^(?:spec/(?P<bench>[^/]+)/(?P<corner>[^/]+)|cells/[^/]+|faults/[^/]+"
+                 r"|(?!(?:spec|cells|faults|netlists|spice)$)[^/]+)$")
+
+
 def run_folders(config_dir):
-    """(key, corner, minutes) of every folder that holds files and no folder."""
-    for folder, children, files in os.walk(config_dir):
-        if children or not files:
+    """(key, corner, minutes, start, end) of every run under a configuration's folder, its time
+    spanning the files of its whole subtree."""
+    spans = {}
+    for folder, _, files in os.walk(config_dir):
+        parts = Path(folder).relative_to(config_dir).parts
+        run = next((parts[:depth] for depth in range(1, len(parts) + 1)
+                    if RUN.match("/".join(parts[:depth]))), None)
+        if run is None or not files:
             continue
         times = [os.path.getmtime(os.path.join(folder, name)) for name in files]
-        parts = Path(folder).relative_to(config_dir).parts
-        if len(parts) == 3 and parts[0] == "spec":
-            key, corner = parts[1], re.sub(r"_sample_\d+$", "", parts[2])
+        start, end = spans.get(run, (min(times), max(times)))
+        spans[run] = (min(start, *times), max(end, *times))
+    for run, (start, end) in sorted(spans.items()):
+        found = RUN.match("/".join(run))
+        if found["bench"]:
+            key, corner = found["bench"], re.sub(r"_sample_\d+$", "", found["corner"])
         else:
-            key, corner = "/".join(parts), "-"
-        yield key, corner, (max(times) - min(times)) / 60, min(times), max(times)
+            key, corner = "/".join(run), "-"
+        yield key, corner, (end - start) / 60, start, end
 
 
 def time_log(path):

@@ -31,6 +31,13 @@ def table(tmp_path):
     for sample in range(1, 9):
         run_folder(signoff / "alodac" / "spec" / "linearity" / f"tt_sample_{sample}", 1030, 60)
     run_folder(signoff / "alodac" / "spec" / "glitch" / "tt", 1030, 600)
+    # the flow writes in several folders of one run; a fault's build and its own run are one run
+    run_folder(signoff / "alodac" / "spec" / "flow" / "tt" / "orfs" / "logs", 1030, 20)
+    run_folder(signoff / "alodac" / "spec" / "flow" / "tt" / "orfs" / "results", 1060, 30)
+    run_folder(signoff / "alodac" / "faults" / "stuck", 2000, 5)
+    run_folder(signoff / "alodac" / "faults" / "stuck" / "run" / "spec" / "ratio" / "tt", 2010, 90)
+    # files that the sign-off writes between runs are no run
+    run_folder(signoff / "alodac" / "netlists" / "kit", 1000, 5)
     run_folder(signoff / "alodac_array" / "spec" / "ratio" / "fast_hot", 400, 90)
     (tmp_path / "ci.log").write_text("SIGNOFF PASS\n" + TIME_REPORT)
     out = tmp_path / "run_times.tsv"
@@ -46,7 +53,10 @@ def test_the_table_holds_every_group_and_the_whole_run(table):
     assert rows[("*", "*", "-")] == ("-", 21.5, pytest.approx(117.56, abs=0.01))
     assert rows[("alodac", "linearity", "tt")] == ("8", 1.0, 8.0)
     assert rows[("alodac", "cells/alodac_array", "-")] == ("1", 0.5, 0.5)
-    assert rows[("alodac", "*", "-")] == ("11", pytest.approx(10.5), 26.5)
+    assert rows[("alodac", "flow", "tt")] == ("1", 1.0, 1.0)
+    assert rows[("alodac", "faults/stuck", "-")] == ("1", 1.67, 1.67)
+    assert not [key for key in rows if key[0] == "alodac" and (key[1].startswith("netlists") or key[1] == "ratio")]
+    assert rows[("alodac", "*", "-")] == ("13", 18.33, 29.17)
 
 
 def test_each_long_simulation_gets_its_line(table):
@@ -84,3 +94,10 @@ def test_a_log_without_the_time_report_stops(tmp_path):
 def test_an_unknown_line_stops():
     with pytest.raises(SystemExit, match="cannot say"):
         run_times.say(["crossings"])
+
+
+def test_the_committed_table_names_its_run_and_times_the_main_job():
+    rows, source = run_times.read_table()
+    assert source.startswith("clean-clone CI run of commit ")
+    assert ("*", "*", "-") in rows and ("alodac", "function", "tt") in rows
+    assert "about" in run_times.say(["all"]) and "about" in run_times.say(["check"])

@@ -170,7 +170,7 @@ The supplies in every bench ramp from zero over 1 us, with IREF ramping beside t
 
 ![Drawn array](alodac_array.png)
 
-The array core is drawn by `scripts/layout_array.py` on the kit's pmosHV PCells and measures 429.5 um by 412.9 um. The units sit in a 16 x 16 Latin square, where unary cell k takes the slots with (row + column) mod 16 = k, so every unary cell has one unit in each row and each column. The binary cells lie on the anti-diagonal, the 51-finger replica that sets VBP is a row across the middle, and a ring of dummy fingers closes the array. It passes the kit's DRC and matches its schematic in LVS (CI runs of commits 3afa25f, ffde7e9 and ff7e3f4). In the picture, which the layout script draws from its own copy of the layout (`make picture`), every slot of the full view carries a tag with its cell: 0 to 14 for the unary cells, B0 to B3 for the binary cells (cells 15 to 18), S for the spare slot, and the replica row across the middle. The framed slot, unary cell 10 at row 3 and column 7 (counted from 0 at the bottom left), is shown below magnified 16 times: the main finger on VCASC between four range fingers on VCASR, each source finger with its own cascode above it, the VBP, VCASC and VCASR lines on Metal2, and the CELL tracks on Metal3. A scale bar stands under each view, and the legend names the eight layers shown.
+The array core is drawn by `scripts/layout_array.py` on the kit's pmosHV PCells and measures 429.5 um by 412.9 um. The units sit in a 16 x 16 Latin square, where unary cell k takes the slots with (row + column) mod 16 = k, so every unary cell has one unit in each row and each column. The binary cells lie on the anti-diagonal, the 51-finger replica that sets VBP is a row across the middle, and a ring of dummy fingers closes the array. It passes the kit's DRC and matches its schematic in LVS (CI runs of commits 3afa25f, ffde7e9 and ff7e3f4). In the picture, which the layout script draws from its own copy of the layout (`make picture`), every slot of the full view carries a tag with its cell: 0 to 14 for the unary cells, B0 to B3 for the binary cells (cells 15 to 18), S for the spare slot, and the replica row across the middle. The framed slot, unary cell 10 at row 3 and column 7 (counted from 0 at the bottom left), is shown below magnified 16 times: the main finger on VCASC between four range fingers on VCASR, each source finger with its own cascode above it, the VBP, VCASC and VCASR lines on Metal2, and the CELL tracks on Metal3. A scale bar stands under each view, and the legend names the eight layers shown. The picture was made by `make picture` on commit 0825784.
 
 ## Figures and their runs
 
