@@ -101,9 +101,9 @@ def write(args):
 
 # SAY
 def read_table(path=TABLE):
-    """The rows and the run's commit and date, None before any run was timed, or an exit naming what is wrong."""
+    """The rows and the run's commit and date, or an exit naming what is wrong."""
     if not path.exists():
-        return None
+        sys.exit(f"run_times: no table of run times at {path}")
     text = path.read_text()
     source = re.search(r"commit (\w+) on ([\d-]+)", text)
     body = [line for line in text.splitlines() if line and not line.startswith("#")]
@@ -145,10 +145,7 @@ def say(words, path=TABLE):
         head = f"signoff run {words[1]}"
     else:
         sys.exit(f"run_times: cannot say {' '.join(words)!r}")
-    table = read_table(Path(path))
-    if table is None:
-        return f"{head}: no clean-clone CI run has been timed yet (scripts/run_times.py writes doc/run_times.tsv)"
-    rows, source = table
+    rows, source = read_table(Path(path))
 
     if what == "all":
         found = bench_time(rows, "function", "tt", 1)

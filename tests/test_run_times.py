@@ -75,8 +75,9 @@ def test_a_corner_or_bench_that_was_not_run_says_so(table):
     assert "nobench at tt: not timed, it did not run in the" in run_times.say(["sim", "nobench", "tt"], table)
 
 
-def test_without_a_table_nothing_is_claimed(tmp_path):
-    assert "no clean-clone CI run has been timed yet" in run_times.say(["check"], tmp_path / "none.tsv")
+def test_a_missing_table_stops(tmp_path):
+    with pytest.raises(SystemExit, match="no table of run times"):
+        run_times.say(["check"], tmp_path / "none.tsv")
 
 
 def test_a_table_that_cannot_be_read_stops(table):

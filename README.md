@@ -55,7 +55,7 @@ The project needs these on PATH: ngspice 45, Yosys with read_slang, Icarus Veril
 | `make flow` | the decoder through the stock OpenROAD flow, with its slack and router figures | about 1 minute, one core (0.95 minutes in the clean-clone CI run of commit 0825784) |
 | `make layout` | the array's GDS under build/layout and its mesh netlist under build/generated | 2 s |
 | `make rules` | LU.b and the wide-metal spacing rule on the drawn array, by the project's own script | 1 s |
-| `make picture` | the layout picture doc/alodac_array.png: the whole array with the cell of every slot, a legend and a scale bar, and one unit magnified 16 times | 3 s |
+| `make picture` | the layout picture doc/alodac_array.png: the whole array with the cell of every slot, a legend and a scale bar, and one unit magnified 16 times | about 1 s |
 | `make decks` | rewrites the committed generated files (array schematic, mesh, function deck) | 3 s |
 | `make sim BENCH=ratio CORNER=slow_cold` | one bench at one corner | in the clean-clone CI run of commit 0825784, 1 to 2 minutes a run (compliance, ratio, drift, and each sample of linearity and model), 7.6 to 8.6 minutes (function) and 12.0 minutes (glitch at tt), one thread a run; the line that `make sim` prints adds the array's extraction and spreads the samples over 8 cores |
 | `make crossings` | every transient of the whole circuit (function, settle, glitch, supply) and the crossing, ratio and compliance benches at the crossings of process, temperature and both supplies, written to doc/crossings.md; a run that stops is a failure | `JOBS=4` runs at a time; the 56 runs took 46 minutes with `make crossings JOBS=7` on commit 4cdeb88 (from the start of the target to the last log) |
