@@ -286,7 +286,7 @@ Before is the wall time of each run in the clean-clone CI run of commit ffde7e9 
 
 The configuration lists the benches longest first (function, settle, crossing, glitch, flow, logic, model, linearity, drift, compliance, ratio, supply), so the three function runs and the glitch run start at once, and no run passed 11.7 minutes. The run's CPU time over 8 cores is 16.0 minutes. The rest of the 22.9 minutes is the drawn array's configuration, which runs first and keeps at most three runs going for its 4.4 minutes, and the tail of the models configuration, whose last runs were the faults (105 s).
 
-The margin to 130 CPU-min in this run is 2.3 CPU-min. A second clean-clone CI run, of commit 738f510 (the Makefile's list of built inputs and its test added), printed every figure identical and took 117.6 CPU-min and 21.5 minutes, its longest run again glitch at tt (11.2 minutes). A third, of commit 0825784 (a line before each long simulation and the new layout picture, no deck changed), gave the same 35 row figures in 123.7 CPU-min and 22.8 minutes, glitch at tt again the longest run (12.0 minutes); ``doc/run_times.tsv`` holds the time of each of its runs, written by ``scripts/run_times.py`` from that run's folder. The same decks (commit 255fd88) took 95.5 CPU-min and 17 minutes in the clean-clone run that Alodac architecture (CPU ledger) records, so the machine's speed on the day moves a whole run by about a quarter. Levers measured but not yet taken: the ratio bench's mesh-doubled run and the compliance bench's twin fingers could share operating points (about 2 and 1 CPU-min). The figures that another bench already simulates would save more if the locked rows were read there: the model rows from the linearity bench's whole-core cell currents at the same corners and samples (about 10 CPU-min, the model bench's whole-core deck), the settle rows from the function bench's full-scale steps (10.0), and the supply row from the function bench at a mid code (3.0). Each of those benches and figure names is locked, so they stay as they are.
+The margin to 130 CPU-min in this run is 2.3 CPU-min. A second clean-clone CI run, of commit 738f510 (the Makefile's list of built inputs and its test added), printed every figure identical and took 117.6 CPU-min and 21.5 minutes, its longest run again glitch at tt (11.2 minutes). A third, of commit 0825784 (a line before each long simulation and the new layout picture, no deck changed), gave the same 35 row figures in 123.7 CPU-min and 22.8 minutes, glitch at tt again the longest run (12.0 minutes). A fourth, of commit 1515e42, gave the same figures in 112.3 CPU-min and 20.3 minutes (glitch at tt 10.6 minutes); ``doc/run_times.tsv`` holds the time of each of its runs, written by ``scripts/run_times.py`` from that run's folder. The same decks (commit 255fd88) took 95.5 CPU-min and 17 minutes in the clean-clone run that Alodac architecture (CPU ledger) records, so the machine's speed on the day moves a whole run by about a quarter. Levers measured but not yet taken: the ratio bench's mesh-doubled run and the compliance bench's twin fingers could share operating points (about 2 and 1 CPU-min). The figures that another bench already simulates would save more if the locked rows were read there: the model rows from the linearity bench's whole-core cell currents at the same corners and samples (about 10 CPU-min, the model bench's whole-core deck), the settle rows from the function bench's full-scale steps (10.0), and the supply row from the function bench at a mid code (3.0). Each of those benches and figure names is locked, so they stay as they are.
 
 Row figures before and after
 ----------------------------

@@ -48,8 +48,8 @@ The project needs these on PATH: ngspice 45, Yosys with read_slang, Icarus Veril
 
 | Command | What it does | Time on 8 cores |
 |---|---|---|
-| `make` | the whole circuit at tt, through the decoder: both full scales, the codes missed and the range recovery | 7.9 minutes wall and 7.9 CPU-min on a fresh clone of commit 818b9aa with an empty HOME (/usr/bin/time), venv, decoder and layout included, every function row met at tt |
-| `make check` | the measurement tests, the own layout rule script, and `signoff run` on `signoff/alodac_array.toml` and `signoff/alodac.toml` | 22.8 minutes wall, 123.7 CPU-min (clean-clone CI run of commit 0825784 with an empty HOME, /usr/bin/time; 21.5 minutes and 117.6 CPU-min for commit 738f510, 22.9 minutes and 127.7 CPU-min for commit ff7e3f4) |
+| `make` | the whole circuit at tt, through the decoder: both full scales, the codes missed and the range recovery | 8.4 minutes wall and 8.4 CPU-min on a fresh clone of commit 1515e42 with an empty HOME (/usr/bin/time), venv, decoder and layout included, every function row met at tt (7.9 minutes for commit 818b9aa) |
+| `make check` | the measurement tests, the own layout rule script, and `signoff run` on `signoff/alodac_array.toml` and `signoff/alodac.toml` | 20.3 minutes wall, 112.3 CPU-min (clean-clone CI run of commit 1515e42 with an empty HOME, /usr/bin/time; 22.8 minutes and 123.7 CPU-min for commit 0825784, 21.5 and 117.6 for 738f510, 22.9 and 127.7 for ff7e3f4) |
 | `make test` | the pytest cases of the measurement, layout rule and crossing scripts | 30 s |
 | `make logic` | the decoder's self-checking bench and reset test in Icarus | 1 s |
 | `make flow` | the decoder through the stock OpenROAD flow, with its slack and router figures | about 1 minute, one core (0.95 minutes in the clean-clone CI run of commit 0825784) |
@@ -109,7 +109,7 @@ Every figure below comes from the clean-clone CI run (`.ci/run` with an empty HO
 
 The glitch bench at tt measured 11.1 ps of skew between the T7 and B0..B3 pair crossings (budget 20 ps), and B0's cell node moved by 64 mV at 0 to 1. Its areas were 9.1 pVs (127 to 128) and 34.8 pVs (worst) on the schematic array (commit c5cb23f) and are 23.1 and 51.7 pVs on the extracted one, where each CELL net carries 0.1 to 0.8 pF of track. Both glitch rows are stretch goals and gate nothing. The crossing runs of every whole-circuit transient and of each block's shortest bench at the crossings of process, temperature and both supplies are in `doc/crossings.md`: all 56 ran to their end, every binding row held, and the glitch and settle figures away from tt are recorded there. The rows crossing_flips, saturation_margin, rail_doubled, mesh_drop, fs_lo_dc, iref_pin, range_recovery_to_lo and _to_hi and glitch_worst_stretch are the project's own, each holding a fix from the design review or guarding a planted fault.
 
-The CI run took 22.9 minutes on 8 cores and 127.7 CPU-min (/usr/bin/time), within the 130 CPU-min that leave room for the modes and the drawn blocks under the 180 CPU-min a 2-core machine can finish within 120 minutes. A second clean-clone CI run, of commit 738f510, printed the same figures, every one identical, and SIGNOFF PASS on both configurations in 21.5 minutes and 117.6 CPU-min (/usr/bin/time, empty HOME). A third, of commit 0825784 (the lines before each simulation and the new layout picture), gave SIGNOFF PASS on both configurations with the same 35 row figures in 22.8 minutes and 123.7 CPU-min; each of its runs is timed in `doc/run_times.tsv`. The release's run of commit ffde7e9 took 44 minutes and 261 CPU-min. The CPU ledger in `doc/design_review.rst` gives each bench's share before and after, and every row's figure before and after; the attempts are in `doc/failures.md` (CI time). The same decks took 95.5 CPU-min in another clean-clone run (commit 255fd88, recorded in Alodac architecture, CPU ledger), so a run's CPU time moves with the machine's speed on the day. In the faults check of the same run, the circuit fault range_fingers_on_vcasc was caught by the row fs_lo_dc (595.9 uA), the model-moving fault switch_on_neighbour_cell by model_one_sample (10.6 LSB) and the logic fault thermometer_at_least by logic_bench (5352 failed checks).
+The CI run took 22.9 minutes on 8 cores and 127.7 CPU-min (/usr/bin/time), within the 130 CPU-min that leave room for the modes and the drawn blocks under the 180 CPU-min a 2-core machine can finish within 120 minutes. A second clean-clone CI run, of commit 738f510, printed the same figures, every one identical, and SIGNOFF PASS on both configurations in 21.5 minutes and 117.6 CPU-min (/usr/bin/time, empty HOME). A third, of commit 0825784 (the lines before each simulation and the new layout picture), gave SIGNOFF PASS on both configurations with the same 35 row figures in 22.8 minutes and 123.7 CPU-min; and a fourth, of commit 1515e42, the same 35 figures in 20.3 minutes and 112.3 CPU-min, its longest run glitch at tt (10.6 minutes). Each run of that last one is timed in `doc/run_times.tsv`. The release's run of commit ffde7e9 took 44 minutes and 261 CPU-min. The CPU ledger in `doc/design_review.rst` gives each bench's share before and after, and every row's figure before and after; the attempts are in `doc/failures.md` (CI time). The same decks took 95.5 CPU-min in another clean-clone run (commit 255fd88, recorded in Alodac architecture, CPU ledger), so a run's CPU time moves with the machine's speed on the day. In the faults check of the same run, the circuit fault range_fingers_on_vcasc was caught by the row fs_lo_dc (595.9 uA), the model-moving fault switch_on_neighbour_cell by model_one_sample (10.6 LSB) and the logic fault thermometer_at_least by logic_bench (5352 failed checks).
 
 ## Drawn array
 
