@@ -16,7 +16,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(error PYTHON_EXE must name a Python with 
 # The sign-off runs the measurement scripts with the first python3 on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all decoder logic flow layout picture rules decks generated test check sim crossings yield va plots clean
+.PHONY: all decoder logic flow layout picture rules decks generated test check sim crossings glitch-corners yield va plots clean
 
 # Every input that a bench of the sign-off needs built: the venv, the decoder's netlist, the
 # array's layout (through generated) and the generated decks. The main job, one bench, the
@@ -107,6 +107,12 @@ JOBS ?= 4
 crossings: $(BENCH_INPUTS)
 	$(PYTHON) scripts/crossings.py --jobs $(JOBS) --log build/crossings --note doc/crossings.md
 
+# GLITCH AT THE SLOW AND FAST CORNERS
+# Outside CI: the glitch bench at slow_cold and fast_hot, side by side, against the plan's
+# goals there (20 pVs at every code change, 40 ps of skew), written to doc/glitch_corners.md.
+glitch-corners: $(BENCH_INPUTS)
+	$(PYTHON) scripts/glitch_corners.py --log build/glitch_corners --note doc/glitch_corners.md
+
 # MODEL YIELD
 # Outside CI: 200 mismatch samples of the block at each corner through the model.
 yield: $(LAYOUT) | $(VENV)
@@ -118,7 +124,7 @@ va:
 # DATASHEET PLOTS
 # One tt run of each bench that the datasheet plots, outside CI, with the commit it started from.
 # The linearity bench takes two samples, the fewest that signoff sim runs, and sample 1 is plotted.
-PLOT_RUNS := build/datasheet/linearity.commit build/datasheet/settle.commit build/datasheet/range_change.commit
+PLOT_RUNS := build/datasheet/linearity.commit build/datasheet/settle.commit build/datasheet/glitch.commit build/datasheet/range_change.commit
 
 build/datasheet/%.commit: $(LAYOUT) | $(VENV) generated
 	mkdir -p build/datasheet

@@ -25,8 +25,10 @@ LATCHES = {
     "v(b0)": ("v(xdut.xdrv15.shp)", "v(xdut.xdrv15.shn)"),
     "v(range)": ("v(xdut.xrange.shiftb)", "v(xdut.xrange.shift)"),
 }
+# cell node of each toggled cell: T7's unary cell and B0's
+CELL_NODES = {"v(xdut.cell7)": "v(t7)", "v(xdut.cell15)": "v(b0)"}
 COLUMNS = ["time", "v(t7)", "v(b0)", "v(range)", "v(avdd)", "iout", "v(xdut.vcasr)", "v(xdut.vcasr0)"] + [
-    name for pair in LATCHES.values() for name in pair]
+    name for pair in LATCHES.values() for name in pair] + list(CELL_NODES)
 
 
 def events(data):
@@ -107,6 +109,38 @@ def references(held_states):
     return result
 
 
+def cell_move(data, found):
+    """Largest move of a toggled cell's node, in V, between the output at 0 V and the one at 1.8 V.
+
+    The bench holds IOUTP at 0 V and IOUTN at 1.8 V. Each state with the toggled inputs high
+    (cells on IOUTP) is compared with the mean of the states before and after it (cells on
+    IOUTN), each level read over the last AVERAGE_S before the next edge less GUARD_S, so
+    that a bias still drifting from the supply ramp cancels to first order.
+    """
+    time = data["time"]
+    starts = [when for when, _, _ in found]
+    stops = starts[1:] + [time[-1]]
+
+    def level(node, stop):
+        return mean_over(time, data[node], stop - GUARD_S - AVERAGE_S, stop - GUARD_S)
+
+    worst = None
+    for number, (start, cause, direction) in enumerate(found):
+        if cause not in WEIGHTS or direction < 0:
+            continue
+        if number + 1 >= len(found) or found[number + 1][1] not in WEIGHTS:
+            raise MeasurementError(f"edge of {cause} at {start * 1e6:.3f} us: no falling data edge after it")
+        for node in CELL_NODES:
+            on = level(node, stops[number])
+            off = 0.5 * (level(node, start) + level(node, stops[number + 1]))
+            move = on - off
+            if worst is None or abs(move) > abs(worst):
+                worst = move
+    if worst is None:
+        raise MeasurementError("no rising data edge to read a cell node at")
+    return worst
+
+
 def judge(data):
     found, half = events(data)
     held_states = states(data, found, half)
@@ -151,6 +185,7 @@ def judge(data):
     result["held_hi_ua"] = held["hi"] * 1e6
     result["held_lo_ua"] = held["lo"] * 1e6
     result["edges"] = len(found)
+    result["cell_move_mv"] = cell_move(data, found) * 1e3
     return result
 
 
@@ -162,7 +197,7 @@ def measure(folder):
         print(f"# missed: {cause} edge at {(state['start'] or 0) * 1e6:.3f} us, code {state['code']} "
               f"{state['range']}, error {error:+.3f} LSB, latches off their rails: {state['latches'] or 'none'}")
     for name in ("held_hi_ua", "held_lo_ua", "fs_ratio", "worst_error_lsb", "range_to_lo_error_lsb",
-                 "range_to_hi_error_lsb"):
+                 "range_to_hi_error_lsb", "cell_move_mv"):
         emit(name, result[name])
     for name in ("edges", "level_misses", "latch_misses", "vcasr_misses", "nominal_misses", "ratio_misses",
                  "flip_misses"):

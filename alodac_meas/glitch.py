@@ -36,11 +36,17 @@ def switch_crossings(time, gates, start, stop):
 
     The gates cross low, so both can sit near their on level together; each gate's own pass
     through half of its swing is used instead, and the pair's time is the mean of the two.
-    A pair that does not move is left out; one that moves more than once is refused.
+    The swing runs from the on level to AVDD, both read between start and stop, since the
+    on level sits well above VSS. A pair that does not move is left out; one that moves more
+    than once is refused.
     """
     found = {}
+    window = (time >= start) & (time <= stop)
+    if not np.any(window):
+        raise MeasurementError(f"no time points between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
     for name, (positive, negative) in gates.items():
-        level = 0.5 * max(np.max(positive), np.max(negative))
+        level = 0.5 * (max(np.max(positive[window]), np.max(negative[window]))
+                       + min(np.min(positive[window]), np.min(negative[window])))
         events = []
         for gate in (positive, negative):
             events.append([(when, direction) for when, direction in crossings(time, gate, level) if start <= when <= stop])
@@ -92,14 +98,21 @@ def transitions(time, clock, output, gates):
 
 
 def cell_move(time, clock, cell):
-    """How far B0's cell node settles from where it was when B0 moves from IOUTN to IOUTP at 0 to 1."""
+    """How far B0's cell node moves when B0 goes from IOUTN to IOUTP at 0 to 1.
+
+    B0 drives IOUTP (near 0 V) from 0 to 1 until 1 to 0, and IOUTN (near 1.8 V) before
+    and after. The level on IOUTP is compared with the mean of the two levels on IOUTN, so
+    that a bias still drifting from the supply ramp cancels to first order.
+    """
     half = 0.5 * np.max(clock)
     rising = [when for when, direction in crossings(time, clock, half) if direction > 0]
     index = CODES.index(1)
-    if len(rising) < index + 2:
-        raise MeasurementError("no clock edge after the 0 to 1 code change")
-    edge, following = rising[index], rising[index + 1]
-    return mean_over(time, cell, following - AVERAGE_S, following) - mean_over(time, cell, edge - AVERAGE_S, edge)
+    if CODES[index + 1] != 0 or len(rising) < index + 3:
+        raise MeasurementError("no clock edges for 0 to 1 and back")
+    before, back, after = rising[index], rising[index + 1], rising[index + 2]
+    on = mean_over(time, cell, back - AVERAGE_S, back)
+    off = 0.5 * (mean_over(time, cell, before - AVERAGE_S, before) + mean_over(time, cell, after - AVERAGE_S, after))
+    return on - off
 
 
 def measure(folder):

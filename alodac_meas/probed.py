@@ -9,8 +9,8 @@ PROBED = "alodac_core_probed"
 PORTS = (["AVDD", "DVDD", "VSS", "IREF", "RANGE"] + [f"T{k}" for k in range(15)] + [f"B{k}" for k in range(4)]
          + ["IOUTP", "IOUTN"])
 DRIVERS = 19
-DRIVER = ("alodac_driver", 7, 4)    # model, node count, index of CELL
-REFERENCE = ("alodac_ref", 6, 3)    # model, node count, index of IB1
+DRIVER = ("alodac_driver", 9, 4)    # model, node count, index of CELL
+REFERENCE = ("alodac_ref", 8, 3)    # model, node count, index of IB1
 
 
 # CARDS

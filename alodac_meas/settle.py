@@ -54,6 +54,7 @@ def settle_times(time, code, range_pin, output):
 def measure(folder):
     data = read(os.path.join(folder, "settle.txt"), ["time", "v(t0)", "v(range)", "v(loadp)"], min_rows=100)
     results = settle_times(data["time"], data["v(t0)"], data["v(range)"], data["v(loadp)"])
+    apart = []
     for tag in ("hi", "lo"):
         found = [results.get((tag, way)) for way in ("rise", "fall")]
         if None in found:
@@ -62,6 +63,10 @@ def measure(folder):
         emit(f"settle_fall_{tag}_ns", found[1][0] * 1e9)
         emit(f"settle_{tag}_ns", max(found[0][0], found[1][0]) * 1e9)
         emit(f"settle_step_{tag}_v", min(found[0][1], found[1][1]))
+        apart.append(abs(found[0][0] - found[1][0]))
+    # the rise and the fall of a range settle on the same pole once the cell nodes hold still
+    emit("settle_rise_fall_ns", max(apart) * 1e9)
+    emit("settle_worst_ns", max(time for time, _ in results.values()) * 1e9)
 
 
 if __name__ == "__main__":

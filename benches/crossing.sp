@@ -53,27 +53,26 @@ rb0 b0s b0 1k
 vrange ranges 0 pwl(0 0 1u {dvdd} 3340n {dvdd} 3341n 0 5900n 0 5901n {dvdd})
 rrange ranges range 1k
 
-* DUT AND LOADS
+* DUT AND OUTPUTS
+* IOUTP is held at 0 V and IOUTN at 1.8 V, the ends of the output range, so a toggled
+* cell's node moves between its two outputs as far as it ever can. The current is read
+* at IOUTP and settles at once, with no load to charge.
 xdut avdd dvdd 0 iref range t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 ioutp ioutn alodac_core
-vmp ioutp loadp 0
-rlp loadp 0 1.8k
-clp loadp 0 10p
-vmn ioutn loadn 0
-rln loadn 0 1.8k
-cln loadn 0 10p
+vmp ioutp 0 0
+vmn ioutn 0 1.8
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* OUTPUT, BIAS AND LEVEL-SHIFTER LATCHES
-save v(t7) v(b0) v(range) v(avdd) i(vmp) v(xdut.vcasr) v(xdut.vcasr0) v(xdut.xdrv7.shp) v(xdut.xdrv7.shn) v(xdut.xdrv15.shp) v(xdut.xdrv15.shn) v(xdut.xrange.shift) v(xdut.xrange.shiftb)
+* OUTPUT, BIAS, LEVEL-SHIFTER LATCHES AND THE TOGGLED CELLS' NODES
+save v(t7) v(b0) v(range) v(avdd) i(vmp) v(xdut.vcasr) v(xdut.vcasr0) v(xdut.xdrv7.shp) v(xdut.xdrv7.shn) v(xdut.xdrv15.shp) v(xdut.xdrv15.shn) v(xdut.xrange.shift) v(xdut.xrange.shiftb) v(xdut.cell7) v(xdut.cell15)
 * Every figure is read from a settled level, so the step ceiling can be 100 ns.
 tran 10n 7.92u 0 100n
 
 let iout = i(vmp)
-wrdata crossing.txt v(t7) v(b0) v(range) v(avdd) iout v(xdut.vcasr) v(xdut.vcasr0) v(xdut.xdrv7.shp) v(xdut.xdrv7.shn) v(xdut.xdrv15.shp) v(xdut.xdrv15.shn) v(xdut.xrange.shift) v(xdut.xrange.shiftb)
+wrdata crossing.txt v(t7) v(b0) v(range) v(avdd) iout v(xdut.vcasr) v(xdut.vcasr0) v(xdut.xdrv7.shp) v(xdut.xdrv7.shn) v(xdut.xdrv15.shp) v(xdut.xdrv15.shn) v(xdut.xrange.shift) v(xdut.xrange.shiftb) v(xdut.cell7) v(xdut.cell15)
 meas tran avdd_v find v(avdd) at=7.9u
 .endc
 .end

@@ -4,17 +4,7 @@ Alodac model characterisation: the array with its bias chain, every cell node he
 .include $ROOT/circuits/alodac_array_mesh.sp
 
 * BLOCKS
-* The same instance names in the same order as in alodac_core, so that the kit
-* draws the same mismatch here as in the whole core. vreplica reads the replica
-* current as it does in the whole core's deck.
-.subckt alodac_cells AVDD DVDD VSS IREF RANGE CELL0 CELL1 CELL2 CELL3 CELL4 CELL5 CELL6 CELL7 CELL8 CELL9 CELL10 CELL11 CELL12 CELL13 CELL14 CELL15 CELL16 CELL17 CELL18
-xref AVDD VSS IREF VBP_xref VCASC VCASR0 alodac_ref
-vreplica VBP VBP_xref 0
-xbias AVDD VCASC VCASR0 alodac_bias
-xrange AVDD DVDD VSS RANGE VCASR0 VCASR alodac_range
-xmesh AVDD WELL AVDD0 AVDD1 AVDD2 AVDD3 AVDD4 AVDD5 AVDD6 AVDD7 AVDD8 AVDD9 AVDD10 AVDD11 AVDD12 AVDD13 AVDD14 AVDD15 alodac_array_mesh rail=1
-xarray AVDD0 AVDD1 AVDD2 AVDD3 AVDD4 AVDD5 AVDD6 AVDD7 AVDD8 AVDD9 AVDD10 AVDD11 AVDD12 AVDD13 AVDD14 AVDD15 WELL VBP VCASC VCASR CELL0 CELL1 CELL2 CELL3 CELL4 CELL5 CELL6 CELL7 CELL8 CELL9 CELL10 CELL11 CELL12 CELL13 CELL14 CELL15 CELL16 CELL17 CELL18 alodac_array
-.ends alodac_cells
+.include $ROOT/benches/model_blocks.sp
 
 * SOLVER
 * Every operating point here ends in gmin stepping, so the plain Newton attempt
@@ -31,7 +21,7 @@ vrange rangesrc 0 {dvdd}
 rrange rangesrc range 1k
 
 * DUT
-xdut avdd dvdd 0 iref range cell0 cell1 cell2 cell3 cell4 cell5 cell6 cell7 cell8 cell9 cell10 cell11 cell12 cell13 cell14 cell15 cell16 cell17 cell18 alodac_cells
+xdut avdd dvdd 0 iref range vbp vong cell0 cell1 cell2 cell3 cell4 cell5 cell6 cell7 cell8 cell9 cell10 cell11 cell12 cell13 cell14 cell15 cell16 cell17 cell18 alodac_cells
 
 * CELL NODES
 * One source holds every cell node and each cell has its own ammeter.

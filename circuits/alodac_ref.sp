@@ -1,4 +1,4 @@
-.subckt alodac_ref AVDD VSS IREF IB1 IB2 IB3
+.subckt alodac_ref AVDD VSS IREF IB1 IB2 IB3 IB4 IB5
 
 * INPUT
 * Low-voltage cascode input, so IREF sits at one V_GS (0.73 V at tt) and the bench's 10 MOhm takes 0.73%.
@@ -36,4 +36,14 @@ xpo    vcn  pg    AVDD  AVDD sg13_hv_pmos w=8u l=2u ng=1
 * sets the mirror drains at V_DSsat + 0.1 V.
 xmcb   vcn  vcn   sb    VSS sg13_hv_nmos w=16u l=4u ng=2
 xmt    sb   vcn   VSS   VSS sg13_hv_nmos w=2u l=4u ng=1
+
+* IB4 10 UA
+* One unit for the bias block's on-level chain, with no cascode: the chain leaves its
+* drain at about 0.35 V at 3.0 V, slow and cold, above the unit's V_OV of 0.16 V.
+xm4    IB4  IREF  VSS   VSS sg13_hv_nmos w=48u l=6u ng=6
+
+* IB5 5 UA
+* Half unit for the on-level chain's own cascode-gate copy, cascoded as IB2 and IB3.
+xmc5   IB5  vcn   s5    VSS sg13_hv_nmos w=16u l=4u ng=2
+xm5    s5   IREF  VSS   VSS sg13_hv_nmos w=24u l=6u ng=3
 .ends

@@ -13,7 +13,7 @@ import numpy as np
 from PIL import Image
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from alodac_meas import linearity, range_change, settle
+from alodac_meas import glitch, linearity, range_change, settle
 from alodac_meas.edges import crossings
 from alodac_meas.wrdata import MeasurementError, read
 
@@ -162,6 +162,39 @@ def plot_settle(folder, label, path):
     return finish(figure, label, path), results
 
 
+# GLITCH
+def plot_glitch(folder, label, path):
+    """IOUTP at 127 to 128 and back against the single-pole step that the glitch area is taken from."""
+    names = [f"gp{n}" for n in glitch.DRIVERS] + [f"gn{n}" for n in glitch.DRIVERS]
+    data = read(str(Path(folder) / "glitch.txt"), ["time", "v(clk)", "v(loadp)", "cell15"] + names, min_rows=100)
+    time, clock, output = data["time"], data["v(clk)"], data["v(loadp)"]
+    gates = {n: (data[f"gp{n}"], data[f"gn{n}"]) for n in glitch.DRIVERS}
+    results = glitch.transitions(time, clock, output, gates)
+    rising = [when for when, direction in crossings(time, clock, 0.5 * np.max(clock)) if direction > 0]
+
+    figure, axes = plt.subplots(1, 2, figsize=SIZE_INCHES, sharey=True)
+    for axis, change in zip(axes, [(127, 128), (128, 127)]):
+        number = [index for index, code in enumerate(glitch.CODES)
+                  if code == change[1] and index > 0 and glitch.CODES[index - 1] == change[0]][0]
+        edge, following = rising[number], rising[number + 1]
+        grid = np.linspace(edge - 5e-9, edge + 100e-9, 2001)
+        before = glitch.mean_over(time, output, edge - glitch.AVERAGE_S, edge)
+        after = glitch.mean_over(time, output, following - glitch.AVERAGE_S, following)
+        # the crossing that the area is taken from, as the glitch bench finds it
+        found = glitch.switch_crossings(time, gates, edge, following)
+        crossing = float(np.mean([when for when, _ in found.values()]))
+        ideal = before + (after - before) * np.where(grid > crossing, 1 - np.exp(-(grid - crossing) / glitch.LOAD_TAU_S), 0)
+        shifted = (grid - edge) * 1e9
+        axis.plot(shifted, (np.interp(grid, time, output) - before) * 1e3, color=COLOURS["hi"], lw=1.0, label="IOUTP")
+        axis.plot(shifted, (ideal - before) * 1e3, color="#888888", lw=0.8, ls="--", label="single-pole step")
+        area, skew = results[change]
+        axis.set_title(f"{change[0]} to {change[1]}: {area * 1e12:.1f} pVs, skew {skew * 1e12:.0f} ps", fontsize=8)
+        plain_axis(axis, "time after the clock edge (ns)", (-5, 100))
+    axes[0].set_ylabel("IOUTP less its level before (mV)")
+    axes[0].legend(fontsize=6, loc="lower right")
+    return finish(figure, label, path), results
+
+
 # RANGE CHANGE
 def plot_range_change(folder, label, path):
     time, code, range_pin, output = waveform(folder, "range_change.txt")
@@ -220,6 +253,13 @@ def main():
         print(f"datasheet_settle.png {size} bytes ({label})")
         for (tag, way), (seconds, step) in sorted(results.items()):
             print(f"  {tag} {way}: {seconds * 1e9:.1f} ns, step {step:.4f} V")
+
+        folder = run_folder(args.runs, "glitch")
+        label = f"signoff sim glitch, tt, extracted array, commit {run_commit(args.runs, 'glitch')}"
+        size, results = plot_glitch(folder, label, out / "datasheet_glitch.png")
+        print(f"datasheet_glitch.png {size} bytes ({label})")
+        for (before, after), (area, skew) in results.items():
+            print(f"  {before} to {after}: {area * 1e12:.2f} pVs, skew {skew * 1e12:.1f} ps")
 
         folder = run_folder(args.runs, "range_change")
         label = f"signoff sim range_change, tt, extracted array, commit {run_commit(args.runs, 'range_change')}"

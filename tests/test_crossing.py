@@ -36,7 +36,7 @@ def settle(time, target, tau):
 
 
 def record(t7_weight=16, b0_weight=1, range_tau=200e-9, low_full=FULL["lo"], swapped=False,
-           stuck_latch=None, vcasr_stuck=False, end=7.92e-6, b0_edges=None):
+           stuck_latch=None, vcasr_stuck=False, end=7.92e-6, b0_edges=None, cell_move=0.004, drift=0.0):
     time = np.arange(0, end, 2e-9)
     t7 = logic(time, T7_EDGES)
     b0 = logic(time, b0_edges or B0_EDGES)
@@ -59,6 +59,9 @@ def record(t7_weight=16, b0_weight=1, range_tau=200e-9, low_full=FULL["lo"], swa
     columns = {"time": time, "v(t7)": t7, "v(b0)": b0, "v(range)": range_pin, "v(avdd)": np.full_like(time, AVDD),
                "iout": iout, "v(xdut.vcasr0)": np.full_like(time, 2.6),
                "v(xdut.vcasr)": np.where(high | vcasr_stuck, 2.6, AVDD)}
+    # each toggled cell's node: cell_move higher on IOUTP than on IOUTN, on a drifting level
+    for node, pin in crossing.CELL_NODES.items():
+        columns[node] = 2.5 + drift * time / 1e-6 + cell_move * (columns[pin] > DVDD / 2)
     for name, (falls, rises) in crossing.LATCHES.items():
         on = columns[name] > DVDD / 2
         columns[falls] = np.where(on, 0.0, AVDD)
@@ -99,6 +102,16 @@ def test_unary_cell_of_half_its_weight_is_caught():
     result = judge(record(t7_weight=8))
     assert result["level_misses"] == 2
     assert result["worst_error_lsb"] == pytest.approx(8.0, abs=0.1)
+
+
+def test_cell_move_is_read_between_the_outputs():
+    assert judge(record(cell_move=0.004))["cell_move_mv"] == pytest.approx(4.0, abs=0.01)
+    assert judge(record(cell_move=-0.012))["cell_move_mv"] == pytest.approx(-12.0, abs=0.01)
+
+
+def test_cell_move_cancels_a_steady_drift():
+    # 20 mV/us of drift moves the node 5.4 mV between two edges 270 ns apart
+    assert judge(record(cell_move=0.004, drift=0.02))["cell_move_mv"] == pytest.approx(4.0, abs=0.05)
 
 
 def test_inputs_a_little_apart_are_two_states():

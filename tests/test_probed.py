@@ -9,7 +9,7 @@ from alodac_meas.wrdata import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
 CORE = (ROOT / "circuits" / "alodac_core.sp").read_text()
-FAULT = "xdrv5 AVDD DVDD VSS T5 CELL4 BUSP BUSN alodac_driver"
+FAULT = "xdrv5 AVDD DVDD VSS T5 CELL4 BUSP BUSN VBP VONG alodac_driver weight=16"
 
 
 def instances(text):
@@ -47,7 +47,7 @@ def test_ports_and_parameter_are_those_of_the_core():
 
 
 def test_switch_on_the_wrong_cell_reaches_the_ammeters():
-    text = probed.probe(CORE.replace("xdrv5 AVDD DVDD VSS T5 CELL5 BUSP BUSN alodac_driver", FAULT))
+    text = probed.probe(CORE.replace("xdrv5 AVDD DVDD VSS T5 CELL5 BUSP BUSN VBP VONG alodac_driver weight=16", FAULT))
     cards = cards_by_name(text)
     assert cards["vcell4"][1] == "CELL4" and cards["vcell5"][1] == "CELL4"
     assert cards["xdrv5"][5] == "CELL4_xdrv5"
@@ -56,13 +56,13 @@ def test_switch_on_the_wrong_cell_reaches_the_ammeters():
 # REFUSALS
 
 @pytest.mark.parametrize("old, new, message", [
-    ("xdrv7 AVDD DVDD VSS T7 CELL7 BUSP BUSN alodac_driver\n", "", "no driver xdrv7"),
-    ("xdrv7 AVDD DVDD VSS T7 CELL7 BUSP BUSN alodac_driver", "xdrv7 AVDD DVDD VSS T7 CELL7 BUSP alodac_driver", "6 nodes"),
+    ("xdrv7 AVDD DVDD VSS T7 CELL7 BUSP BUSN VBP VONG alodac_driver weight=16\n", "", "no driver xdrv7"),
+    ("xdrv7 AVDD DVDD VSS T7 CELL7 BUSP BUSN VBP VONG alodac_driver", "xdrv7 AVDD DVDD VSS T7 CELL7 BUSP BUSN VBP alodac_driver", "8 nodes"),
     ("xdrv7 AVDD", "xdrv4 AVDD", "twice"),
     ("xdrv7 AVDD", "xsw7 AVDD", "not named"),
     (" IOUTP IOUTN rail=1", " IOUTP rail=1", "25 ports"),
     (" T1 T2 T3", " T2 T1 T3", "expected AVDD"),
-    ("xref AVDD VSS IREF VBP VCASC VCASR0 alodac_ref\n", "", "0 instances of alodac_ref"),
+    ("xref AVDD VSS IREF VBP VCASC VCASR0 VONG VGO alodac_ref\n", "", "0 instances of alodac_ref"),
     (".ends alodac_core", "", "no .ends"),
     (".subckt alodac_core ", ".subckt alodac_kern ", "no .subckt alodac_core"),
     ("* BIAS", ".subckt inner A B", "a .subckt inside"),
@@ -95,13 +95,15 @@ def test_command_line_writes_and_refuses(tmp_path, capsys):
 # Stand-in blocks: cell k sources k + 1 uA, and the reference sinks 40 uA from VBP.
 
 STUBS = """\
-.subckt alodac_ref AVDD VSS IREF IB1 IB2 IB3
+.subckt alodac_ref AVDD VSS IREF IB1 IB2 IB3 IB4 IB5
 isink IB1 VSS 40u
 r2 IB2 VSS 1meg
 r3 IB3 VSS 1meg
+r4 IB4 VSS 1meg
+r5 IB5 VSS 1meg
 rin IREF VSS 1meg
 .ends
-.subckt alodac_bias AVDD VCASC VCASR0
+.subckt alodac_bias AVDD VSS VCASC VCASR0 VONG VGO
 r1 AVDD VCASC 1meg
 r2 AVDD VCASR0 1meg
 .ends
@@ -116,7 +118,7 @@ rwell AVDD WELL 1
 rvbp AVDD0 VBP 10k
 {sources}
 .ends
-.subckt alodac_driver AVDD DVDD VSS IN CELL OUTP OUTN
+.subckt alodac_driver AVDD DVDD VSS IN CELL OUTP OUTN VBP VONG weight=16
 rn CELL OUTN 1k
 rp OUTP VSS 1meg
 .ends
@@ -168,7 +170,7 @@ def test_ammeters_read_each_cell_and_the_replica(tmp_path):
 def test_ammeters_share_the_neighbour_cell_under_the_fault(tmp_path):
     # the open cell's cascodes fall into triode, so its source becomes a resistor here
     stubs = STUBS.replace("i5 AVDD0 CELL5 6u", "r5 AVDD0 CELL5 1meg")
-    values = ammeter_currents(tmp_path, CORE.replace("xdrv5 AVDD DVDD VSS T5 CELL5 BUSP BUSN alodac_driver", FAULT), stubs)
+    values = ammeter_currents(tmp_path, CORE.replace("xdrv5 AVDD DVDD VSS T5 CELL5 BUSP BUSN VBP VONG alodac_driver weight=16", FAULT), stubs)
     assert values["vcell4"] + values["vcell5"] == pytest.approx(5e-6, rel=1e-5)
     assert values["vcell4"] == pytest.approx(values["vcell5"], rel=1e-3)
 

@@ -64,6 +64,16 @@ def test_worse_edge_is_reported_in_either_order(tmp_path, capsys, rise, fall):
     assert float(out["settle_lo_ns"]) == pytest.approx(expected(23e-9) * 1e9, abs=0.5)
 
 
+def test_rise_fall_gap_and_worst_step_are_printed(tmp_path, capsys):
+    # the 1.0 mA rise slower than its fall, the 200 uA range on the load's own pole
+    time, code, range_pin, output = waveform(tau={("hi", "rise"): 30e-9, ("hi", "fall"): 18.5e-9})
+    write_table(tmp_path / "settle.txt", ["time", "v(t0)", "v(range)", "v(loadp)"], [time, code, range_pin, output])
+    settle.measure(str(tmp_path))
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(out["settle_rise_fall_ns"]) == pytest.approx((expected(30e-9) - expected(18.5e-9)) * 1e9, abs=0.5)
+    assert float(out["settle_worst_ns"]) == pytest.approx(expected(30e-9) * 1e9, abs=0.5)
+
+
 def test_stuck_output_fails():
     with pytest.raises(MeasurementError, match="not a full-scale"):
         settle_times(*waveform(stuck=True))

@@ -24,11 +24,11 @@ Each analog block is one hand-written SPICE subcircuit under `circuits/` on sg13
 
 | Block | Ports | Function |
 |---|---|---|
-| alodac_ref | AVDD VSS IREF IB1 IB2 IB3 | Low-voltage NMOS cascode mirror. IREF sits at one V_GS (0.73 V at tt on the schematic, ratio bench in the sign-off run below). IB1 sinks 40 uA from VBP, IB2 and IB3 10 uA each. |
-| alodac_bias | AVDD VCASC VCASR0 | Two identical cascode-bias generators, each a triode PMOS under 13 diode-connected array cascodes in the AVDD well. The triode device's V_SD becomes every source finger's V_SD. |
+| alodac_ref | AVDD VSS IREF IB1 IB2 IB3 IB4 IB5 | Low-voltage NMOS cascode mirror. IREF sits at one V_GS (0.73 V at tt on the schematic, ratio bench in the sign-off run below). IB1 sinks 40 uA from VBP, IB2, IB3 and IB4 10 uA each and IB5 5 uA. |
+| alodac_bias | AVDD VSS VCASC VCASR0 VONG VGO | Two identical cascode-bias generators, each a triode PMOS under 13 diode-connected array cascodes in the AVDD well; the triode device's V_SD becomes every source finger's V_SD. The on-level generator: one cell's on path copied upside down (the cascodes' source level, a 0.4 V drop, a switch and a driver follower at their densities) gives VONG, the gate of every driver's follower, so each switch's source sits 0.4 V under its cascodes' sources. VGO is its own copy of VCASC, which no RANGE edge kicks. |
 | alodac_array | AVDD0..AVDD15 WELL VBP VCASC VCASR CELL0..CELL18 | 255 units of 0.784 uA a finger in a 16 x 16 Latin square, the 51-finger replica that sets VBP, and a ring of dummies. CELL0..14 join 16 units each, CELL15+j joins 2^j units. The sources of each column of slots are one supply piece AVDDk, and every n-well tie is on WELL. Drawn, DRC clean and LVS matched. |
 | alodac_array_mesh | AVDD WELL AVDD0..AVDD15 | Not a listed cell. The resistance from the AVDD pin to each column piece, the drawn TopMetal1 straps computed from their shapes and the TopMetal2 feed at the level above as an estimate, typed out by the layout script with the kit's Rparasitic. |
-| alodac_driver | AVDD DVDD VSS IN CELL OUTP OUTN | DVDD-to-AVDD level shifter fed from two parallel inverters of equal depth, gate drivers that cross low onto the driver's own diode on level (about 0.54 V at tt), so the cell node stays put, MIM feedthrough cancellation, and the PMOS switch pair (W/L 60, L 0.6 um). IN high steers CELL to OUTP. |
+| alodac_driver | AVDD DVDD VSS IN CELL OUTP OUTN VBP VONG, parameter weight | DVDD-to-AVDD level shifter whose two latch sides are both pulled by common-gate NMOS stages, gate drivers that cross low onto the driver's own on level (a PMOS follower on VONG, bled from VBP, 1.32 V at tt) so the on switch stays in saturation from 0 to 1.8 V out, and the PMOS switch pair (W/L 60, L 0.7 um). The pair and its last stage scale with the cell's weight (16 for T0..T14, 1 to 8 for B0..B3), down to the kit's 0.30 um minimum. IN high steers CELL to OUTP. |
 | alodac_range | AVDD DVDD VSS RANGE VCASR0 VCASR | Level-shifts RANGE. High passes VCASR0 to VCASR, low opens the pass gate and then pulls VCASR to AVDD. |
 | alodac_decoder | CLK RST_N D[7:0] T[14:0] B[3:0] | T[k] = (D[7:4] > k), B = D[3:0], registered on the rising CLK edge, cleared by RST_N. |
 

@@ -26,6 +26,24 @@ Each failure met while building the first cut, with its cause and the fix that w
 
 **Gate feedthrough after the skew was matched.** With matched delay and the diode on level, 127 to 128 rose to 74 pVs (glitch bench at tt, commit 1966934), a net 40 fC on IOUTP. At mid-code one switch turns on to IOUTP and four turn off, so three switches' C_gd times the 2.76 V gate swing are left over. Coupling each output to the other gate of the same driver through a 5.7 fF MIM capacitor cut it to 18 pVs but left 43 to 50 pVs on the falling code changes (commit 24c13b6), because the gate that turns off rises about 1 ns after the one that turns on falls. Fix: each output is coupled to its own gate's inverse, the last stage's input, through 3.8 fF, which moves within 0.2 ns of the gate. The glitch bench at tt (commit c5cb23f) gives 9.1 pVs at 127 to 128, 14.5 pVs back, and 34.8 pVs at worst.
 
+## Cell node and switches
+
+These were met while building the tracking on level and the scaled binary drivers, on 2026-12-26. Scratch decks (not kept) ran the whole core with the extracted array: either every driver input driven by PWL sources, codes 127, 128 and 127 at 3.0, 3.5 and 4.0 us ("the PWL deck"), or the glitch deck through the register cut to 127, 128 and 127 at 2.5, 3.0 and 3.5 us ("the register deck", which reads 128 to 127 within 0.01 pVs of the glitch bench).
+
+**What makes the 127 to 128 spike (the driver as released).** Each term was switched off in turn on the PWL deck at tt, areas at 127 to 128 and 128 to 127: as released 27.5 and 13.4 pVs; with no feedthrough MIM 88.8 and 71.6 pVs, so the switch gates' feedthrough is the largest raw charge and the MIM takes about 70% of it; with every on level held by an ideal 1.2 V source, so that no cell node moves with its output, 36.4 and 41.5 pVs, worse, since the gate swing falls from 2.76 to 2.1 V and the 3.8 fF MIM, sized for the larger swing, then over-cancels; with T7's input moved 50 to 60 ps so that the pair crossings meet, 24.0 and 13.7 pVs, so the skew is worth about 3.5 pVs; T7 alone (127 to 143) 47.1 and 41.9 pVs against B0 to B3 alone (127 to 112) 53.0 and 47.2 pVs, so at the carry the four full-size binary pairs move more charge than the one unary pair and what is left over is their difference.
+
+**An NMOS diode can't hold the on level.** The on switch stays in saturation at 1.8 V out only if its source sits V_DSsat plus margin above 1.8 V, and its cascode stays in saturation only if the source sits V_DSsat plus margin below the cascode's source. DC runs of the whole core at code 255 with IOUTP held at 1.8 V put that window for the on gate at about 0.9 to 1.3 V at slow_cold, 0.9 to 1.5 V at tt, 1.1 to 1.8 V at fast_hot and 1.1 to 1.27 V at fast_hot with AVDD at 3.0 V, while the diode sat at 0.66, 0.54, 0.36 and 0.34 V (the switch's V_SD 0.23, 0.15, 0.09 and 0.06 V against V_DSsat 0.20, 0.24, 0.36 and 0.46 V). A diode at its zero-temperature-coefficient current (32 uA at W/L 4, DC runs of one device) reads 1.06 V slow and cold and 0.95 V fast and hot, still below the window fast and hot, and would cost 600 uA for 19 drivers. Fix: each driver's on level is a PMOS follower whose gate, VONG, comes from a chain in the bias block that copies one cell's on path upside down (the cascode's source level, a 0.4 V drop, a switch at its density, a follower at its density). The same DC runs give 0.97, 1.33, 1.72 and 1.14 V, with at least 0.14 V of saturation margin left on both the switch and the cascode, and the unary cell node moving 6 to 9 mV between 0 and 1.8 V out.
+
+**VONG shared by every driver.** Each follower couples its gate's landing kick into VONG through its C_gs. With no capacitor on VONG the PWL deck read 73 pVs at 127 to 128 (against 28 pVs with one). A 10 pF MIM to VSS settled much too slowly from the supply ramp, because the chain's triode device is near saturation at its 10 uA and can't pull more: VONG was 0.35 V at 3.8 us against 0.77 V settled. Fix: 2 pF to AVDD, so VONG starts high and IB4 pulls it down; on the PWL deck run 3 us longer, 2 pF and 5 pF read the same 28 pVs, and VONG is within 10 mV by 2.5 us and 1 mV by 3.5 us.
+
+**A RANGE edge moved every on level.** With the chain's triode gate on VCASC, the settle bench at fast_hot gave the 200 uA rise 125.5 ns against a 116.1 ns fall: 2 us after RANGE fell, VONG was still 0.1 V low and rising, and every cell node followed it, 19 cells of about 0.7 pF each. Fix: the triode's gate is VGO, a copy of VCASC from its own small generator on IB5, which no array gate loads and no RANGE edge kicks. The same bench then gives 115.4 and 116.1 ns.
+
+**Scaled binary drivers ran early, then late.** With the switch pair and last stage scaled and the buffers fixed, B0 to B3 crossed 30 to 140 ps before T7 (PWL deck), since a buffer loaded by a smaller last stage is faster. Scaling the buffers too, at the kit's 0.30 um and a longer L below weight 16, made B0 and B1 800 ps late, as the longer channels load the latch. Fix: buffers the same in every driver, gate-only devices on their outputs making up 0.7 of the last stage that a weight leaves out (1.0 left the binaries 31 ps late, none 60 to 110 ps early), and below weight 4, gate-only fingers on AVDD making up 0.6 of the switch width that weight 4's last stage expects. A scratch deck of five drivers fed by the kit's flip-flop (not kept) then gives 8 ps at tt.
+
+**The two input directions drifted apart at the corners.** The shn side of the level shifter was pulled by a common-source NMOS on an inverter's output, so one direction waited for a DVDD PMOS and the other for an NMOS: on the flip-flop deck the two directions were 120 ps apart at slow_cold and 100 ps the other way at fast_hot, so a carry, where the unary cell and the binary cells move in opposite directions, had that much skew. Fix: both sides are common-gate stages whose sources fall, shp from the inverter and shn from IN itself, and the inverter's NMOS (4 um) sets the tt balance. The flip-flop deck gives 8, 67 and 24 ps at tt, slow_cold and fast_hot.
+
+**What is left of the glitch.** On the register deck the new driver with L 0.6 um switches reads 28.9 and 16.0 pVs, and the glitch bench at tt read 25.6 pVs at 127 to 128 and 34.9 pVs at worst (15 to 16); with the L 0.7 um switches that were kept for cell_move margin (see the switch pair's comment), 28.6 and 37.1 pVs. The 5 and 20 pVs stretch goals are not met. The same deck with one change each: feedthrough MIMs scaled to every weight 27.6 and 14.2 pVs; followers three times wider 28.7 and 13.2 pVs; switches of L 0.45 um at the same W/L 25.9 and 9.9 pVs; every on level an ideal source 22.1 and 13.6 pVs. Waveforms of the deck show why: the gate that turns on lands on its driver's on level, which its own charge lifts by 0.25 to 0.45 V and which decays over about 5 ns, and the cell node rises about 50 mV with it; with an ideal on level the cell node instead dips about 40 mV while both gates sit low. Either way about C_cell times that move leaves the output while the load settles. No fix yet.
+
 ## Benches and scripts
 
 **Glitch bench too slow for ten code changes.** The first-cut glitch deck took more than 11 CPU-min for 3.8 us at tt, because its 0.5 ns print step also capped the time step. Fix: the deck gives the transient a 5 ns largest step, and the 9.3 us of ten measured code changes take 10 CPU-min at tt.
