@@ -194,6 +194,36 @@ Findings DR-18 to DR-25 came from the clean-clone CI run of the specification's 
 
 The later findings of the same review, DR-26 (the cell node, glitch and skew away from tt), DR-27 and DR-29 (the kick of a range change on the bias lines and its budget), DR-30 (the drawn driver's own row on an ideal source) and DR-31 (the top's LVS), are open, each for the work that builds its part.
 
+The cell node held still and the switches scaled
+------------------------------------------------
+
+The driver and the bias block were changed for DR-18, DR-19, DR-24 and DR-26 (Alodac architecture, Glitch and settling). Each driver's on gate now rests on a PMOS follower whose gate, VONG, comes from an on-level chain in the bias block, and the binary switch pairs and last stages scale with their cells. The failures met on the way, and the scratch runs that looked for the charge behind the 127 to 128 spike before the change, are in the failure notes (Cell node and switches). Unless a row says otherwise, its result comes from the clean-clone CI run of commit @CI@ (``.ci/run`` with an empty HOME, /usr/bin/time) on 2026-12-26.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 32 32
+
+   * - Finding
+     - Fix
+     - Row that holds it
+     - Result
+   * - DR-18
+     - Built. The on level tracks the switch's own \|V_T\|: the chain copies one cell's on path upside down (the cascodes' source level from a copy of the VCASC generator's triode device, a 0.4 V drop, a switch at a switch's current density, a follower at a follower's density), so each switch's source sits 0.4 V under its cascodes' sources. DC runs of the whole core at code 255 and 1.8 V out leave at least 0.14 V of saturation margin on the switch and 0.16 V on the cascode, both least at fast_hot with AVDD at 3.0 V. The triode device's gate is its own copy of VCASC (VGO), since a RANGE edge kicks VCASC and every on level followed it.
+     - settle_rise_fall (the rise within 5 ns of the fall in each range, every corner) and settle_margin (at most 125 ns, every corner), from the settle bench; saturation_margin still at least 0.1 V at slow_cold.
+     - @SETTLE@
+   * - DR-19
+     - Built. Binary pair j is 2^j/16 of the unary width at the same L (0.7 um), so at a carry the pairs that turn on and off move the same charge; their last stages scale with them down to weight 4. The feedthrough MIMs were left out: with every pair scaled, their residue at a carry was small against the on-level landing that remains (failure notes).
+     - glitch_stretch (5 pVs at 127 to 128, locked) and glitch_worst_stretch (tightened from 50 to 20 pVs), both stretch rows at tt; skew at most 20 ps at tt.
+     - @GLITCH@
+   * - DR-24
+     - Built. No scaled device is under the kit's minimum: the last stage stops scaling at weight 4 (1 um and 0.375 um), B1 and B0 keep weight 4's last stage and make up its load with gate-only fingers whose source, drain and well are on AVDD (0.6 of the missing width), and gate-only devices on the buffer outputs make up 0.7 of the last stage a weight leaves out. The feedthrough MIMs that would have gone under 2.15 fF were not drawn at all. The driver stays one subcircuit with a weight parameter, drawable as one cell for each weight.
+     - skew at tt (the sizes were chosen on a scratch deck of five drivers behind the kit's flip-flop, 8 ps at tt).
+     - @SKEW@
+   * - DR-26
+     - Built for the cell node; open for the corner glitch goal. Both latch sides of the level shifter are now common-gate stages, so neither input direction waits for a DVDD PMOS, which had put the two directions 120 ps apart at slow_cold.
+     - cell_move (at most 10 mV at every corner), from the crossing bench, whose outputs are now held at 0 and 1.8 V. ``make glitch-corners`` runs the glitch bench at slow_cold and fast_hot outside CI against 20 pVs and 40 ps, recorded in doc/glitch_corners.md.
+     - @CORNERS@
+
 CPU ledger
 ----------
 

@@ -4,8 +4,12 @@
 Each corner runs as `signoff sim signoff/alodac.toml glitch --corner C`, the two side by
 side, and each run's figures come from the post.log that the bench's measurement writes.
 The note lists every code change's area against 20 pVs and both skews against 40 ps
-(Glitch and settling in the plan). A run that fails, or a figure that is missing, stops
-the script with an error; a goal that is missed is written down as missed.
+(Glitch and settling in the plan). signoff sim exits non-zero when a row that the bench
+reads is missed at the corner asked for (the skew row holds 20 ps at tt), so a non-zero
+exit passes only if its log gives a missed row as the reason and no row went unmeasured.
+A run that fails otherwise, or a figure that is missing, stops the script with an error;
+a goal that is missed is written down as missed. --read-only writes the note from the
+runs already under --log.
 """
 import argparse
 import datetime
@@ -28,6 +32,17 @@ def run(corner, log):
         result = subprocess.run(["signoff", "sim", CONFIG, "glitch", "--corner", corner, "--out", str(out)],
                                 stdout=handle, stderr=subprocess.STDOUT)
     return corner, result.returncode
+
+
+def refused(log, corner, code):
+    """Why a run's exit code counts as a failure, or None when it does not."""
+    if code == 0:
+        return None
+    text = (log / f"{corner}.log").read_text() if (log / f"{corner}.log").is_file() else ""
+    rows = [line for line in text.splitlines() if line.startswith("row ")]
+    if not rows or any("not measured" in line for line in rows) or not any(", missed" in line for line in rows):
+        return f"signoff sim exited with {code} and its log gives no missed row as the reason"
+    return None
 
 
 def figures(log, corner):
@@ -86,15 +101,23 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--log", default="build/glitch_corners")
     parser.add_argument("--note", default="doc/glitch_corners.md")
+    parser.add_argument("--read-only", action="store_true", help="write the note from the runs under --log")
     args = parser.parse_args(argv)
     log = Path(args.log)
     log.mkdir(parents=True, exist_ok=True)
-    started = commit()
-    with ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
-        codes = dict(pool.map(lambda corner: run(corner, log), CORNERS))
-    failed = [corner for corner, code in codes.items() if code != 0]
-    if failed:
-        raise SystemExit(f"glitch_corners: signoff sim failed at {', '.join(failed)}; see {log}")
+    if args.read_only:
+        started_file = log / "commit"
+        if not started_file.is_file():
+            raise SystemExit(f"glitch_corners: {started_file}: the commit of the runs is not recorded")
+        started = started_file.read_text().strip()
+    else:
+        started = commit()
+        (log / "commit").write_text(started + "\n")
+        with ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
+            codes = dict(pool.map(lambda corner: run(corner, log), CORNERS))
+        failed = [f"{corner} ({reason})" for corner, code in codes.items() if (reason := refused(log, corner, code))]
+        if failed:
+            raise SystemExit(f"glitch_corners: signoff sim failed at {', '.join(failed)}; see {log}")
     results = {corner: figures(log, corner) for corner in CORNERS}
     text, misses = note(results, started)
     Path(args.note).write_text(text)
