@@ -192,12 +192,12 @@ Findings DR-18 to DR-25 came from the clean-clone CI run of the specification's 
 
 **DR-28 The README's main command fails on a fresh clone.** Failing case: ``make`` on a fresh clone of commit 255fd88 with an empty HOME built the venv and the decoder, then ``signoff sim signoff/alodac.toml function --corner tt`` stopped at once with "there is no file build/layout/alodac_array.gds", because the ``all`` target listed its own inputs and the layout was not among them, while ``make sim`` and ``make check`` built it. Fix: ``all``, ``sim``, ``crossings`` and ``check`` take one list of built inputs (``BENCH_INPUTS`` in the Makefile: the venv, the decoder and the generated decks, which build the layout). Check: ``tests/test_make_inputs.py`` reads the function bench's built inputs from the sign-off configuration (a listed cell's layout under build/) and from its deck (an ``.include`` under build/), and asks ``make -n -B``, a dry run as on a tree with nothing built, whether each comes out of a recipe before the bench runs, for ``make`` and ``make sim``. It runs in ``make test`` on CI's clean clone and runs no simulation. With the old ``all`` target put back in the work tree it failed for ``make`` ("runs the function bench without building ['build/layout/alodac_array.gds']") and passed for ``make sim``. Run: ``make`` on a fresh clone of commit 818b9aa with an empty HOME built the venv, the decoder, the layout and the generated decks and ran the function bench at tt to its end, every row met (993.23 and 198.64 uA, 0 codes missed), in 7.9 minutes wall and 7.9 CPU-min (/usr/bin/time).
 
-The later findings of the same review, DR-26 (the cell node, glitch and skew away from tt), DR-27 and DR-29 (the kick of a range change on the bias lines and its budget), DR-30 (the drawn driver's own row on an ideal source) and DR-31 (the top's LVS), are open, each for the work that builds its part.
+The later findings of the same review, DR-26 (the cell node, glitch and skew away from tt, taken up in the next section), DR-27 and DR-29 (the kick of a range change on the bias lines and its budget), DR-30 (the drawn driver's own row on an ideal source) and DR-31 (the top's LVS), are open, each for the work that builds its part.
 
 The cell node held still and the switches scaled
 ------------------------------------------------
 
-The driver and the bias block were changed for DR-18, DR-19, DR-24 and DR-26 (Alodac architecture, Glitch and settling). Each driver's on gate now rests on a PMOS follower whose gate, VONG, comes from an on-level chain in the bias block, and the binary switch pairs and last stages scale with their cells. The failures met on the way, and the scratch runs that looked for the charge behind the 127 to 128 spike before the change, are in the failure notes (Cell node and switches). Unless a row says otherwise, its result comes from the clean-clone CI run of commit @CI@ (``.ci/run`` with an empty HOME, /usr/bin/time) on 2026-12-26.
+The driver and the bias block were changed for DR-18, DR-19, DR-24 and DR-26 (Alodac architecture, Glitch and settling). Each driver's on gate now rests on a PMOS follower whose gate, VONG, comes from an on-level chain in the bias block, and the binary switch pairs and last stages scale with their cells. The failures met on the way, and the scratch runs that looked for the charge behind the 127 to 128 spike before the change, are in the failure notes (Cell node and switches). Unless a row says otherwise, its result comes from the clean-clone CI run of commit bde1c35 (``.ci/run`` with an empty HOME, /usr/bin/time) on 2026-12-26.
 
 .. list-table::
    :header-rows: 1
@@ -210,19 +210,19 @@ The driver and the bias block were changed for DR-18, DR-19, DR-24 and DR-26 (Al
    * - DR-18
      - Built. The on level tracks the switch's own \|V_T\|: the chain copies one cell's on path upside down (the cascodes' source level from a copy of the VCASC generator's triode device, a 0.4 V drop, a switch at a switch's current density, a follower at a follower's density), so each switch's source sits 0.4 V under its cascodes' sources. DC runs of the whole core at code 255 and 1.8 V out leave at least 0.14 V of saturation margin on the switch and 0.16 V on the cascode, both least at fast_hot with AVDD at 3.0 V. The triode device's gate is its own copy of VCASC (VGO), since a RANGE edge kicks VCASC and every on level followed it.
      - settle_rise_fall (the rise within 5 ns of the fall in each range, every corner) and settle_margin (at most 125 ns, every corner), from the settle bench; saturation_margin still at least 0.1 V at slow_cold.
-     - @SETTLE@
+     - settle_rise_fall 0.87 ns at worst (fast_hot; 0.41 ns at slow_cold), settle_margin 117.0 ns at worst (slow_cold), settle_hi 116.3 ns against 151.65 ns before. saturation_margin 0.145 V at slow_cold. Output compliance 0.00008% at slow_cold.
    * - DR-19
      - Built. Binary pair j is 2^j/16 of the unary width at the same L (0.7 um), so at a carry the pairs that turn on and off move the same charge; their last stages scale with them down to weight 4. The feedthrough MIMs were left out: with every pair scaled, their residue at a carry was small against the on-level landing that remains (failure notes).
      - glitch_stretch (5 pVs at 127 to 128, locked) and glitch_worst_stretch (tightened from 50 to 20 pVs), both stretch rows at tt; skew at most 20 ps at tt.
-     - @GLITCH@
+     - Fix built, stretch goals missed: glitch_stretch 28.6 pVs and glitch_worst_stretch 37.1 pVs (15 to 16) at tt, both in the pending list with four recorded attempts (failure notes, Cell node and switches). The changes of B0 alone read 2.0 to 5.5 pVs (51.7 pVs at 254 to 255 before). What is left is the gate that turns on landing on its driver's on level, lifted by its own charge for a few nanoseconds.
    * - DR-24
      - Built. No scaled device is under the kit's minimum: the last stage stops scaling at weight 4 (1 um and 0.375 um), B1 and B0 keep weight 4's last stage and make up its load with gate-only fingers whose source, drain and well are on AVDD (0.6 of the missing width), and gate-only devices on the buffer outputs make up 0.7 of the last stage a weight leaves out. The feedthrough MIMs that would have gone under 2.15 fF were not drawn at all. The driver stays one subcircuit with a weight parameter, drawable as one cell for each weight.
      - skew at tt (the sizes were chosen on a scratch deck of five drivers behind the kit's flip-flop, 8 ps at tt).
-     - @SKEW@
+     - skew 7.6 ps at tt (24.3 ps back at 128 to 127, which no row holds).
    * - DR-26
      - Built for the cell node; open for the corner glitch goal. Both latch sides of the level shifter are now common-gate stages, so neither input direction waits for a DVDD PMOS, which had put the two directions 120 ps apart at slow_cold.
      - cell_move (at most 10 mV at every corner), from the crossing bench, whose outputs are now held at 0 and 1.8 V. ``make glitch-corners`` runs the glitch bench at slow_cold and fast_hot outside CI against 20 pVs and 40 ps, recorded in doc/glitch_corners.md.
-     - @CORNERS@
+     - cell_move -7.3 mV at worst (fast_hot with AVDD at 3.0 V; -5.8 mV at tt, -6.1 mV at slow_cold with AVDD at 3.6 V), against 64, 257 and 8 mV before at tt, fast_hot and slow_cold. ``make glitch-corners`` on commit 19ed9d1: 127 to 128 25.8 and 39.9 pVs, worst 33.9 and 50.4 pVs (15 to 16) at slow_cold and fast_hot, against 264 pVs worst at fast_hot before; skew 60 and 76 ps at slow_cold (goal 40 ps, missed) and 21 and 17 ps at fast_hot.
 
 CPU ledger
 ----------
@@ -317,6 +317,8 @@ Before is the wall time of each run in the clean-clone CI run of commit ffde7e9 
 The configuration lists the benches longest first (function, settle, crossing, glitch, flow, logic, model, linearity, drift, compliance, ratio, supply), so the three function runs and the glitch run start at once, and no run passed 11.7 minutes. The run's CPU time over 8 cores is 16.0 minutes. The rest of the 22.9 minutes is the drawn array's configuration, which runs first and keeps at most three runs going for its 4.4 minutes, and the tail of the models configuration, whose last runs were the faults (105 s).
 
 The margin to 130 CPU-min in this run is 2.3 CPU-min. A second clean-clone CI run, of commit 738f510 (the Makefile's list of built inputs and its test added), printed every figure identical and took 117.6 CPU-min and 21.5 minutes, its longest run again glitch at tt (11.2 minutes). A third, of commit 0825784 (a line before each long simulation and the new layout picture, no deck changed), gave the same 35 row figures in 123.7 CPU-min and 22.8 minutes, glitch at tt again the longest run (12.0 minutes). A fourth, of commit 1515e42, gave the same figures in 112.3 CPU-min and 20.3 minutes (glitch at tt 10.6 minutes); ``doc/run_times.tsv`` holds the time of each of its runs, written by ``scripts/run_times.py`` from that run's folder. The same decks (commit 255fd88) took 95.5 CPU-min and 17 minutes in the clean-clone run that Alodac architecture (CPU ledger) records, so the machine's speed on the day moves a whole run by about a quarter. Levers measured but not yet taken: the ratio bench's mesh-doubled run and the compliance bench's twin fingers could share operating points (about 2 and 1 CPU-min). The figures that another bench already simulates would save more if the locked rows were read there: the model rows from the linearity bench's whole-core cell currents at the same corners and samples (about 10 CPU-min, the model bench's whole-core deck), the settle rows from the function bench's full-scale steps (10.0), and the supply row from the function bench at a mid code (3.0). Each of those benches and figure names is locked, so they stay as they are.
+
+The clean-clone CI run of commit bde1c35 (the driver change above, ``.ci/run`` with an empty HOME under /usr/bin/time, nothing else running) took 114.2 CPU-min (6790.5 s user and 61.6 s system) and 20.6 minutes wall on 8 cores, SIGNOFF PASS on both configurations, its longest run glitch at tt (11.3 minutes). The four new rows (settle_rise_fall, settle_margin, cell_move, skew) read figures of benches that run anyway and cost no run: the settle bench already ran at three corners, the crossing bench only gained two saved nodes and ideal sources in place of its loads, and the glitch bench already printed its skew. The model bench's switch deck now solves the array with its bias chain, which the driver needs for VONG and VBP, and its runs took 1.3 to 1.8 minutes a sample against 1.2 to 1.35 before. The settle and supply runs became shorter (2.5 to 3.1 and 2.2 minutes against 3.1 to 4.1 and 3.1). ``doc/run_times.tsv`` holds each run of this CI run.
 
 Row figures before and after
 ----------------------------

@@ -48,8 +48,8 @@ The project needs these on PATH: ngspice 45, Yosys with read_slang, Icarus Veril
 
 | Command | What it does | Time on 8 cores |
 |---|---|---|
-| `make` | the whole circuit at tt, through the decoder: both full scales, the codes missed and the range recovery | 8.4 minutes wall and 8.4 CPU-min on a fresh clone of commit 1515e42 with an empty HOME (/usr/bin/time), venv, decoder and layout included, every function row met at tt (7.9 minutes for commit 818b9aa) |
-| `make check` | the measurement tests, the own layout rule script, and `signoff run` on `signoff/alodac_array.toml` and `signoff/alodac.toml` | 20.3 minutes wall, 112.3 CPU-min (clean-clone CI run of commit 1515e42 with an empty HOME, /usr/bin/time; 22.8 minutes and 123.7 CPU-min for commit 0825784, 21.5 and 117.6 for 738f510, 22.9 and 127.7 for ff7e3f4) |
+| `make` | the whole circuit at tt, through the decoder: both full scales, the codes missed and the range recovery | 7.1 minutes wall and 7.2 CPU-min on a fresh clone of commit bde1c35 with an empty HOME (/usr/bin/time), venv, decoder and layout included, every function row met at tt (993.22 and 198.64 uA, 0 codes missed; 8.4 minutes for commit 1515e42) |
+| `make check` | the measurement tests, the own layout rule script, and `signoff run` on `signoff/alodac_array.toml` and `signoff/alodac.toml` | 20.6 minutes wall, 114.2 CPU-min (clean-clone CI run of commit bde1c35 with an empty HOME, /usr/bin/time; 20.3 minutes and 112.3 CPU-min for commit 1515e42, before the driver change) |
 | `make test` | the pytest cases of the measurement, layout rule and crossing scripts | 30 s |
 | `make logic` | the decoder's self-checking bench and reset test in Icarus | 1 s |
 | `make flow` | the decoder through the stock OpenROAD flow, with its slack and router figures | about 1 minute, one core (0.95 minutes in the clean-clone CI run of commit 0825784) |
@@ -57,8 +57,9 @@ The project needs these on PATH: ngspice 45, Yosys with read_slang, Icarus Veril
 | `make rules` | LU.b and the wide-metal spacing rule on the drawn array, by the project's own script | 1 s |
 | `make picture` | the layout picture doc/alodac_array.png: the whole array with the cell of every slot, a legend and a scale bar, and one unit magnified 16 times | about 1 s |
 | `make decks` | rewrites the committed generated files (array schematic, mesh, function deck) | 3 s |
-| `make sim BENCH=ratio CORNER=slow_cold` | one bench at one corner | in the clean-clone CI run of commit 0825784, 1 to 2 minutes a run (compliance, ratio, drift, and each sample of linearity and model), 7.6 to 8.6 minutes (function) and 12.0 minutes (glitch at tt), one thread a run; the line that `make sim` prints adds the array's extraction and spreads the samples over 8 cores |
+| `make sim BENCH=ratio CORNER=slow_cold` | one bench at one corner | in the clean-clone CI run of commit bde1c35, 1 to 2 minutes a run (compliance, ratio, drift, and each sample of linearity and model), 7.2 to 8.0 minutes (function) and 11.3 minutes (glitch at tt), one thread a run; the line that `make sim` prints adds the array's extraction and spreads the samples over 8 cores |
 | `make crossings` | every transient of the whole circuit (function, settle, glitch, supply) and the crossing, ratio and compliance benches at the crossings of process, temperature and both supplies, written to doc/crossings.md; a run that stops is a failure | `JOBS=4` runs at a time; the 56 runs took 46 minutes with `make crossings JOBS=7` on commit 4cdeb88 (from the start of the target to the last log) |
+| `make glitch-corners` | the glitch bench at slow_cold and fast_hot, side by side, against 20 pVs at every code change and 40 ps of skew, written to doc/glitch_corners.md; a run that stops is a failure, a goal missed is listed | about 12 minutes wall for the two runs side by side with two others running (commit 19ed9d1), not timed alone |
 | `make yield` | 200 mismatch samples of the array block at each corner through the model, INL and DNL written to doc/yield.md (`JOBS=4` runs at a time) | 41 minutes wall and 259 CPU-min for the 600 samples with JOBS=8, about 24 CPU-s a sample (/usr/bin/time, commit def065b) |
 | `make va` | the kit's V'_A at the three corners | not timed |
 
@@ -66,40 +67,44 @@ Before each long simulation, `make`, `make sim` and `make check` print one line 
 
 ## Results
 
-Every figure below comes from the clean-clone CI run (`.ci/run` with an empty HOME, which calls `make check`) of commit ff7e3f4 on 2026-12-26, unless its row names another run. Both configurations gave SIGNOFF PASS in that run. In that run the array is its extracted netlist (capacitance only) with the supply mesh beside it, and the reference, bias, range switch, drivers and decoder are schematics, so the sign-off reports every row "on the schematic". Linearity is the worst of 8 mismatch samples at each corner, and a row with three corners gives the worst of them. The model rows are 4 mismatch samples at each corner, and the logic and flow rows have no corner.
+Every figure below comes from the clean-clone CI run (`.ci/run` with an empty HOME, which calls `make check`) of commit bde1c35 on 2026-12-26, unless its row names another run. Both configurations gave SIGNOFF PASS in that run. In that run the array is its extracted netlist (capacitance only) with the supply mesh beside it, and the reference, bias, range switch, drivers and decoder are schematics, so the sign-off reports every row "on the schematic". Linearity is the worst of 8 mismatch samples at each corner, and a row with three corners gives the worst of them. The model rows are 4 mismatch samples at each corner, and the logic and flow rows have no corner.
 
 | Row | Limit | Figure | Corner | View |
 |---|---|---|---|---|
-| inl_hi | at most 1.0 LSB | 0.119 LSB | slow_cold, sample 5 | extracted array |
-| inl_lo | at most 1.0 LSB | 0.320 LSB | slow_cold, sample 1 | extracted array |
-| dnl_hi | at most 0.5 LSB | 0.072 LSB | slow_cold, sample 7 | extracted array |
-| dnl_lo | at most 0.5 LSB | 0.176 LSB | slow_cold, sample 2 | extracted array |
-| inl_hi_stretch, inl_lo_stretch | at most 0.5 LSB | 0.119 and 0.320 LSB | slow_cold | extracted array |
-| ratio, whole DAC | 4.95 to 5.05 | 4.9991 to 5.0001 | fast_hot (4.9991) | extracted array |
-| ratio, drawn array's own configuration | 4.95 to 5.05 | 4.9991 to 5.0001 | fast_hot (4.9991) | extracted array, SIGNOFF PASS with DRC 0 and LVS match |
-| drift_hi | at most 1.5% | 0.157% | fast_hot | extracted array |
-| drift_lo | at most 1.5% | 0.177% | fast_hot | extracted array |
-| compliance_hi | at most 0.5% | 0.00004% | slow_cold | extracted array |
-| compliance_lo | at most 0.5% | 0.00003% | slow_cold | extracted array |
-| settle_hi | at most 250 ns | 151.7 ns | fast_hot | extracted array |
-| settle_lo | at most 250 ns | 117.3 ns | slow_cold | extracted array |
-| supply | at most 200 uA | 84.9 uA | tt | extracted array |
-| glitch_stretch | at most 5 pVs | 23.1 pVs, not met | tt | extracted array |
+| inl_hi | at most 1.0 LSB | 0.103 LSB | slow_cold, sample 1 | extracted array |
+| inl_lo | at most 1.0 LSB | 0.248 LSB | slow_cold, sample 2 | extracted array |
+| dnl_hi | at most 0.5 LSB | 0.088 LSB | slow_cold, sample 8 | extracted array |
+| dnl_lo | at most 0.5 LSB | 0.196 LSB | slow_cold, sample 7 | extracted array |
+| inl_hi_stretch, inl_lo_stretch | at most 0.5 LSB | 0.103 and 0.248 LSB | slow_cold | extracted array |
+| ratio, whole DAC | 4.95 to 5.05 | 4.9992 to 5.0001 | fast_hot (4.9992) | extracted array |
+| ratio, drawn array's own configuration | 4.95 to 5.05 | 4.9992 to 5.0001 | fast_hot (4.9992) | extracted array, SIGNOFF PASS with DRC 0 and LVS match |
+| drift_hi | at most 1.5% | 0.155% | fast_hot | extracted array |
+| drift_lo | at most 1.5% | 0.173% | fast_hot | extracted array |
+| compliance_hi | at most 0.5% | 0.00008% | slow_cold | extracted array |
+| compliance_lo | at most 0.5% | 0.00006% | slow_cold | extracted array |
+| settle_hi | at most 250 ns | 116.3 ns | slow_cold | extracted array |
+| settle_lo | at most 250 ns | 117.0 ns | slow_cold | extracted array |
+| supply | at most 200 uA | 112.5 uA | tt | extracted array |
+| glitch_stretch | at most 5 pVs | 28.6 pVs, not met | tt | extracted array |
 | function_fs_hi | 980 to 1020 uA | 993.2 uA | tt | extracted array |
 | function_fs_lo | 196 to 204 uA | 198.6 uA | tt | extracted array |
 | function_codes | 0 codes missed | 0 | every corner | extracted array |
-| saturation_margin | at least 0.1 V | 0.146 V | slow_cold | extracted array |
-| rail_doubled | at most 0.1% | 0.0027% | fast_hot | extracted array |
+| saturation_margin | at least 0.1 V | 0.145 V | slow_cold | extracted array |
+| rail_doubled | at most 0.1% | 0.0029% | fast_hot | extracted array |
 | mesh_drop | 0.001 to 0.1 mV | 0.015 to 0.027 mV | fast_hot (0.027) | extracted array with the mesh |
 | iref_pin | at most 0.8 V | 0.728 V | tt | extracted array |
 | fs_lo_dc | 196 to 204 uA | 198.6 uA | tt | extracted array |
-| range_recovery_to_lo | at most 2 us | 1.03 us | fast_hot | extracted array |
-| range_recovery_to_hi | at most 2 us | 1.33 us | fast_hot | extracted array |
+| range_recovery_to_lo | at most 2 us | 1.04 us | fast_hot | extracted array |
+| range_recovery_to_hi | at most 2 us | 1.34 us | fast_hot | extracted array |
 | crossing_flips | 0 missed flips | 0 | every corner, AVDD crossed | extracted array |
-| glitch_worst_stretch | at most 50 pVs | 51.7 pVs at 254 to 255, not met | tt | extracted array |
-| model_hi | at most 0.2 LSB | 0.00019 LSB | fast_hot, sample 1 | model against the extracted array |
-| model_lo | at most 0.2 LSB | 0.000035 LSB | fast_hot, sample 1 | model against the extracted array |
-| model_one_sample | at most 0.2 LSB | 0.00006 LSB | tt, no mismatch | model against the extracted array |
+| glitch_worst_stretch | at most 20 pVs | 37.1 pVs at 15 to 16, not met | tt | extracted array |
+| settle_rise_fall | at most 5 ns | 0.87 ns | fast_hot | extracted array |
+| settle_margin | at most 125 ns | 117.0 ns | slow_cold | extracted array |
+| cell_move | within ±10 mV | -7.3 mV (-5.8 to -7.3) | fast_hot, AVDD 3.0 V | extracted array |
+| skew | at most 20 ps | 7.6 ps | tt | extracted array |
+| model_hi | at most 0.2 LSB | 0.000027 LSB | fast_hot, sample 1 | model against the extracted array |
+| model_lo | at most 0.2 LSB | 0.0000077 LSB | fast_hot, sample 4 | model against the extracted array |
+| model_one_sample | at most 0.2 LSB | 0.000015 LSB | tt, no mismatch | model against the extracted array |
 | wide_metal_spacing, LU.b (own script, make rules) | 0 violations | 0 and 0 | layout | drawn array |
 | logic_bench | 0 failed checks | 0 of 3038 | none (RTL) | model, tests/cases characterisation |
 | logic_reset | 0 unknown outputs | 0 | none (RTL) | RTL |
@@ -107,9 +112,9 @@ Every figure below comes from the clean-clone CI run (`.ci/run` with an empty HO
 | flow_hold | at least 0 ns | 0.07 ns | fast (slow 0.31 ns) | routed decoder, kit Liberty |
 | flow_route | 0 violations | 0 | routing | routed decoder |
 
-The glitch bench at tt measured 11.1 ps of skew between the T7 and B0..B3 pair crossings (budget 20 ps), and B0's cell node moved by 64 mV at 0 to 1. Its areas were 9.1 pVs (127 to 128) and 34.8 pVs (worst) on the schematic array (commit c5cb23f) and are 23.1 and 51.7 pVs on the extracted one, where each CELL net carries 0.1 to 0.8 pF of track. Both glitch rows are stretch goals and gate nothing. The crossing runs of every whole-circuit transient and of each block's shortest bench at the crossings of process, temperature and both supplies are in `doc/crossings.md`: all 56 ran to their end, every binding row held, and the glitch and settle figures away from tt are recorded there. The rows crossing_flips, saturation_margin, rail_doubled, mesh_drop, fs_lo_dc, iref_pin, range_recovery_to_lo and _to_hi and glitch_worst_stretch are the project's own, each holding a fix from the design review or guarding a planted fault.
+Each driver's on gate rests on a PMOS follower whose gate comes from the bias block's on-level chain, so the on switch stays in saturation from 0 to 1.8 V out at every corner and a cell's node moves by at most 7.3 mV between the two outputs (cell_move; 64 mV at tt and 257 mV at fast_hot in the release). The full-scale rise now settles with the fall on the load's own pole, within 0.87 ns of it at every corner (151.7 ns against 116.6 ns at fast_hot in the release), and the B0 changes (0 to 1, 254 to 255) read 2.0 to 5.5 pVs, against 51.7 pVs at 254 to 255 in the release. The binary switch pairs scale with their cells, and the pair crossings at 127 to 128 are 7.6 ps apart. Both glitch rows are stretch goals and gate nothing, and both are missed: 28.6 pVs at 127 to 128 and 37.1 pVs at 15 to 16, from the spike of the gate that turns on as it lands on its driver's on level (`doc/failures.md`, Cell node and switches, with four recorded attempts). At slow_cold and fast_hot, `make glitch-corners` (outside CI, `doc/glitch_corners.md`, commit 19ed9d1) read 25.8 and 39.9 pVs at 127 to 128, 33.9 and 50.4 pVs at worst, and 60 to 76 ps and 17 to 21 ps of skew, against the plan's goals there of 20 pVs and 40 ps. The crossing runs of every whole-circuit transient and of each block's shortest bench at the crossings of process, temperature and both supplies are in `doc/crossings.md`, from commit 4cdeb88, before the driver change: all 56 ran to their end and every binding row held. The rows crossing_flips, saturation_margin, rail_doubled, mesh_drop, fs_lo_dc, iref_pin, range_recovery_to_lo and _to_hi, settle_rise_fall, settle_margin, cell_move, skew and glitch_worst_stretch are the project's own, each holding a fix from the design review or guarding a planted fault.
 
-The CI run took 22.9 minutes on 8 cores and 127.7 CPU-min (/usr/bin/time), within the 130 CPU-min that leave room for the modes and the drawn blocks under the 180 CPU-min a 2-core machine can finish within 120 minutes. A second clean-clone CI run, of commit 738f510, printed the same figures, every one identical, and SIGNOFF PASS on both configurations in 21.5 minutes and 117.6 CPU-min (/usr/bin/time, empty HOME). A third, of commit 0825784 (the lines before each simulation and the new layout picture), gave SIGNOFF PASS on both configurations with the same 35 row figures in 22.8 minutes and 123.7 CPU-min; and a fourth, of commit 1515e42, the same 35 figures in 20.3 minutes and 112.3 CPU-min, its longest run glitch at tt (10.6 minutes). Each run of that last one is timed in `doc/run_times.tsv`. The release's run of commit ffde7e9 took 44 minutes and 261 CPU-min. The CPU ledger in `doc/design_review.rst` gives each bench's share before and after, and every row's figure before and after; the attempts are in `doc/failures.md` (CI time). The same decks took 95.5 CPU-min in another clean-clone run (commit 255fd88, recorded in Alodac architecture, CPU ledger), so a run's CPU time moves with the machine's speed on the day. In the faults check of the same run, the circuit fault range_fingers_on_vcasc was caught by the row fs_lo_dc (595.9 uA), the model-moving fault switch_on_neighbour_cell by model_one_sample (10.6 LSB) and the logic fault thermometer_at_least by logic_bench (5352 failed checks).
+The CI run took 20.6 minutes on 8 cores and 114.2 CPU-min (6790.5 s user and 61.6 s system, /usr/bin/time), within the 130 CPU-min that leave room for the modes and the drawn blocks under the 180 CPU-min a 2-core machine can finish within 120 minutes. Its longest run was glitch at tt (11.3 minutes), and each of its runs is timed in `doc/run_times.tsv`. The four new rows read benches that ran anyway and added no run; the model bench's switch deck now solves the array with its bias chain for the driver's VONG and VBP, which adds about 0.2 to 0.4 minutes a model run. The earlier clean-clone runs of the same benches before the driver change took 112.3 to 127.7 CPU-min (commits 1515e42, 0825784, 738f510 and ff7e3f4), and the release's run of commit ffde7e9 took 44 minutes and 261 CPU-min. The CPU ledger in `doc/design_review.rst` gives each bench's share, and the attempts on CI time are in `doc/failures.md` (CI time). A run's CPU time moves with the machine's speed on the day: the same decks took 95.5 CPU-min in the clean-clone run of commit 255fd88 recorded in Alodac architecture (CPU ledger). In the faults check of the same run, the circuit fault range_fingers_on_vcasc was caught by the row fs_lo_dc (595.9 uA), the model-moving fault switch_on_neighbour_cell by model_one_sample (10.6 LSB) and the logic fault thermometer_at_least by logic_bench (5352 failed checks).
 
 ## Drawn array
 
