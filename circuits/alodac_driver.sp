@@ -8,7 +8,8 @@
 * to weight 4, the smallest whose devices stay at or above the kit's 0.30 um; B1 and B0
 * keep weight 4's last stage and make up the rest of its load with gate-only fingers.
 * The stages before the last are the same in every driver, and so is the load that the
-* buffers see, so that every driver has the same delay at every corner.
+* buffers see, so that the drivers of all weights switch within about 16 ps of each other
+* at every corner (scratch deck of five drivers behind the kit's flip-flop).
 
 * INPUT
 * Both latch sides are pulled down by a common-gate NMOS whose source falls: shp from a,
