@@ -59,6 +59,11 @@ def switch_crossings(time, gates, start, stop):
     return found
 
 
+def single_pole(grid, before, after, crossing):
+    """The load's own step from before to after, starting at the crossing."""
+    return before + (after - before) * np.where(grid > crossing, 1 - np.exp(-(grid - crossing) / LOAD_TAU_S), 0.0)
+
+
 def area(time, output, edge, crossing, stop):
     """Area in V*s between the output and a single-pole step at the mean switch crossing."""
     if edge + WINDOW_S > stop:
@@ -66,7 +71,7 @@ def area(time, output, edge, crossing, stop):
     before = mean_over(time, output, edge - AVERAGE_S, edge)
     after = mean_over(time, output, stop - AVERAGE_S, stop)
     grid = np.linspace(edge, edge + WINDOW_S, 5001)
-    ideal = before + (after - before) * np.where(grid > crossing, 1 - np.exp(-(grid - crossing) / LOAD_TAU_S), 0.0)
+    ideal = single_pole(grid, before, after, crossing)
     deviation = np.abs(np.interp(grid, time, output) - ideal)
     return float(np.sum((deviation[1:] + deviation[:-1]) / 2 * np.diff(grid)))
 

@@ -49,8 +49,8 @@ xcr12 VCASR0 VCASR0 tr AVDD sg13_hv_pmos w=1u l=1u ng=1
 * holds each driver's on gate at "so". A switch's source then sits 0.4 V under its
 * cascodes' sources at every corner and supply, so both stay in saturation with the
 * output at 1.8 V: at least 0.14 V above V_DSsat for the switch and 0.16 V for the
-* cascode, both least at fast_hot with AVDD at 3.0 V (DC runs of the whole core at code
-* 255). The level tracks the switch's own |V_T| with body effect, which an NMOS diode's
+* cascode, both least at fast_hot with AVDD at 3.0 V (DC runs of the whole core with the
+* array's schematic, code 255, scratch decks not kept). The level tracks the switch's own |V_T| with body effect, which an NMOS diode's
 * V_GS would not (it falls with temperature as 1.8 V less |V_T| rises).
 xto to VGO AVDD AVDD sg13_hv_pmos w=5.2u l=3.2u ng=1        ; xtc at its current, W/L 1.6
 xro to cs VSS rppd w=0.5u l=79u                              ; 40 kOhm, 0.4 V at 10 uA

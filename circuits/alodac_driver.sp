@@ -69,7 +69,8 @@ xbleed onlevel VBP AVDD AVDD sg13_hv_pmos w={weight >= 16 ? 6.4u : 3.2u} l=3.2u 
 * 7 um fingers of L 0.7 um, W/L 60 at weight 16: six fingers at weight 16, three at 8,
 * one narrower finger below. With its gate on the on level a unary switch moves its
 * source by 6.6 mV between 0 and 1.8 V out at fast_hot with AVDD at 3.0 V, the worst
-* case, against 8.7 mV at L 0.6 um and 5.2 mV at L 0.8 um (DC runs of the whole core).
+* case, against 8.7 mV at L 0.6 um and 5.2 mV at L 0.8 um (DC runs of the whole core with
+* the array's schematic, scratch decks not kept).
 * The longer L buys that margin under the 10 mV of cell_move with more gate charge:
 * 127 to 128 read 28.9, 32.2 and 36.7 pVs at L 0.6, 0.7 and 0.8 um (scratch runs at tt).
 xswp OUTP gp CELL AVDD sg13_hv_pmos w={2.625u*weight} l=0.7u ng={weight >= 16 ? 6 : weight >= 8 ? 3 : 1}

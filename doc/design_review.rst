@@ -208,7 +208,7 @@ The driver and the bias block were changed for DR-18, DR-19, DR-24 and DR-26 (Al
      - Row that holds it
      - Result
    * - DR-18
-     - Built. The on level tracks the switch's own \|V_T\|: the chain copies one cell's on path upside down (the cascodes' source level from a copy of the VCASC generator's triode device, a 0.4 V drop, a switch at a switch's current density, a follower at a follower's density), so each switch's source sits 0.4 V under its cascodes' sources. DC runs of the whole core at code 255 and 1.8 V out leave at least 0.14 V of saturation margin on the switch and 0.16 V on the cascode, both least at fast_hot with AVDD at 3.0 V. The triode device's gate is its own copy of VCASC (VGO), since a RANGE edge kicks VCASC and every on level followed it.
+     - Built. The on level tracks the switch's own \|V_T\|: the chain copies one cell's on path upside down (the cascodes' source level from a copy of the VCASC generator's triode device, a 0.4 V drop, a switch at a switch's current density, a follower at a follower's density), so each switch's source sits 0.4 V under its cascodes' sources. DC runs of the whole core with the array's schematic (scratch decks, not kept) at code 255 and 1.8 V out leave at least 0.14 V of saturation margin on the switch and 0.16 V on the cascode, both least at fast_hot with AVDD at 3.0 V. The triode device's gate is its own copy of VCASC (VGO), since a RANGE edge kicks VCASC and every on level followed it.
      - settle_rise_fall (the rise within 5 ns of the fall in each range, every corner) and settle_margin (at most 125 ns, every corner), from the settle bench; saturation_margin still at least 0.1 V at slow_cold.
      - settle_rise_fall 0.87 ns at worst (fast_hot; 0.41 ns at slow_cold), settle_margin 117.0 ns at worst (slow_cold), settle_hi 116.3 ns against 151.65 ns before. saturation_margin 0.145 V at slow_cold. Output compliance 0.00008% at slow_cold.
    * - DR-19

@@ -183,7 +183,7 @@ def plot_glitch(folder, label, path):
         # the crossing that the area is taken from, as the glitch bench finds it
         found = glitch.switch_crossings(time, gates, edge, following)
         crossing = float(np.mean([when for when, _ in found.values()]))
-        ideal = before + (after - before) * np.where(grid > crossing, 1 - np.exp(-(grid - crossing) / glitch.LOAD_TAU_S), 0)
+        ideal = glitch.single_pole(grid, before, after, crossing)
         shifted = (grid - edge) * 1e9
         axis.plot(shifted, (np.interp(grid, time, output) - before) * 1e3, color=COLOURS["hi"], lw=1.0, label="IOUTP")
         axis.plot(shifted, (ideal - before) * 1e3, color="#888888", lw=0.8, ls="--", label="single-pole step")

@@ -2,71 +2,55 @@
 """The glitch bench at slow_cold and fast_hot, outside CI, against the plan's goals there.
 
 Each corner runs as `signoff sim signoff/alodac.toml glitch --corner C`, the two side by
-side, and each run's figures come from the post.log that the bench's measurement writes.
-The note lists every code change's area against 20 pVs and both skews against 40 ps
-(Glitch and settling in the plan). signoff sim exits non-zero when a row that the bench
-reads is missed at the corner asked for (the skew row holds 20 ps at tt), so a non-zero
-exit passes only if its log gives a missed row as the reason and no row went unmeasured.
-A run that fails otherwise, or a figure that is missing, stops the script with an error;
-a goal that is missed is written down as missed. --read-only writes the note from the
-runs already under --log.
+side, through the runner of scripts/crossings.py, which logs each run with its commit and
+exit code; the figures are the line that the bench's measurement prints. The note lists
+every code change's area against 20 pVs and both skews against 40 ps (Glitch and settling
+in the plan). signoff sim exits non-zero when a row that the bench reads is missed at the
+corner asked for (the skew row holds 20 ps at tt), so a run counts as run if it printed its
+figures and no row went unmeasured; a run that did not, or a figure that is missing, stops
+the script with an error, and a goal that is missed is written down as missed. --no-run
+writes the note from the runs already under --log.
 """
 import argparse
 import datetime
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-CONFIG = "signoff/alodac.toml"
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import crossings  # noqa: E402
+
 CORNERS = ["slow_cold", "fast_hot"]
 AREA_GOAL_PVS = 20.0
 SKEW_GOAL_PS = 40.0
 CHANGES = [(0, 1), (1, 0), (15, 16), (16, 15), (127, 128), (128, 127), (239, 240), (240, 239), (254, 255), (255, 254)]
 
 
-def run(corner, log):
-    out = log / corner
-    with open(log / f"{corner}.log", "w") as handle:
-        result = subprocess.run(["signoff", "sim", CONFIG, "glitch", "--corner", corner, "--out", str(out)],
-                                stdout=handle, stderr=subprocess.STDOUT)
-    return corner, result.returncode
+def run_of(corner):
+    return {"bench": "glitch", "corner": corner, "at": {}, "tag": f"glitch_{corner}"}
 
 
-def refused(log, corner, code):
-    """Why a run's exit code counts as a failure, or None when it does not."""
-    if code == 0:
-        return None
-    text = (log / f"{corner}.log").read_text() if (log / f"{corner}.log").is_file() else ""
-    rows = [line for line in text.splitlines() if line.startswith("row ")]
-    if not rows or any("not measured" in line for line in rows) or not any(", missed" in line for line in rows):
-        return f"signoff sim exited with {code} and its log gives no missed row as the reason"
-    return None
-
-
-def figures(log, corner):
-    """name = value lines of the run's measurement."""
-    path = log / corner / "spec" / "glitch" / corner / "post.log"
-    if not path.is_file():
-        raise SystemExit(f"glitch_corners: {corner}: no {path}")
+def figures(result):
+    """The figures of one run, from crossings.collect; a run that can't be read stops."""
+    tag = result["tag"]
+    if not result["figures"]:
+        raise SystemExit(f"glitch_corners: {tag}: the run printed no figures (exit {result['code']})")
+    unmeasured = [row for row in result["rows"] if crossings.status(row).startswith("not measured")]
+    if unmeasured:
+        raise SystemExit(f"glitch_corners: {tag}: a row went unmeasured: {unmeasured[0]}")
     found = {}
-    for line in path.read_text().splitlines():
-        match = re.fullmatch(r"\s*([a-z0-9_]+)\s*=\s*(\S+)\s*", line)
-        if match:
-            found[match.group(1)] = float(match.group(2))
+    for pair in result["figures"].split(":", 1)[1].split(","):
+        name, _, value = pair.strip().partition("=")
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise SystemExit(f"glitch_corners: {tag}: figure '{pair.strip()}' can't be read") from None
     needed = [f"area_{a}_to_{b}_pvs" for a, b in CHANGES] + ["skew_ps", "skew_down_ps", "cell_move_0_to_1_mv"]
     missing = [name for name in needed if name not in found]
     if missing:
-        raise SystemExit(f"glitch_corners: {corner}: {path} has no {', '.join(missing)}")
+        raise SystemExit(f"glitch_corners: {tag}: no {', '.join(missing)}")
     return found
-
-
-def commit():
-    result = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], capture_output=True, text=True)
-    if result.returncode != 0:
-        raise SystemExit("glitch_corners: git describe failed")
-    return result.stdout.strip()
 
 
 def note(results, started):
@@ -101,25 +85,20 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--log", default="build/glitch_corners")
     parser.add_argument("--note", default="doc/glitch_corners.md")
-    parser.add_argument("--read-only", action="store_true", help="write the note from the runs under --log")
+    parser.add_argument("--no-run", action="store_true", help="write the note from the runs already under --log")
     args = parser.parse_args(argv)
     log = Path(args.log)
     log.mkdir(parents=True, exist_ok=True)
-    if args.read_only:
-        started_file = log / "commit"
-        if not started_file.is_file():
-            raise SystemExit(f"glitch_corners: {started_file}: the commit of the runs is not recorded")
-        started = started_file.read_text().strip()
+    if args.no_run:
+        started = (log / "commit.txt").read_text().strip()
     else:
-        started = commit()
-        (log / "commit").write_text(started + "\n")
+        started = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], capture_output=True,
+                                 text=True, check=True).stdout.strip()
+        (log / "commit.txt").write_text(started + "\n")
         with ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
-            codes = dict(pool.map(lambda corner: run(corner, log), CORNERS))
-        failed = [f"{corner} ({reason})" for corner, code in codes.items() if (reason := refused(log, corner, code))]
-        if failed:
-            raise SystemExit(f"glitch_corners: signoff sim failed at {', '.join(failed)}; see {log}")
-    results = {corner: figures(log, corner) for corner in CORNERS}
-    text, misses = note(results, started)
+            list(pool.map(lambda corner: crossings.simulate(run_of(corner), log, started), CORNERS))
+    results = {corner: figures(crossings.collect(run_of(corner), log)) for corner in CORNERS}
+    text, _ = note(results, started)
     Path(args.note).write_text(text)
     print(text, end="")
     return 0

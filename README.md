@@ -28,7 +28,7 @@ Each analog block is one hand-written SPICE subcircuit under `circuits/` on sg13
 | alodac_bias | AVDD VSS VCASC VCASR0 VONG VGO | Two identical cascode-bias generators, each a triode PMOS under 13 diode-connected array cascodes in the AVDD well; the triode device's V_SD becomes every source finger's V_SD. The on-level generator: one cell's on path copied upside down (the cascodes' source level, a 0.4 V drop, a switch and a driver follower at their densities) gives VONG, the gate of every driver's follower, so each switch's source sits 0.4 V under its cascodes' sources. VGO is its own copy of VCASC, which no RANGE edge kicks. |
 | alodac_array | AVDD0..AVDD15 WELL VBP VCASC VCASR CELL0..CELL18 | 255 units of 0.784 uA a finger in a 16 x 16 Latin square, the 51-finger replica that sets VBP, and a ring of dummies. CELL0..14 join 16 units each, CELL15+j joins 2^j units. The sources of each column of slots are one supply piece AVDDk, and every n-well tie is on WELL. Drawn, DRC clean and LVS matched. |
 | alodac_array_mesh | AVDD WELL AVDD0..AVDD15 | Not a listed cell. The resistance from the AVDD pin to each column piece, the drawn TopMetal1 straps computed from their shapes and the TopMetal2 feed at the level above as an estimate, typed out by the layout script with the kit's Rparasitic. |
-| alodac_driver | AVDD DVDD VSS IN CELL OUTP OUTN VBP VONG, parameter weight | DVDD-to-AVDD level shifter whose two latch sides are both pulled by common-gate NMOS stages, gate drivers that cross low onto the driver's own on level (a PMOS follower on VONG, bled from VBP, 1.32 V at tt) so the on switch stays in saturation from 0 to 1.8 V out, and the PMOS switch pair (W/L 60, L 0.7 um). The pair and its last stage scale with the cell's weight (16 for T0..T14, 1 to 8 for B0..B3), down to the kit's 0.30 um minimum. IN high steers CELL to OUTP. |
+| alodac_driver | AVDD DVDD VSS IN CELL OUTP OUTN VBP VONG, parameter weight | DVDD-to-AVDD level shifter whose two latch sides are both pulled by common-gate NMOS stages, gate drivers that cross low onto the driver's own on level (a PMOS follower on VONG, bled from VBP; 1.32 V at tt in a DC run of the whole core with the array's schematic, a scratch deck not kept) so the on switch stays in saturation from 0 to 1.8 V out, and the PMOS switch pair (W/L 60, L 0.7 um). The pair and its last stage scale with the cell's weight (16 for T0..T14, 1 to 8 for B0..B3), down to the kit's 0.30 um minimum. IN high steers CELL to OUTP. |
 | alodac_range | AVDD DVDD VSS RANGE VCASR0 VCASR | Level-shifts RANGE. High passes VCASR0 to VCASR, low opens the pass gate and then pulls VCASR to AVDD. |
 | alodac_decoder | CLK RST_N D[7:0] T[14:0] B[3:0] | T[k] = (D[7:4] > k), B = D[3:0], registered on the rising CLK edge, cleared by RST_N. |
 
@@ -112,7 +112,7 @@ Every figure below comes from the clean-clone CI run (`.ci/run` with an empty HO
 | flow_hold | at least 0 ns | 0.07 ns | fast (slow 0.31 ns) | routed decoder, kit Liberty |
 | flow_route | 0 violations | 0 | routing | routed decoder |
 
-Each driver's on gate rests on a PMOS follower whose gate comes from the bias block's on-level chain, so the on switch stays in saturation from 0 to 1.8 V out at every corner and a cell's node moves by at most 7.3 mV between the two outputs (cell_move; 64 mV at tt and 257 mV at fast_hot in the release). The full-scale rise now settles with the fall on the load's own pole, within 0.87 ns of it at every corner (151.7 ns against 116.6 ns at fast_hot in the release), and the B0 changes (0 to 1, 254 to 255) read 2.0 to 5.5 pVs, against 51.7 pVs at 254 to 255 in the release. The binary switch pairs scale with their cells, and the pair crossings at 127 to 128 are 7.6 ps apart. Both glitch rows are stretch goals and gate nothing, and both are missed: 28.6 pVs at 127 to 128 and 37.1 pVs at 15 to 16, from the spike of the gate that turns on as it lands on its driver's on level (`doc/failures.md`, Cell node and switches, with four recorded attempts). At slow_cold and fast_hot, `make glitch-corners` (outside CI, `doc/glitch_corners.md`, commit 19ed9d1) read 25.8 and 39.9 pVs at 127 to 128, 33.9 and 50.4 pVs at worst, and 60 to 76 ps and 17 to 21 ps of skew, against the plan's goals there of 20 pVs and 40 ps. The crossing runs of every whole-circuit transient and of each block's shortest bench at the crossings of process, temperature and both supplies are in `doc/crossings.md`, from commit 4cdeb88, before the driver change: all 56 ran to their end and every binding row held. The rows crossing_flips, saturation_margin, rail_doubled, mesh_drop, fs_lo_dc, iref_pin, range_recovery_to_lo and _to_hi, settle_rise_fall, settle_margin, cell_move, skew and glitch_worst_stretch are the project's own, each holding a fix from the design review or guarding a planted fault.
+Each driver's on gate rests on a PMOS follower whose gate comes from the bias block's on-level chain, so the on switch stays in saturation from 0 to 1.8 V out at every corner and a cell's node moves by at most 7.3 mV between the two outputs (cell_move; the release moved it 64 mV at tt and 257 mV at fast_hot, glitch bench of its review, Alodac design review of the plan, DR-26). The full-scale rise now settles with the fall on the load's own pole, within 0.87 ns of it at every corner (151.7 ns against 116.6 ns at fast_hot in the CI run of ff7e3f4, before the change), and the B0 changes (0 to 1, 254 to 255) read 2.0 to 5.5 pVs, against 51.7 pVs at 254 to 255 in the CI run of ff7e3f4. Every glitch, settling and cell-node figure in this paragraph is from runs with the extracted array. The binary switch pairs scale with their cells, and the pair crossings at 127 to 128 are 7.6 ps apart. Both glitch rows are stretch goals and gate nothing, and both are missed: 28.6 pVs at 127 to 128 and 37.1 pVs at 15 to 16, from the spike of the gate that turns on as it lands on its driver's on level (`doc/failures.md`, Cell node and switches, with four recorded attempts). At slow_cold and fast_hot, `make glitch-corners` (outside CI, `doc/glitch_corners.md`, commit 19ed9d1) read 25.8 and 39.9 pVs at 127 to 128, 33.9 and 50.4 pVs at worst, and 60 to 76 ps and 17 to 21 ps of skew, against the plan's goals there of 20 pVs and 40 ps. The crossing runs of every whole-circuit transient and of each block's shortest bench at the crossings of process, temperature and both supplies are in `doc/crossings.md`, from commit 4cdeb88, before the driver change: all 56 ran to their end and every binding row held. The rows crossing_flips, saturation_margin, rail_doubled, mesh_drop, fs_lo_dc, iref_pin, range_recovery_to_lo and _to_hi, settle_rise_fall, settle_margin, cell_move, skew and glitch_worst_stretch are the project's own, each holding a fix from the design review or guarding a planted fault.
 
 The CI run took 20.6 minutes on 8 cores and 114.2 CPU-min (6790.5 s user and 61.6 s system, /usr/bin/time), within the 130 CPU-min that leave room for the modes and the drawn blocks under the 180 CPU-min a 2-core machine can finish within 120 minutes. Its longest run was glitch at tt (11.3 minutes), and each of its runs is timed in `doc/run_times.tsv`. The four new rows read benches that ran anyway and added no run; the model bench's switch deck now solves the array with its bias chain for the driver's VONG and VBP, which adds about 0.2 to 0.4 minutes a model run. The earlier clean-clone runs of the same benches before the driver change took 112.3 to 127.7 CPU-min (commits 1515e42, 0825784, 738f510 and ff7e3f4), and the release's run of commit ffde7e9 took 44 minutes and 261 CPU-min. The CPU ledger in `doc/design_review.rst` gives each bench's share, and the attempts on CI time are in `doc/failures.md` (CI time). A run's CPU time moves with the machine's speed on the day: the same decks took 95.5 CPU-min in the clean-clone run of commit 255fd88 recorded in Alodac architecture (CPU ledger). In the faults check of the same run, the circuit fault range_fingers_on_vcasc was caught by the row fs_lo_dc (595.9 uA), the model-moving fault switch_on_neighbour_cell by model_one_sample (10.6 LSB) and the logic fault thermometer_at_least by logic_bench (5352 failed checks).
 

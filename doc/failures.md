@@ -32,7 +32,7 @@ These were met while building the tracking on level and the scaled binary driver
 
 **What makes the 127 to 128 spike (the driver as released).** Each term was switched off in turn on the PWL deck at tt, areas at 127 to 128 and 128 to 127: as released 27.5 and 13.4 pVs; with no feedthrough MIM 88.8 and 71.6 pVs, so the switch gates' feedthrough is the largest raw charge and the MIM takes about 70% of it; with every on level held by an ideal 1.2 V source, so that no cell node moves with its output, 36.4 and 41.5 pVs, worse, since the gate swing falls from 2.76 to 2.1 V and the 3.8 fF MIM, sized for the larger swing, then over-cancels; with T7's input moved 50 to 60 ps so that the pair crossings meet, 24.0 and 13.7 pVs, so the skew is worth about 3.5 pVs; T7 alone (127 to 143) 47.1 and 41.9 pVs against B0 to B3 alone (127 to 112) 53.0 and 47.2 pVs, so at the carry the four full-size binary pairs move more charge than the one unary pair and what is left over is their difference.
 
-**An NMOS diode can't hold the on level.** The on switch stays in saturation at 1.8 V out only if its source sits V_DSsat plus margin above 1.8 V, and its cascode stays in saturation only if the source sits V_DSsat plus margin below the cascode's source. DC runs of the whole core at code 255 with IOUTP held at 1.8 V put that window for the on gate at about 0.9 to 1.3 V at slow_cold, 0.9 to 1.5 V at tt, 1.1 to 1.8 V at fast_hot and 1.1 to 1.27 V at fast_hot with AVDD at 3.0 V, while the diode sat at 0.66, 0.54, 0.36 and 0.34 V (the switch's V_SD 0.23, 0.15, 0.09 and 0.06 V against V_DSsat 0.20, 0.24, 0.36 and 0.46 V). A diode at its zero-temperature-coefficient current (32 uA at W/L 4, DC runs of one device) reads 1.06 V slow and cold and 0.95 V fast and hot, still below the window fast and hot, and would cost 600 uA for 19 drivers. Fix: each driver's on level is a PMOS follower whose gate, VONG, comes from a chain in the bias block that copies one cell's on path upside down (the cascode's source level, a 0.4 V drop, a switch at its density, a follower at its density). The same DC runs give 0.96, 1.32, 1.70 and 1.12 V, with at least 0.14 V of saturation margin left on both the switch and the cascode, and the unary cell node moving 4.5 to 6.6 mV between 0 and 1.8 V out with the L 0.7 um switches that were kept (6 to 9 mV at L 0.6 um, where the crossing bench read -9.7 mV at fast_hot, too close to the 10 mV of cell_move).
+**An NMOS diode can't hold the on level.** The on switch stays in saturation at 1.8 V out only if its source sits V_DSsat plus margin above 1.8 V, and its cascode stays in saturation only if the source sits V_DSsat plus margin below the cascode's source. DC runs of the whole core with the array's schematic (scratch decks, not kept) at code 255 with IOUTP held at 1.8 V put that window for the on gate at about 0.9 to 1.3 V at slow_cold, 0.9 to 1.5 V at tt, 1.1 to 1.8 V at fast_hot and 1.1 to 1.27 V at fast_hot with AVDD at 3.0 V, while the diode sat at 0.66, 0.54, 0.36 and 0.34 V (the switch's V_SD 0.23, 0.15, 0.09 and 0.06 V against V_DSsat 0.20, 0.24, 0.36 and 0.46 V). A diode at its zero-temperature-coefficient current (32 uA at W/L 4, DC runs of one device) reads 1.06 V slow and cold and 0.95 V fast and hot, still below the window fast and hot, and would cost 600 uA for 19 drivers. Fix: each driver's on level is a PMOS follower whose gate, VONG, comes from a chain in the bias block that copies one cell's on path upside down (the cascode's source level, a 0.4 V drop, a switch at its density, a follower at its density). The same DC runs give 0.96, 1.32, 1.70 and 1.12 V, with at least 0.14 V of saturation margin left on both the switch and the cascode, and the unary cell node moving 4.5 to 6.6 mV between 0 and 1.8 V out with the L 0.7 um switches that were kept (6 to 9 mV at L 0.6 um, where the crossing bench read -9.7 mV at fast_hot, too close to the 10 mV of cell_move).
 
 **VONG shared by every driver.** Each follower couples its gate's landing kick into VONG through its C_gs. With no capacitor on VONG the PWL deck read 73 pVs at 127 to 128 (against 28 pVs with one). A 10 pF MIM to VSS settled much too slowly from the supply ramp, because the chain's triode device is near saturation at its 10 uA and can't pull more: VONG was 0.35 V at 3.8 us against 0.77 V settled. Fix: 2 pF to AVDD, so VONG starts high and IB4 pulls it down; on the PWL deck run 3 us longer, 2 pF and 5 pF read the same 28 pVs, and VONG is within 10 mV by 2.5 us and 1 mV by 3.5 us.
 
