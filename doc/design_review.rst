@@ -318,7 +318,7 @@ The configuration lists the benches longest first (function, settle, crossing, g
 
 The margin to 130 CPU-min in this run is 2.3 CPU-min. A second clean-clone CI run, of commit 738f510 (the Makefile's list of built inputs and its test added), printed every figure identical and took 117.6 CPU-min and 21.5 minutes, its longest run again glitch at tt (11.2 minutes). A third, of commit 0825784 (a line before each long simulation and the new layout picture, no deck changed), gave the same 35 row figures in 123.7 CPU-min and 22.8 minutes, glitch at tt again the longest run (12.0 minutes). A fourth, of commit 1515e42, gave the same figures in 112.3 CPU-min and 20.3 minutes (glitch at tt 10.6 minutes); ``doc/run_times.tsv`` holds the time of each of its runs, written by ``scripts/run_times.py`` from that run's folder. The same decks (commit 255fd88) took 95.5 CPU-min and 17 minutes in the clean-clone run that Alodac architecture (CPU ledger) records, so the machine's speed on the day moves a whole run by about a quarter. Levers measured but not yet taken: the ratio bench's mesh-doubled run and the compliance bench's twin fingers could share operating points (about 2 and 1 CPU-min). The figures that another bench already simulates would save more if the locked rows were read there: the model rows from the linearity bench's whole-core cell currents at the same corners and samples (about 10 CPU-min, the model bench's whole-core deck), the settle rows from the function bench's full-scale steps (10.0), and the supply row from the function bench at a mid code (3.0). Each of those benches and figure names is locked, so they stay as they are.
 
-The clean-clone CI run of commit bde1c35 (the driver change above, ``.ci/run`` with an empty HOME under /usr/bin/time, nothing else running) took 114.2 CPU-min (6790.5 s user and 61.6 s system) and 20.6 minutes wall on 8 cores, SIGNOFF PASS on both configurations, its longest run glitch at tt (11.3 minutes). The four new rows (settle_rise_fall, settle_margin, cell_move, skew) read figures of benches that run anyway and cost no run: the settle bench already ran at three corners, the crossing bench only gained two saved nodes and ideal sources in place of its loads, and the glitch bench already printed its skew. The model bench's switch deck now solves the array with its bias chain, which the driver needs for VONG and VBP, and its runs took 1.3 to 1.8 minutes a sample against 1.2 to 1.35 before. The settle and supply runs became shorter (2.5 to 3.1 and 2.2 minutes against 3.1 to 4.1 and 3.1). ``doc/run_times.tsv`` holds each run of this CI run.
+The clean-clone CI run of commit bde1c35 (the driver change above, ``.ci/run`` with an empty HOME under /usr/bin/time, nothing else running) took 114.2 CPU-min (6790.5 s user and 61.6 s system) and 20.6 minutes wall on 8 cores, SIGNOFF PASS on both configurations, its longest run glitch at tt (11.3 minutes). The four new rows (settle_rise_fall, settle_margin, cell_move, skew) read figures of benches that run anyway and cost no run: the settle bench already ran at three corners, the crossing bench only gained two saved nodes and ideal sources in place of its loads, and the glitch bench already printed its skew. The model bench's switch deck now solves the array with its bias chain, which the driver needs for VONG and VBP, and its runs took 1.3 to 1.8 minutes a sample against 1.2 to 1.35 before. The settle and supply runs became shorter (2.5 to 3.1 and 2.2 minutes against 3.1 to 4.1 and 3.1). A second clean-clone CI run, of commit f09057e (a script and docs changed, no deck), gave every row figure identical in 18.1 minutes and 100.1 CPU-min, its longest run glitch at tt (9.8 minutes); ``doc/run_times.tsv`` holds each run of that one.
 
 Row figures before and after
 ----------------------------

@@ -48,8 +48,8 @@ The project needs these on PATH: ngspice 45, Yosys with read_slang, Icarus Veril
 
 | Command | What it does | Time on 8 cores |
 |---|---|---|
-| `make` | the whole circuit at tt, through the decoder: both full scales, the codes missed and the range recovery | 7.1 minutes wall and 7.2 CPU-min on a fresh clone of commit bde1c35 with an empty HOME (/usr/bin/time), venv, decoder and layout included, every function row met at tt (993.22 and 198.64 uA, 0 codes missed; 8.4 minutes for commit 1515e42) |
-| `make check` | the measurement tests, the own layout rule script, and `signoff run` on `signoff/alodac_array.toml` and `signoff/alodac.toml` | 20.6 minutes wall, 114.2 CPU-min (clean-clone CI run of commit bde1c35 with an empty HOME, /usr/bin/time; 20.3 minutes and 112.3 CPU-min for commit 1515e42, before the driver change) |
+| `make` | the whole circuit at tt, through the decoder: both full scales, the codes missed and the range recovery | 7.0 minutes wall and 7.0 CPU-min on a fresh clone of commit f09057e with an empty HOME (/usr/bin/time), venv, decoder and layout included, every function row met at tt (993.22 and 198.64 uA, 0 codes missed; 7.1 minutes for bde1c35) |
+| `make check` | the measurement tests, the own layout rule script, and `signoff run` on `signoff/alodac_array.toml` and `signoff/alodac.toml` | 18.1 minutes wall, 100.1 CPU-min (clean-clone CI run of commit f09057e with an empty HOME, /usr/bin/time; 20.6 minutes and 114.2 CPU-min for bde1c35, the same figures; 20.3 minutes and 112.3 CPU-min for 1515e42, before the driver change) |
 | `make test` | the pytest cases of the measurement, layout rule and crossing scripts | 30 s |
 | `make logic` | the decoder's self-checking bench and reset test in Icarus | 1 s |
 | `make flow` | the decoder through the stock OpenROAD flow, with its slack and router figures | about 1 minute, one core (0.95 minutes in the clean-clone CI run of commit 0825784) |
@@ -57,7 +57,7 @@ The project needs these on PATH: ngspice 45, Yosys with read_slang, Icarus Veril
 | `make rules` | LU.b and the wide-metal spacing rule on the drawn array, by the project's own script | 1 s |
 | `make picture` | the layout picture doc/alodac_array.png: the whole array with the cell of every slot, a legend and a scale bar, and one unit magnified 16 times | about 1 s |
 | `make decks` | rewrites the committed generated files (array schematic, mesh, function deck) | 3 s |
-| `make sim BENCH=ratio CORNER=slow_cold` | one bench at one corner | in the clean-clone CI run of commit bde1c35, 1 to 2 minutes a run (compliance, ratio, drift, and each sample of linearity and model), 7.2 to 8.0 minutes (function) and 11.3 minutes (glitch at tt), one thread a run; the line that `make sim` prints adds the array's extraction and spreads the samples over 8 cores |
+| `make sim BENCH=ratio CORNER=slow_cold` | one bench at one corner | in the clean-clone CI run of commit f09057e, 0.6 to 1.4 minutes a run (compliance, ratio, drift, and each sample of linearity and model), 6.2 to 6.9 minutes (function) and 9.8 minutes (glitch at tt), one thread a run; the line that `make sim` prints adds the array's extraction and spreads the samples over 8 cores |
 | `make crossings` | every transient of the whole circuit (function, settle, glitch, supply) and the crossing, ratio and compliance benches at the crossings of process, temperature and both supplies, written to doc/crossings.md; a run that stops is a failure | `JOBS=4` runs at a time; the 56 runs took 46 minutes with `make crossings JOBS=7` on commit 4cdeb88 (from the start of the target to the last log) |
 | `make glitch-corners` | the glitch bench at slow_cold and fast_hot, side by side, against 20 pVs at every code change and 40 ps of skew, written to doc/glitch_corners.md; a run that stops is a failure, a goal missed is listed | about 12 minutes wall for the two runs side by side with two others running (commit 19ed9d1), not timed alone |
 | `make yield` | 200 mismatch samples of the array block at each corner through the model, INL and DNL written to doc/yield.md (`JOBS=4` runs at a time) | 41 minutes wall and 259 CPU-min for the 600 samples with JOBS=8, about 24 CPU-s a sample (/usr/bin/time, commit def065b) |
@@ -114,7 +114,7 @@ Every figure below comes from the clean-clone CI run (`.ci/run` with an empty HO
 
 Each driver's on gate rests on a PMOS follower whose gate comes from the bias block's on-level chain, so the on switch stays in saturation from 0 to 1.8 V out at every corner and a cell's node moves by at most 7.3 mV between the two outputs (cell_move; the release moved it 64 mV at tt and 257 mV at fast_hot, glitch bench of its review, Alodac design review of the plan, DR-26). The full-scale rise now settles with the fall on the load's own pole, within 0.87 ns of it at every corner (151.7 ns against 116.6 ns at fast_hot in the CI run of ff7e3f4, before the change), and the B0 changes (0 to 1, 254 to 255) read 2.0 to 5.5 pVs, against 51.7 pVs at 254 to 255 in the CI run of ff7e3f4. Every glitch, settling and cell-node figure in this paragraph is from runs with the extracted array. The binary switch pairs scale with their cells, and the pair crossings at 127 to 128 are 7.6 ps apart. Both glitch rows are stretch goals and gate nothing, and both are missed: 28.6 pVs at 127 to 128 and 37.1 pVs at 15 to 16, from the spike of the gate that turns on as it lands on its driver's on level (`doc/failures.md`, Cell node and switches, with four recorded attempts). At slow_cold and fast_hot, `make glitch-corners` (outside CI, `doc/glitch_corners.md`, commit 19ed9d1) read 25.8 and 39.9 pVs at 127 to 128, 33.9 and 50.4 pVs at worst, and 60 to 76 ps and 17 to 21 ps of skew, against the plan's goals there of 20 pVs and 40 ps. The crossing runs of every whole-circuit transient and of each block's shortest bench at the crossings of process, temperature and both supplies are in `doc/crossings.md`, from commit 4cdeb88, before the driver change: all 56 ran to their end and every binding row held. The rows crossing_flips, saturation_margin, rail_doubled, mesh_drop, fs_lo_dc, iref_pin, range_recovery_to_lo and _to_hi, settle_rise_fall, settle_margin, cell_move, skew and glitch_worst_stretch are the project's own, each holding a fix from the design review or guarding a planted fault.
 
-The CI run took 20.6 minutes on 8 cores and 114.2 CPU-min (6790.5 s user and 61.6 s system, /usr/bin/time), within the 130 CPU-min that leave room for the modes and the drawn blocks under the 180 CPU-min a 2-core machine can finish within 120 minutes. Its longest run was glitch at tt (11.3 minutes), and each of its runs is timed in `doc/run_times.tsv`. The four new rows read benches that ran anyway and added no run; the model bench's switch deck now solves the array with its bias chain for the driver's VONG and VBP, which adds about 0.2 to 0.4 minutes a model run. The earlier clean-clone runs of the same benches before the driver change took 112.3 to 127.7 CPU-min (commits 1515e42, 0825784, 738f510 and ff7e3f4), and the release's run of commit ffde7e9 took 44 minutes and 261 CPU-min. The CPU ledger in `doc/design_review.rst` gives each bench's share, and the attempts on CI time are in `doc/failures.md` (CI time). A run's CPU time moves with the machine's speed on the day: the same decks took 95.5 CPU-min in the clean-clone run of commit 255fd88 recorded in Alodac architecture (CPU ledger). In the faults check of the same run, the circuit fault range_fingers_on_vcasc was caught by the row fs_lo_dc (595.9 uA), the model-moving fault switch_on_neighbour_cell by model_one_sample (10.6 LSB) and the logic fault thermometer_at_least by logic_bench (5352 failed checks).
+The CI run took 20.6 minutes on 8 cores and 114.2 CPU-min (6790.5 s user and 61.6 s system, /usr/bin/time), within the 130 CPU-min that leave room for the modes and the drawn blocks under the 180 CPU-min a 2-core machine can finish within 120 minutes. Its longest run was glitch at tt (11.3 minutes). A second clean-clone CI run, of commit f09057e (the glitch-corners script on the crossing script's runner, one shared single-pole step, comments and docs), printed every row figure identical and SIGNOFF PASS on both configurations in 18.1 minutes and 100.1 CPU-min (5953.2 s user and 51.4 s system), its longest run glitch at tt (9.8 minutes); each of its runs is timed in `doc/run_times.tsv`. The four new rows read benches that ran anyway and added no run; the model bench's switch deck now solves the array with its bias chain for the driver's VONG and VBP, which adds about 0.2 to 0.4 minutes a model run. The earlier clean-clone runs of the same benches before the driver change took 112.3 to 127.7 CPU-min (commits 1515e42, 0825784, 738f510 and ff7e3f4), and the release's run of commit ffde7e9 took 44 minutes and 261 CPU-min. The CPU ledger in `doc/design_review.rst` gives each bench's share, and the attempts on CI time are in `doc/failures.md` (CI time). A run's CPU time moves with the machine's speed on the day: the same decks took 95.5 CPU-min in the clean-clone run of commit 255fd88 recorded in Alodac architecture (CPU ledger). In the faults check of the same run, the circuit fault range_fingers_on_vcasc was caught by the row fs_lo_dc (595.9 uA), the model-moving fault switch_on_neighbour_cell by model_one_sample (10.6 LSB) and the logic fault thermometer_at_least by logic_bench (5352 failed checks).
 
 ## Drawn array
 

@@ -44,7 +44,7 @@ The corners used below are tt (typical process, 3.3 V, 27 C, DVDD 1.2 V), slow_c
 
 ## Electrical characteristics
 
-The worst figures come from the clean-clone CI sign-off run of commit bde1c35 (`.ci/run` with an empty HOME, which calls `make check`; SIGNOFF PASS on both configurations), which ran every binding row at tt, slow_cold and fast_hot, with 8 fixed-seed mismatch samples at each corner for linearity and 4 for the model. The typical figures come from single-bench runs at tt (`signoff sim signoff/alodac.toml BENCH --corner tt`) named in the table. In every run the array is its extracted netlist (capacitance only) with the drawn supply mesh beside it, while the reference, bias, range switch, drivers and decoder are schematics with estimated wire loads. The sign-off prints such figures as "on the schematic", because not every block is drawn. The model rows compare the real-number model with the transistors in the same corner and sample.
+The worst figures come from the clean-clone CI sign-off run of commit bde1c35 (the run of commit f09057e printed the same figures) (`.ci/run` with an empty HOME, which calls `make check`; SIGNOFF PASS on both configurations), which ran every binding row at tt, slow_cold and fast_hot, with 8 fixed-seed mismatch samples at each corner for linearity and 4 for the model. The typical figures come from single-bench runs at tt (`signoff sim signoff/alodac.toml BENCH --corner tt`) named in the table. In every run the array is its extracted netlist (capacitance only) with the drawn supply mesh beside it, while the reference, bias, range switch, drivers and decoder are schematics with estimated wire loads. The sign-off prints such figures as "on the schematic", because not every block is drawn. The model rows compare the real-number model with the transistors in the same corner and sample.
 
 | Parameter | Condition | Limit | Typical (tt) | Worst | Where worst | View |
 |---|---|---|---|---|---|---|

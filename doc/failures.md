@@ -46,6 +46,14 @@ These were met while building the tracking on level and the scaled binary driver
 
 ## Benches and scripts
 
+**The glitch script's gate crossings assumed an on level near VSS.** It took half of each gate's swing as half of its highest voltage. With the on level at 1.0 to 1.7 V that level sat near the bottom of the swing, so a pair's crossing time was read early and differently for each weight. Fix: half the swing between the gate's lowest and highest voltage within the code change, with the unchanged tests passing.
+
+**The glitch bench's cell move read the bias still settling.** B0's cell node at 0 to 1 was taken as the level after the change less the level before it, and VONG was still settling from the supply ramp at 2.5 to 3 us, so the figure read -19.2 mV (glitch bench at tt, working tree before 19ed9d1) where DC runs gave about 6 mV. Fix: the level on IOUTP against the mean of the levels before and after it on IOUTN, in the glitch script and in the crossing bench's cell_move, with a test that a steady drift cancels.
+
+**make glitch-corners stopped on a missed row.** `signoff sim` exits non-zero when a row that the bench reads is missed at the corner asked for, and the skew row holds 20 ps at tt, so the first run of the target (commit 19ed9d1) stopped with "signoff sim failed at slow_cold, fast_hot" although both runs had printed every figure. Fix: a run counts as run when it printed its figures and no row went unmeasured; the runs go through the crossing script's runner, which records each run's exit and commit, and the note can be written again from logged runs with --no-run.
+
+**A stale probed core stopped the linearity bench.** After the reference gained ports, `signoff sim ... linearity` run by hand read build/generated/alodac_core_probed.sp from before the change ("too few nodes: xref ... alodac_ref" in all 8 samples). `make sim`, `make check` and CI build it first, so only a hand-run sim saw it. Fix: none in the project; run `make generated` (or use `make sim`) after a change to alodac_core.
+
 **Glitch bench too slow for ten code changes.** The first-cut glitch deck took more than 11 CPU-min for 3.8 us at tt, because its 0.5 ns print step also capped the time step. Fix: the deck gives the transient a 5 ns largest step, and the 9.3 us of ten measured code changes take 10 CPU-min at tt.
 
 **Whole-circuit code sweep too slow.** A `.dc` sweep over the codes needed gmin stepping at every code, because each code flips driver latches, at 14 to 24 s a code: about 2 to 3 hours for one sample of both ranges. Fix: the linearity bench takes the 19 cell currents from the transistors at code 0 and builds the codes from them, which holds because the array always carries its whole current whatever the code. Codes 0, 127, 128 and 255 of each range are also solved as the whole circuit, and the script refuses a run where they differ from the sum of their cells by more than 0.1 LSB.
